@@ -1,0 +1,34 @@
+* Switched-filter phase bit
+.include coil.spice
+.include switch_driver.spice
+.subckt filter_stage rf_in rf_out bit vdd vss lval=168.6p cw=3.85u wbyp=54u wsh=17u
+
+* pi low-pass
+xc rf_in rf_out coil ind={lval}   $ series arm of the pi, also carries the chain DC path
+xcin rf_in shunt_in cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
+xcout rf_out shunt_out cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
+xshin shunt_in gate_in vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron against reference-state loading
+xshout shunt_out gate_out vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron against reference-state loading
+
+* bypass switch
+xbyp rf_in gate_byp rf_out vss sg13_lv_nmos w={wbyp} l=0.13u ng={floor(wbyp/2e-6+0.5)}   $ 2 um fingers, Ron about half the coil reactance, as in line_stage
+
+* shunt node DC paths
+* The node between a capacitor and its shunt switch floats while the switch is off.
+xrin shunt_in vss vss rhigh w=0.5u l=20u   $ about 60 kohm, far above the arm impedance
+xrout shunt_out vss vss rhigh w=0.5u l=20u   $ about 60 kohm, far above the arm impedance
+
+* gate drive
+xdrv bit on on_b vdd vss switch_driver
+xrgbyp on_b gate_byp vss rhigh w=0.5u l=20u   $ about 60 kohm, floats the gate at RF
+xrgin on gate_in vss rhigh w=0.5u l=20u   $ own resistor per shunt gate to avoid coupling the two arms
+xrgout on gate_out vss rhigh w=0.5u l=20u   $ own resistor per shunt gate to avoid coupling the two arms
+
+* wire loads
+xwin rf_in vss cparasitic c=3f   $ port routing estimate
+xwout rf_out vss cparasitic c=3f   $ port routing estimate
+xwshin shunt_in vss cparasitic c=3f   $ internal net routing estimate
+xwshout shunt_out vss cparasitic c=3f   $ internal net routing estimate
+xbpin shunt_in vss cparasitic c={0.02*1.5e-3*cw*cw}   $ bottom plate to substrate, 2 % of the MIM value
+xbpout shunt_out vss cparasitic c={0.02*1.5e-3*cw*cw}   $ bottom plate to substrate, 2 % of the MIM value
+.ends filter_stage

@@ -1,0 +1,44 @@
+* Biased SPDT of the 180-degree bit
+.subckt spdt in_plus in_minus out bias_plus bias_minus on_plus on_minus vss
+
+* plus arm
+xsh_plus in_plus g_sh_plus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 6.6 ohm grounds the unused balun output
+xcin_plus in_plus isl_plus_a cap_cmim w=40.77u l=40.77u   $ 2.5 pF, large beside the junction behind it
+xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 8.5 deg of trim at slow for 4.9 dB of stage loss, 800 um costs 6 dB
+xcout_plus out isl_plus_b cap_cmim w=40.77u l=40.77u   $ 2.5 pF
+
+* minus arm
+xsh_minus in_minus g_sh_minus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ mirrors the plus arm
+xcin_minus in_minus isl_minus_a cap_cmim w=40.77u l=40.77u   $ mirrors the plus arm
+xser_minus isl_minus_a g_ser_minus isl_minus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ mirrors the plus arm
+xcout_minus out isl_minus_b cap_cmim w=40.77u l=40.77u   $ mirrors the plus arm
+
+* island feeds
+* Both terminals of each series switch get their own feed, because with the switch off the far
+* terminal would sit at whatever level its leakage sets.
+xrfa_plus bias_plus isl_plus_a vss rhigh w=0.5u l=10u   $ 30 kohm, far above the island impedance at 28 GHz
+xrfb_plus bias_plus isl_plus_b vss rhigh w=0.5u l=10u
+xrfa_minus bias_minus isl_minus_a vss rhigh w=0.5u l=10u
+xrfb_minus bias_minus isl_minus_b vss rhigh w=0.5u l=10u
+
+* gate feeds
+xrg_ser_plus on_plus g_ser_plus vss rhigh w=0.5u l=10u   $ 30 kohm floats the gate at 28 GHz
+xrg_sh_minus on_plus g_sh_minus vss rhigh w=0.5u l=10u
+xrg_ser_minus on_minus g_ser_minus vss rhigh w=0.5u l=10u
+xrg_sh_plus on_minus g_sh_plus vss rhigh w=0.5u l=10u
+
+* wire loads
+xwin_plus in_plus vss cparasitic c=3f
+xwin_minus in_minus vss cparasitic c=3f
+xwout out vss cparasitic c=3f
+xwisl_plus_a isl_plus_a vss cparasitic c=3f
+xwisl_plus_b isl_plus_b vss cparasitic c=3f
+xwisl_minus_a isl_minus_a vss cparasitic c=3f
+xwisl_minus_b isl_minus_b vss cparasitic c=3f
+
+* MIM bottom plates, 2 % of each block
+xpcin_plus isl_plus_a vss cparasitic c=50f
+xpcout_plus isl_plus_b vss cparasitic c=50f
+xpcin_minus isl_minus_a vss cparasitic c=50f
+xpcout_minus isl_minus_b vss cparasitic c=50f
+.ends spdt

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked from the
+specification and the plan alone. They reported eleven faults, each with a failing case, and
+the plan was fixed for all of them. The table keeps each finding with the test or run that
+covers it now. Findings 3, 5 and 7 are covered by parts that are not built yet, and those parts
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 28 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Without resonance the junction change moves the phase by at most half of dC/C, so the
+       trim range stays under 2.7 deg at typical and 3.5 deg at slow for any switch width.
+     - serious
+     - Q-15 shunt coil from the common node to vss resonates the fixed capacitance of both
+       arms. Series switch and DC blocks sized by a width sweep.
+     - ``trim_range`` bench at every corner (row ``trim_range``), the width sweep at slow in
+       ``doc/design_notes.md``, and the planted fault that writes the coil at ten times its
+       value.
+   * - 2
+     - With the series switch off, one rhigh feed leaves the far terminal at a level set by
+       leakage, which gives no range and moves with temperature.
+     - serious
+     - Each terminal of each series switch has its own rhigh feed.
+     - ``trim_range`` prints both terminal voltages of the off series switch and the tap at
+       codes 0, 16 and 31 in both states.
+   * - 3
+     - A fault planted in the schematic of rf_core never reaches the netlist that is simulated
+       once the core is drawn.
+     - serious
+     - Circuit faults are planted in what stays schematic (the chain and its coils). The
+       layout fault patches the drawing.
+     - Not covered yet. The faults check of both configurations after the core is drawn
+       (``layout_fault`` and ``drawn_core`` in ``signoff/pending``).
+   * - 4
+     - rf_out and the chain up to the balun float at DC when the neighbours are capacitor
+       coupled, and ngspice falls back to a transient operating point.
+     - moderate
+     - The common-node coil holds rf_out, an rhigh at the balun input holds the chain.
+     - ``idd`` bench, source and load capacitor coupled, prints the DC level of rf_in, every
+       interstage node, both balun outputs and rf_out.
+   * - 5
+     - A 90-degree capacitor at half value is mostly absorbed by the trim, so that fault is
+       caught at one corner at best.
+     - moderate
+     - The model fault instances the 90-degree stage with the 45-degree stage's capacitor,
+       a 35 deg error that no trim absorbs.
+     - Not covered yet. The model's fault entry comes with the Verilog-A model
+       (``verilog_a_model`` and ``model_fault`` in ``signoff/pending``).
+   * - 6
+     - A one-point Touchstone file cut two bytes short still holds nine numbers and parses.
+     - moderate
+     - Touchstone 2.0 with ``[Number of Frequencies]`` and ``[End]``. The reader also refuses
+       a frequency it did not ask for and any \|S\| above 1.
+     - ``tests/touchstone.test`` (cuts at every byte of a written file, \|S21\| above 1) and
+       ``tests/cases.test`` (the same on the committed case files).
+   * - 7
+     - At ss with worst-case MIM the 90, 45 and 22.5 degree bits lag together, about 15 deg
+       peak to peak at slow, more than a typical budget allows for.
+     - moderate
+     - Budget the untrimmed spread at each corner's trim point.
+     - Partly: the ``trim`` bench prints ``untrimmed_rms_phase_error_deg`` at every corner.
+       The peak-to-peak spread per corner comes with the trim map target (``trim_map`` in
+       ``signoff/pending``).
+   * - 8
+     - With 32 equal taps the first step is 1.9 times the mean step.
+     - moderate
+     - Graded string, short units at the low end. Project goal of 0.5 deg on the largest step.
+     - ``trim_range`` prints ``largest_step_deg``, held by the stretch row
+       ``largest_trim_step``.
+   * - 9
+     - Six stages at 1 dB between states give 1.22 dB RMS amplitude error.
+     - moderate
+     - 0.8 dB or less between the states of a stage.
+     - ``rms_amplitude_error_db`` of the ``trim`` bench at every corner.
+   * - 10
+     - Mismatch moves the phase by less than the 0.1 deg identity check, so that check cannot
+       show that both decks drew the same die.
+     - moderate
+     - Compare the tap voltage at code 16 in the stage deck and the chain deck.
+     - The ``trim`` bench exits non-zero when the taps differ by more than 1 uV or the
+       cascade and chain differ by more than 0.1 deg or 0.05 dB.
+   * - 11
+     - An alterparam with reset re-expands the whole model set at every point, which can
+       push a trim search past the 30-minute CI aim.
+     - moderate
+     - State and trim pins are sources changed with ``alter``. One point's time is measured.
+     - ``doc/design_notes.md`` records one point's time. ``.ci/run`` prints the time of the
+       whole run.
