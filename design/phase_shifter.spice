@@ -11,7 +11,7 @@ xs4 n3 n4 state3 vdd vss filter_stage lval=259.3p cw=6.3u wbyp=28u wsh=25u   $ 4
 xs5 n4 n5 state4 vdd vss filter_stage lval=299p cw=10.5u wbyp=32u wsh=150u   $ 90 deg, shunt switches wide for delay-state loss
 
 * 180-degree bit
-xrin n5 vss vss rhigh w=1u l=2u   $ about 3 kohm holds the chain near 0 V against gate leakage, under 0.1 dB on the 50-ohm node
+xrin n5 vss vss rhigh w=1u l=2u   $ about 3 kohm settles the chain quickly behind coupling capacitors, under 0.1 dB on the 50-ohm node
 xbal n5 bal_plus bal_minus vss marchand_balun
 xcore bal_plus bal_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 vdd vss rf_core
 xlcom rf_out vss coil ind=58p   $ resonates the 0.56 pF that both arms put on rf_out
