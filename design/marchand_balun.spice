@@ -6,15 +6,15 @@
 lp1 in p1 182p   $ windings and capacitors fitted together for balance alone and for loss and match with the SPDT
 rp1 p1 mid {6.283185307*f0*182p/q}   $ every winding loss set for Q = 15 at 28 GHz
 ls1 out_plus s1 123p   $ fitted with lp1
-rs1 s1 vss {6.283185307*f0*123p/q}
+rs1 s1 vss {6.283185307*f0*123p/q}   $ Q = 15 at 28 GHz
 k1 lp1 ls1 0.75   $ realistic for stacked on-chip windings
 
 * second section, primary mid to the open end, secondary vss to out_minus
 lp2 mid p2 191p   $ fitted with lp1
-rp2 p2 far {6.283185307*f0*191p/q}
+rp2 p2 far {6.283185307*f0*191p/q}   $ Q = 15 at 28 GHz
 ls2 vss s2 126p   $ fitted with lp1
-rs2 s2 out_minus {6.283185307*f0*126p/q}
-k2 lp2 ls2 0.75
+rs2 s2 out_minus {6.283185307*f0*126p/q}   $ Q = 15 at 28 GHz
+k2 lp2 ls2 0.75   $ same windings as k1
 
 * shunt capacitors, bottom plate on vss
 xcfar far vss cap_cmim w=8.78u l=8.78u   $ 117 fF at the open end of the primary

@@ -17,15 +17,15 @@ xcout_minus out isl_minus_b cap_cmim w=40.77u l=40.77u   $ mirrors the plus arm
 * Both terminals of each series switch get their own feed, because with the switch off the far
 * terminal would sit at whatever level its leakage sets.
 xrfa_plus bias_plus isl_plus_a vss rhigh w=0.5u l=10u   $ 30 kohm, far above the island impedance at 28 GHz
-xrfb_plus bias_plus isl_plus_b vss rhigh w=0.5u l=10u
-xrfa_minus bias_minus isl_minus_a vss rhigh w=0.5u l=10u
-xrfb_minus bias_minus isl_minus_b vss rhigh w=0.5u l=10u
+xrfb_plus bias_plus isl_plus_b vss rhigh w=0.5u l=10u   $ as xrfa_plus
+xrfa_minus bias_minus isl_minus_a vss rhigh w=0.5u l=10u   $ mirrors the plus arm
+xrfb_minus bias_minus isl_minus_b vss rhigh w=0.5u l=10u   $ mirrors the plus arm
 
 * gate feeds
 xrg_ser_plus on_plus g_ser_plus vss rhigh w=0.5u l=10u   $ 30 kohm floats the gate at 28 GHz
-xrg_sh_minus on_plus g_sh_minus vss rhigh w=0.5u l=10u
-xrg_ser_minus on_minus g_ser_minus vss rhigh w=0.5u l=10u
-xrg_sh_plus on_minus g_sh_plus vss rhigh w=0.5u l=10u
+xrg_sh_minus on_plus g_sh_minus vss rhigh w=0.5u l=10u   $ as xrg_ser_plus
+xrg_ser_minus on_minus g_ser_minus vss rhigh w=0.5u l=10u   $ mirrors the plus arm
+xrg_sh_plus on_minus g_sh_plus vss rhigh w=0.5u l=10u   $ mirrors the plus arm
 
 * wire loads
 xwin_plus in_plus vss cparasitic c=3f
