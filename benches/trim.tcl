@@ -249,7 +249,7 @@ proc two_port {runs run a b} {
 # ngspice's .sp time grows steeply past six ports (9 ports 4 s, 10 ports 35 s a
 # point), so the stages are measured three at a time. Every deck still holds all
 # stages, the others ended in 50 ohms, to keep the draws of a seeded sample.
-proc stage_deck {dir name header_path vdd port_stages runs} {
+proc stage_deck {dir name header_path vdd port_stages runs {probe_tap 1}} {
     set lines [list [deck_head "* trim stages [join $port_stages {, }], each between its own ports" $header_path]]
     lappend lines [stage_netlist [file join $::root design/phase_shifter.spice]]
     lappend lines [pin_sources $vdd]
@@ -277,7 +277,7 @@ proc stage_deck {dir name header_path vdd port_stages runs} {
             }
         }
     }
-    if {[lsearch $port_stages 6] >= 0} {
+    if {$probe_tap && [lsearch $port_stages 6] >= 0} {
         lappend lines [pin_alters 0 16 $vdd] $::tap_options "op" "echo RUN tap" "print v(xcore.xbias.tap)"
     }
     lappend lines ".endc" ".end"
@@ -314,6 +314,15 @@ proc chain_deck {dir name header_path vdd points {probe_tap 0}} {
     lappend lines ".endc" ".end"
     write_file [file join $dir $name.sp] [join $lines "\n"]
     return [parse_runs [run_ngspice [file join $dir $name.sp]]]
+}
+
+# Cascade of the six stages in one state, from a dict of stage,bit matrices
+proc chain_at {matrices state} {
+    set chain {}
+    for {set stage 1} {$stage <= 6} {incr stage} {
+        lappend chain [dict get $matrices $stage,[expr {($state >> ($stage - 1)) & 1}]]
+    }
+    return [phasetrim::cascade $chain]
 }
 
 # Main
@@ -375,10 +384,18 @@ set pick [phasetrim::pick $phases]
 set codes [dict get $pick codes]
 phasetrim::write_codes [file join $dir codes.csv] $codes
 
-# untrimmed reference: every state at the code picked for state 0
+# untrimmed: every state at the code picked for state 0, and every state at mid code
 set untrimmed {}
+set untrimmed_mid {}
 for {set state 0} {$state < 64} {incr state} {
     lappend untrimmed [phasetrim::s21_phase_deg $cascaded($state,[lindex $codes 0])]
+    lappend untrimmed_mid [phasetrim::s21_phase_deg $cascaded($state,16)]
+}
+
+# cascade after trim at the trim point
+set trim_point_phase {}
+for {set state 0} {$state < 64} {incr state} {
+    lappend trim_point_phase [phasetrim::s21_phase_deg $cascaded($state,[lindex $codes $state])]
 }
 
 # identity at the trim point: tap voltage and cascade against chain
@@ -416,6 +433,53 @@ for {set state 0} {$state < 64} {incr state} {
 }
 set rms [phasetrim::rms_phase_error $chain_phase]
 
+# stage two-ports at the corner's own supply and temperature
+set corner_low_runs [stage_deck $dir corner_stages_low [env_value SIGNOFF_HEADER] $corner_vdd $low_stages {{bit0 0 0} {bit1 63 0}}]
+set corner_high_runs [stage_deck $dir corner_stages_high [env_value SIGNOFF_HEADER] $corner_vdd $high_stages {{s0c16 0 16} {s1c16 63 16}} 0]
+foreach bit {0 1} {
+    foreach stage $low_stages {
+        set corner_s($stage,$bit) [two_port $corner_low_runs bit$bit \
+            [expr {2 * [lsearch $low_stages $stage] + 1}] [expr {2 * [lsearch $low_stages $stage] + 2}]]
+    }
+    foreach stage {4 5} {
+        set corner_s($stage,$bit) [two_port $corner_high_runs s${bit}c16 \
+            [expr {2 * [lsearch $high_stages $stage] + 1}] [expr {2 * [lsearch $high_stages $stage] + 2}]]
+    }
+    set corner_s(6,$bit) [two_port $corner_high_runs s${bit}c16 5 6]
+}
+
+# Step of each bit from the trim point to the corner, alone between 50 ohms and
+# in the cascade with every other bit in its reference state and code 16
+set trim_point_matrices [dict create]
+set corner_matrices [dict create]
+for {set stage 1} {$stage <= 6} {incr stage} {
+    foreach bit {0 1} {
+        if {$stage == 6} {
+            dict set trim_point_matrices 6,$bit $stage_s(6,$bit,16)
+        } else {
+            dict set trim_point_matrices $stage,$bit $stage_s($stage,$bit)
+        }
+        dict set corner_matrices $stage,$bit $corner_s($stage,$bit)
+    }
+}
+set reference_drift {}
+set delay_drift {}
+set step_drift {}
+set chain_step_drift {}
+for {set stage 1} {$stage <= 6} {incr stage} {
+    foreach bit {0 1} name {reference_drift delay_drift} {
+        lappend $name [phasetrim::wrap [expr {[phasetrim::s21_phase_deg [dict get $corner_matrices $stage,$bit]]
+            - [phasetrim::s21_phase_deg [dict get $trim_point_matrices $stage,$bit]]}]]
+    }
+    set alone_trim [phasetrim::step_deg [dict get $trim_point_matrices $stage,0] [dict get $trim_point_matrices $stage,1]]
+    set alone_corner [phasetrim::step_deg [dict get $corner_matrices $stage,0] [dict get $corner_matrices $stage,1]]
+    lappend step_drift [phasetrim::wrap [expr {$alone_corner - $alone_trim}]]
+    set state [expr {1 << ($stage - 1)}]
+    set in_trim [phasetrim::step_deg [chain_at $trim_point_matrices 0] [chain_at $trim_point_matrices $state]]
+    set in_corner [phasetrim::step_deg [chain_at $corner_matrices 0] [chain_at $corner_matrices $state]]
+    lappend chain_step_drift [phasetrim::wrap [expr {$in_corner - $in_trim}]]
+}
+
 # code table with phase error and loss
 set table "state,code,phase_error_deg,loss_db\n"
 set reference [lindex $chain_phase 0]
@@ -431,8 +495,18 @@ puts [format "rms_amplitude_error_db = %.4f" [phasetrim::rms_amplitude_error_db 
 puts [format "s11_worst_db = %.4f" [phasetrim::worst_s11_db $chain_s11_db]]
 puts [format "rms_within_limit = %d" [expr {$rms <= 5.0}]]
 puts [format "untrimmed_rms_phase_error_deg = %.4f" [phasetrim::rms_phase_error $untrimmed]]
-puts [format "cascade_rms_phase_error_deg = %.4f" [dict get $pick rms_deg]]
+puts [format "untrimmed_code16_rms_deg = %.4f" [phasetrim::rms_phase_error $untrimmed_mid]]
+puts [format "untrimmed_code16_peak_deg = %.4f" [phasetrim::peak_phase_error $untrimmed_mid]]
+puts [format "trim_point_rms_deg = %.4f" [dict get $pick rms_deg]]
+puts [format "rail_codes = %d" [phasetrim::rail_codes $codes]]
+puts [format "drift_rms_deg = %.4f" [phasetrim::drift_rms $trim_point_phase $chain_phase]]
 puts [format "state0_code = %d" [lindex $codes 0]]
+for {set bit 0} {$bit < 6} {incr bit} {
+    puts [format "reference_drift_bit%d_deg = %.4f" $bit [lindex $reference_drift $bit]]
+    puts [format "delay_drift_bit%d_deg = %.4f" $bit [lindex $delay_drift $bit]]
+    puts [format "step_drift_bit%d_deg = %.4f" $bit [lindex $step_drift $bit]]
+    puts [format "chain_step_drift_bit%d_deg = %.4f" $bit [lindex $chain_step_drift $bit]]
+}
 puts [format "tap_code16_mv = %.4f" [expr {$tap_chain * 1e3}]]
 puts [format "tap_identity_uv = %.4f" $tap_difference_uv]
 puts [format "cascade_phase_difference_deg = %.4f" $phase_difference]

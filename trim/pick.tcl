@@ -106,3 +106,43 @@ proc phasetrim::worst_s11_db {s11db_list} {
     CheckStateValues "S11 in dB" $s11db_list
     expr {double([tcl::mathfunc::max {*}$s11db_list])}
 }
+
+# Trim point and drift figures
+
+# Largest |phase error| over states 1..63
+proc phasetrim::peak_phase_error {states_phase_deg} {
+    set peak 0.0
+    foreach error [phase_errors $states_phase_deg] {
+        set peak [expr {max($peak, abs($error))}]
+    }
+    return $peak
+}
+
+# States other than 0 whose code sits at either end of the string, where the
+# trim has nothing left on one side
+proc phasetrim::rail_codes {codes} {
+    variable code_count
+    CheckCodes $codes
+    set count 0
+    foreach code [lrange $codes 1 end] {
+        if {$code == 0 || $code == $code_count - 1} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Change of each state's error between two 64-state phase lists, state by
+# state, as RMS over states 1..63
+proc phasetrim::drift_rms {from_phase_deg to_phase_deg} {
+    set changes {}
+    foreach from [phase_errors $from_phase_deg] to [phase_errors $to_phase_deg] {
+        lappend changes [Wrap [expr {$to - $from}]]
+    }
+    Rms $changes
+}
+
+# Phase step of a bit from its reference-state to its delay-state S matrix
+proc phasetrim::step_deg {reference_s delay_s} {
+    Wrap [expr {[s21_phase_deg $delay_s] - [s21_phase_deg $reference_s]}]
+}
