@@ -7,11 +7,14 @@
 xc rf_in rf_out coil ind={lval}   $ series arm of the pi, also carries the chain DC path
 xcin rf_in shunt_in cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
 xcout rf_out shunt_out cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
-xshin shunt_in gate_in vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron against reference-state loading
-xshout shunt_out gate_out vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron against reference-state loading
+xshin shunt_in gate_in vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron well below the MIM reactance, off capacitance sets the reference state
+xshout shunt_out gate_out vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, as xshin
 
 * bypass switch
-xbyp rf_in gate_byp rf_out vss sg13_lv_nmos w={wbyp} l=0.13u ng={floor(wbyp/2e-6+0.5)}   $ 2 um fingers, Ron about half the coil reactance, as in line_stage
+* Its Ron must sit far from half the coil reactance, where the reference phase follows Ron
+* and so vdd and temperature. Either it is wide, with Ron far below the coil reactance, or
+* it is one or two fingers and the stage switches its shunt capacitance alone.
+xbyp rf_in gate_byp rf_out vss sg13_lv_nmos w={wbyp} l=0.13u ng={floor(wbyp/2e-6+0.5)}   $ 2 um fingers, width per instance
 
 * shunt node DC paths
 * The node between a capacitor and its shunt switch floats while the switch is off.

@@ -6,7 +6,8 @@
 * delay coil and bypass switch
 * The bypass Ron is about half the coil reactance, not far below it. Part of the
 * reference current then flows in the coil, and its inductance offsets the switch
-* capacitance when several stages sit in the reference state together.
+* capacitance when several stages sit in the reference state together. The price is a
+* reference phase that follows Ron, and so vdd and temperature.
 xc rf_in rf_out coil ind={lval}   $ sets the delay-state lag together with the switch off capacitance
 xbyp rf_in gate rf_out vss sg13_lv_nmos w={wsw} l=0.13u ng={floor(wsw/2e-6+0.5)}   $ 2 um fingers, width trades Ron against port capacitance
 

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked from the
 specification and the plan alone. They reported eleven faults, each with a failing case, and
-the plan was fixed for all of them. The table keeps each finding with the test or run that
-covers it now. Findings 3, 5 and 7 are covered by parts that are not built yet, and those parts
-stand in ``signoff/pending``.
+the plan was fixed for all of them. A second review read the landed schematic and the plan for
+the layout and the model, and its findings 12 and 13, with one case on the model, are in the
+table too. Its findings on the layout, the settling and the Touchstone reader come with the
+parts they concern. The table keeps each finding with the test or run that covers it now.
+Findings 3, 5 and 7 and the model case are covered by parts that are not built yet, and those
+parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,3 +98,34 @@ stand in ``signoff/pending``.
      - State and trim pins are sources changed with ``alter``. One point's time is measured.
      - ``doc/design_notes.md`` records one point's time. ``.ci/run`` prints the time of the
        whole run.
+   * - 12
+     - The named corners pair supply and temperature so that their drifts cancel. With the
+       codes held, 1.08 V alone drifts the chain 7.4 deg RMS at the slow process and -40 C
+       3.5 deg the other way, so the chain fails inside the range (10.07 deg at ss, -40 C,
+       1.32 V).
+     - serious
+     - Two more corners, cold_high_supply and hot_low_supply. The bits are resized so that no
+       phase rests on a switch Ron near half the reactance it shorts, with a drift budget of
+       2.0 deg RMS from the trim point to any corner.
+     - Every row of ``signoff/phase_shifter.toml`` at five corners, the stretch rows
+       ``drift_rms`` and ``rms_phase_error_design``, and the drift table of ``make drift`` in
+       ``doc/design_notes.md``.
+   * - 13
+     - Each bit is exact alone in 50 ohms but not in the chain (5.1 deg RMS untrimmed at
+       typical), and the trim range is spent on it, with 28 states at a rail code at the slow
+       corner's trim point.
+     - serious
+     - The bits are sized together in the chain, and the untrimmed spread at each corner's trim
+       point is budgeted against the range there.
+     - The ``trim`` bench prints ``untrimmed_code16_rms_deg``, ``untrimmed_code16_peak_deg``,
+       ``trim_point_rms_deg``, ``rail_codes`` and ``drift_rms_deg`` at every corner, held by
+       the stretch rows ``untrimmed_spread``, ``untrimmed_peak`` and ``rail_codes``. The
+       spread and the rail codes are still over their targets (``signoff/pending``).
+   * - M1
+     - A model fitted only at the corner picks its codes at the corner's supply and
+       temperature, trims the drift out and agrees with the transistors only by accident.
+     - serious
+     - Two parameter sets for each corner's process, one at 27 C and 1.2 V to pick the codes,
+       one at the corner to judge them.
+     - Not covered yet. The rule stands in the ``verilog_a_model`` and ``model_agreement``
+       entries of ``signoff/pending``.

@@ -32,28 +32,44 @@ Each block is one SPICE subcircuit under `design/`.
 ## Results
 
 All figures come from the schematic (every block as transistors, with estimated wire loads), in
-the sign-off run `signoff run signoff/phase_shifter.toml` at the typical (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives) corners.
-Each die is trimmed at 27 C and 1.2 V and its codes are held at the corner. The worst corner is
-named.
+the sign-off run `signoff run signoff/phase_shifter.toml` at five corners. Each die is trimmed at
+27 C and 1.2 V and its codes are held at the corner.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| typical | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | -40 C | worst case |
+| fast | ff | 1.32 V | 85 C | best case |
+| cold_high_supply | ss | 1.32 V | -40 C | worst case |
+| hot_low_supply | ff | 1.08 V | 85 C | best case |
+
+| Figure | Limit | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|---|
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg every corner | 0.09 deg | 1.52 deg | 0.77 deg | 2.31 deg | 2.17 deg |
+| Trim range, lesser of the two 180-degree states | 4 deg min | 8.87 deg | 7.28 deg | 10.30 deg | 8.54 deg | 8.64 deg |
+| Worst-state insertion loss | 25 dB max | 12.4 dB | 13.9 dB | 12.0 dB | 12.7 dB | 12.5 dB |
+| RMS amplitude error | 3.0 dB max | 0.99 dB | 1.17 dB | 0.90 dB | 0.99 dB | 0.91 dB |
+| S11, worst state (stretch) | -6 dB max | -6.26 dB | -6.07 dB | -6.06 dB | -6.43 dB | -6.08 dB |
+| Largest trim step (project goal) | 0.5 deg max | 0.34 deg | 0.28 deg | 0.41 deg | 0.33 deg | 0.34 deg |
+| Drift from the trim point (design target) | 2.0 deg max | 0 | 0.66 deg | 0.58 deg | 1.56 deg | 1.89 deg |
+| States at a rail code at the trim point (design target) | none | 1 | 17 | 25 | 17 | 25 |
 
 | Figure | Limit | Result | Corner |
 |---|---|---|---|
-| RMS phase error after trim, typical | 3.0 deg max | 0.17 deg | typical |
-| RMS phase error after trim, every corner | 5.0 deg max | 3.58 deg | slow |
-| Trim range, lesser of the two 180-degree states | 4 deg min | 8.08 deg | slow |
-| Worst-state insertion loss | 25 dB max | 16.1 dB | slow |
-| RMS amplitude error | 3.0 dB max | 1.14 dB | slow |
-| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (3.42 to 3.71 deg) | slow |
-| Static supply current | 60 uA max | 42.0 uA | typical |
-| S11, worst state (stretch) | -6 dB max | -6.04 dB | fast |
-| Input P1dB (stretch) | +3 dBm min | +17.2 dBm | typical |
-| Largest trim step (project goal) | 0.5 deg max | 0.44 deg | fast |
+| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (1.47 to 1.60 deg) | slow |
+| Static supply current | 60 uA max | 43.8 uA | typical |
+| Input P1dB (stretch) | +3 dBm min | +15.2 dBm | typical |
+| Untrimmed error, every state at code 16 (design target) | 1.5 deg RMS, 3 deg peak | 2.23 deg RMS, 5.37 deg peak | typical |
 | Model against transistors | 0.5 deg max | not built yet | |
 
 The rows are met on the schematic only. The core is not drawn yet, the Verilog-A model is not
-built, and every part still missing is listed in `signoff/pending`, which CI prints. The
-whole sign-off run took 12 minutes on 8 cores.
+built, and every part still missing is listed in `signoff/pending`, which CI prints, with the
+two design targets above that are missed (the untrimmed error and the rail codes). The whole
+sign-off run took 12 minutes on 8 cores.
+
+`make drift` tabulates the drift of each bit with one of supply and temperature changed at a
+time, and `make crossings` runs the trim and trim_range benches with the process against the
+passives. Both run outside CI, and their last results are in `doc/design_notes.md`.
 
 ## Getting started
 
@@ -86,12 +102,20 @@ the same instances in the same order, so a seeded sample is the same die in both
 checks this on the tap voltage at code 16 (within 1 uV) and checks the cascade against the chain
 (within 0.1 deg and 0.05 dB), and fails otherwise.
 
+Beside the rows' figures the bench prints what the corners are designed against: the cascade
+after trim at the trim point (`trim_point_rms_deg`), the states other than 0 at code 0 or 31
+(`rail_codes`), the untrimmed cascade with every state at code 16 (`untrimmed_code16_rms_deg`,
+`untrimmed_code16_peak_deg`), and the drift of the chain at the corner from the cascade at the
+trim point, state by state (`drift_rms_deg`). It also simulates the stages at the corner's own
+supply and temperature and prints the change of each state's phase and each bit's step, alone and
+in the cascade, which `make drift` collects into a table.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | design/ | one subcircuit a block: line_stage, filter_stage, coil, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
-| benches/ | trim (Tcl command bench), trim_range, idd and p1db (ngspice decks) |
+| benches/ | trim (Tcl command bench), trim_range, idd and p1db (ngspice decks), the drift table script and the crossing corners |
 | trim/ | the trim procedure (`package require phasetrim`) |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted fault |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

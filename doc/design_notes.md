@@ -1,7 +1,11 @@
 # Design notes
 
 Each design failure met on the way, with its cause and fix. Every figure here comes from the
-schematic, run through `signoff sim` at the corner named.
+schematic, run through `signoff sim` at the corner named, unless it says otherwise. The sizing
+runs of the last resize (attempts and tables under "Corners by design") come from a design script
+kept outside the project, which simulates each stage's two-port in ngspice at every corner and
+cascades them as the trim bench does. For the landed sizes its figures equal those of the
+sign-off run.
 
 ## 180-degree bit
 
@@ -63,24 +67,216 @@ RMS error, 27 deg peak to peak and 9.2 dB of loss in the all-reference state. Ea
 state is capacitive (about 0.27 fF/um on each switch terminal plus the off shunt arms), so five
 of them in series form an RC ladder with about 0.4 pF of shunt capacitance and almost no series
 inductance. The five stages were then sized together against the cascade, first with a two-port
-model checked against simulation and then with the simulated S-parameters. The bypass Ron now
-sits at 0.4 to 0.6 of its coil's reactance, so the coil carries part of the reference current and
-its inductance offsets the switch capacitance. Holding Ron near 0.3 of the reactance made the
-cascade worse (2.7 deg RMS, 10.6 deg peak to peak in the model). The price is a loss a little
+model checked against simulation and then with the simulated S-parameters. The bypass Ron then
+sat at 0.4 to 0.6 of its coil's reactance, so the coil carried part of the reference current and
+its inductance offset the switch capacitance. Holding Ron near 0.3 of the reactance made the
+cascade worse (2.7 deg RMS, 10.6 deg peak to peak in the model). The price was a loss a little
 over budget in every stage (1.61 dB against 1.1 dB in the 45-degree bit).
 
 **Wire load left off the shunt nodes.** The first filter netlist carried only the bottom-plate
 load on its shunt nodes. Adding the 3 fF routing estimate moved the 22.5-degree bit by 0.9 deg,
 and the coils were tuned again.
 
-**Drift at slow, not fixed.** From the trim point (ss, 27 C, 1.2 V) to the slow corner (-40 C,
-1.08 V) the cascade of the five bits drifts by 4.7 deg RMS, up to 7.6 deg in one state, all one
-sign. The trim cannot remove it, because the codes are held. The cause is the switch Ron, which
-rises by 10 to 15 % at 1.08 V because the gates are driven from vdd, and which sets the phase of
-each reference state. Switch sizing does not help (4.4 to 4.9 deg RMS in the model for a 15 %
-Ron rise, small or large switches). The whole chain still meets the row at slow (3.58 deg in the
-sign-off run, 3.42 to 3.71 deg over the 40 mismatch samples), but the 3.0 deg design target is
-missed there. A gate drive that does not track vdd would remove most of it.
+**Drift with supply and temperature.** The first sizing drifted 4.7 deg RMS from the slow
+trim point to the slow corner, and a sweep of switch widths in the two-port model (4.4 to 4.9
+deg) suggested that sizing could not help. That sweep held every bypass near half its coil's
+reactance, where the reference phase follows Ron most steeply. Inside the specified range the
+chain then failed the 5.0 deg row (10.07 deg at ss, -40 C, 1.32 V and 8.42 deg at ff, 85 C,
+1.08 V). The bits were resized to take the filter bits away from that point, as described in
+the next section.
+
+## Corners by design
+
+Each die is trimmed at 27 C and 1.2 V on its own process and its codes are held, so the error at
+a corner is the residual at that corner's trim point plus the drift from there to the corner. We
+design for the two apart. The locked corners now include cold_high_supply (ss, 1.32 V, -40 C)
+and hot_low_supply (ff, 1.08 V, 85 C), where supply and temperature move the switch Ron the same
+way instead of cancelling.
+
+### Where the drift came from
+
+`make drift` runs the trim bench with one factor changed at a time and prints, for each stage,
+the phase change of its two states alone between 50 ohms, then each bit's step change alone and
+in the chain (every other bit in its reference state, the 180-degree stage at code 16). The
+process column names the corner whose process and passives were used, at 27 C and 1.2 V except
+for the factor shown. This is the run on the previous sizes (xs1 73.8p/86u, xs2 139.4p/49u, xs3
+168.6p/3.85u/54u/17u, xs4 259.3p/6.3u/28u/25u, xs5 299p/10.5u/32u/150u), schematic.
+
+Phase change of each stage alone, reference state / delay state (deg)
+
+| Process | Change | 5.625 deg | 11.25 deg | 22.5 deg | 45 deg | 90 deg | 180 deg |
+|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | -0.50 / -0.00 | -0.80 / -0.00 | -0.76 / +0.16 | -1.33 / +0.92 | -1.54 / +1.26 | -0.82 / -0.84 |
+| typical | 1.32 V | +0.34 / +0.00 | +0.53 / +0.00 | +0.49 / -0.09 | +0.88 / -0.56 | +1.01 / -0.78 | +0.70 / +0.72 |
+| typical | -40 C | +0.61 / +0.36 | +0.62 / +0.22 | +0.63 / +0.15 | +0.85 / -0.32 | +1.07 / -0.50 | +2.11 / +2.13 |
+| typical | 85 C | -0.77 / -0.45 | -0.80 / -0.28 | -0.82 / -0.18 | -1.12 / +0.46 | -1.43 / +0.69 | -2.68 / -2.71 |
+| slow | 1.08 V | -0.61 / -0.00 | -0.98 / -0.00 | -0.96 / +0.25 | -1.64 / +1.43 | -1.92 / +2.06 | -0.78 / -0.81 |
+| slow | 1.32 V | +0.40 / +0.00 | +0.64 / +0.00 | +0.60 / -0.14 | +1.06 / -0.85 | +1.24 / -1.25 | +0.68 / +0.69 |
+| slow | -40 C | +0.66 / +0.40 | +0.67 / +0.25 | +0.69 / +0.15 | +0.92 / -0.46 | +1.18 / -0.74 | +2.29 / +2.30 |
+| slow | 85 C | -0.82 / -0.48 | -0.85 / -0.30 | -0.89 / -0.16 | -1.20 / +0.64 | -1.55 / +1.01 | -2.79 / -2.81 |
+| fast | 1.08 V | -0.39 / -0.00 | -0.63 / -0.00 | -0.59 / +0.09 | -1.04 / +0.55 | -1.18 / +0.71 | -0.85 / -0.87 |
+| fast | 1.32 V | +0.27 / +0.00 | +0.42 / +0.00 | +0.39 / -0.06 | +0.70 / -0.35 | +0.79 / -0.45 | +0.72 / +0.74 |
+| fast | -40 C | +0.60 / +0.34 | +0.64 / +0.20 | +0.63 / +0.15 | +0.89 / -0.26 | +1.09 / -0.39 | +1.93 / +1.95 |
+| fast | 85 C | -0.74 / -0.42 | -0.79 / -0.26 | -0.80 / -0.19 | -1.10 / +0.34 | -1.37 / +0.48 | -2.47 / -2.50 |
+
+Step change of each bit, alone / in the chain (deg)
+
+| Process | Change | 5.625 deg | 11.25 deg | 22.5 deg | 45 deg | 90 deg | 180 deg | Chain drift RMS |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | +0.50 / +0.80 | +0.80 / +1.43 | +0.92 / +1.53 | +2.25 / +4.51 | +2.79 / +4.56 | -0.02 / -0.03 | 5.73 |
+| typical | 1.32 V | -0.34 / -0.58 | -0.53 / -1.06 | -0.58 / -1.14 | -1.43 / -3.30 | -1.79 / -3.06 | +0.02 / +0.02 | 3.85 |
+| typical | -40 C | -0.24 / -0.40 | -0.40 / -0.74 | -0.47 / -0.74 | -1.17 / -2.09 | -1.58 / -2.30 | +0.02 / +0.02 | 3.18 |
+| typical | 85 C | +0.32 / +0.50 | +0.52 / +0.90 | +0.65 / +0.90 | +1.57 / +2.57 | +2.11 / +3.00 | -0.02 / -0.02 | 4.13 |
+| slow | 1.08 V | +0.61 / +0.95 | +0.98 / +1.71 | +1.21 / +1.90 | +3.07 / +5.79 | +3.99 / +5.84 | -0.02 / -0.04 | 7.41 |
+| slow | 1.32 V | -0.40 / -0.69 | -0.64 / -1.28 | -0.74 / -1.39 | -1.91 / -4.20 | -2.49 / -3.81 | +0.02 / +0.02 | 4.87 |
+| slow | -40 C | -0.26 / -0.42 | -0.42 / -0.77 | -0.54 / -0.75 | -1.38 / -2.22 | -1.92 / -2.48 | +0.01 / +0.01 | 3.47 |
+| slow | 85 C | +0.34 / +0.52 | +0.56 / +0.94 | +0.73 / +0.94 | +1.84 / +2.80 | +2.57 / +3.30 | -0.01 / -0.02 | 4.57 |
+| fast | 1.08 V | +0.39 / +0.63 | +0.63 / +1.13 | +0.68 / +1.20 | +1.59 / +3.38 | +1.89 / +3.61 | -0.02 / -0.03 | 4.71 |
+| fast | 1.32 V | -0.27 / -0.47 | -0.42 / -0.85 | -0.44 / -0.90 | -1.05 / -2.51 | -1.24 / -2.52 | +0.02 / +0.02 | 3.35 |
+| fast | -40 C | -0.26 / -0.45 | -0.43 / -0.84 | -0.48 / -0.87 | -1.15 / -2.34 | -1.47 / -2.70 | +0.02 / +0.02 | 3.23 |
+| fast | 85 C | +0.32 / +0.50 | +0.53 / +0.92 | +0.61 / +0.94 | +1.44 / +2.57 | +1.85 / +3.17 | -0.03 / -0.03 | 3.75 |
+
+Supply moves only the reference state of the line bits (their delay state reads 0.00), so the
+bypass Ron carries it there. In the filter bits the bypass (reference state) and the shunt
+switches (delay state) move the phase by similar amounts in opposite directions, which adds up
+in the step. The 45 and 90 degree bits carried most of it, 3.1 and 4.0 deg at 1.08 V on the
+slow process. Temperature also moves the off capacitances, and it moves the 180-degree stage by
+up to 2.8 deg in both states alike, which every state shares and the trim never sees. In the
+chain each step drifts about twice as much as alone, because the neighbours' Ron changes what
+each stage reflects.
+
+### The resize
+
+| Bit | Sizes | What keeps it off Ron |
+|---|---|---|
+| 5.625 deg | coil 70.4 pH, bypass 91 um | nothing: Ron 7 ohm against 12 ohm of coil, see below |
+| 11.25 deg | coil 93.6 pH, bypass 102 um | nothing: Ron 6 ohm against 16 ohm of coil |
+| 22.5 deg | coil 153.9 pH, MIM 8.6 um square, bypass 1 um, shunts 148 um | the stage switches its shunt capacitance, with shunt Ron 4.4 ohm in series with 51 ohm of MIM |
+| 45 deg | coil 118.6 pH, MIM 15.94 um square, bypass 2 um, shunts 644 um | as the 22.5 degree bit, 1.0 ohm against 15 ohm |
+| 90 deg | coil 244.5 pH, MIM 6.46 um square, bypass 196 um, shunts 69 um | bypass Ron 3.3 ohm against 43 ohm of coil, and its junctions carry much of the delay-state shunt capacitance |
+
+In the 22.5 and 45 degree bits the bypass is left at one finger, about 650 and 330 ohm, so it
+carries almost none of the reference current. The reference state is the coil with the MIM in
+series with the off capacitance of the shunt switch, and the delay state shorts that
+capacitance. Ron then enters the phase only through the loss of the shunt arm. A wide bypass
+for the 45-degree bit was tried as well. Alone it drifts 0.3 to 1.1 deg and moves far less with
+the MIM, but its junction capacitance (about 17 fF a port at 62 um) reflects against the line
+bits, and in the chain the drift came back at 2.1 deg with S11 at -4.3 dB.
+
+The line bits keep a bypass Ron near half the coil's reactance, because taking it far below
+needs a wide switch whose port capacitance the chain cannot take. Each bit alone in 50 ohms, coil
+resized for its step, worst corner:
+
+| 5.625 deg bypass | Ron / coil | Port C | Step drift | 11.25 deg bypass | Port C | Step drift |
+|---|---|---|---|---|---|---|
+| 86 um | 7.7 / 13.0 ohm | 27 fF | 0.72 deg | 49 um | 17 fF | 1.17 deg |
+| 150 um | 4.4 / 11.0 ohm | 44 fF | 0.47 deg | 80 um | 25 fF | 0.76 deg |
+| 250 um | 2.6 / 9.6 ohm | 70 fF | 0.31 deg | 150 um | 44 fF | 0.41 deg |
+| 600 um | 1.1 / 7.5 ohm | 163 fF | 0.20 deg | 300 um | 83 fF | 0.22 deg |
+
+In the chain, 200 and 160 um already took S11 to -2.2 dB and the untrimmed error to 11 deg RMS.
+
+The five bits were sized together on the cascade of their stage two-ports, the same cascade the
+trim bench builds (equal to the chain within 0.0001 deg). A least-squares search over the coils,
+MIM sizes and switch widths held the untrimmed error at typical, the spread of the untrimmed
+error at the slow and fast trim points, the drift at code 16 from each trim point to its corners,
+and S11 above -6.4 dB at every corner. The bits are therefore not exact alone: the 90-degree bit
+gives -65 deg between 50-ohm ports and -87 deg in the chain.
+
+### Attempts
+
+Every row is the cascade of stage two-ports at the five corners, schematic. RMS error is after
+trim at the worst corner, drift is the worst corner's RMS, and rails count the states other than
+0 at code 0 or 31 at the slow and fast trim points.
+
+| # | Sizing | Untrimmed RMS / peak | RMS error | Drift | Rails | Worst S11 |
+|---|---|---|---|---|---|---|
+| 0 | previous sizes | 5.11 / 10.5 deg | 10.07 deg | 8.54 deg | 28 / 13 | -5.71 dB |
+| 1 | each bit group against the others' latest sizes | 5.20 / 12.0 deg | 6.63 deg | 2.29 deg | 36 / 9 | -4.78 dB |
+| 2 | joint least squares from 1, S11 weighted at typical only | 2.10 / 4.90 deg | 2.19 deg | 1.90 deg | 18 / 18 | -5.03 dB |
+| 3 | as 2 with the untrimmed spread weighted 4 times, 45-degree bit with a wide bypass | 2.19 / 5.53 deg | not run | 2.73 deg at code 16 | spread 10.5 deg peak to peak | -3.76 dB |
+| 4 | as 2 with S11 held at every corner (landed) | 2.23 / 5.37 deg | 2.31 deg | 1.89 deg | 17 / 25 | -6.06 dB |
+| 5 | as 4 with less weight on the spread | 2.15 / 4.58 deg | not run | 1.70 deg at code 16 | spread 19 deg peak to peak | -6.06 dB |
+
+Attempt 1 failed because each group sized its bits against neighbours that kept changing, and
+because the 45-degree bit as a switched capacitance moves with the MIM by its full step. Attempt
+2 met the drift and the error but lost the S11 row. Attempt 3 halved the spread but gave up S11
+and drift, and was dropped. Attempt 4 is the landed design. Attempt 5 shows that the untrimmed
+error does not fall below about 2.1 deg RMS with these topologies, because the stages are not
+matched in their reference states and interact.
+
+### What stays open
+
+The untrimmed error at typical is 2.23 deg RMS and 5.37 deg at its peak (targets 1.5 and 3),
+and 17 and 25 states sit at a rail code at the slow and fast trim points (target none). The MIM
+corner (plus or minus 10 %) moves the 45-degree bit by -5.4 and +6.4 deg in the chain at those
+trim points and the 22.5-degree bit by -2.0 and +2.5 deg, so the untrimmed error there spans 18
+and 16 deg against a trim range of 8.1 and 9.2 deg. The pick still finds the least RMS, and the
+residual at those trim points is 1.38 and 0.83 deg. The levers left are a wider trim range (an
+800 um series switch gave 11.4 deg at slow) or a 45-degree bit whose step leans less on the MIM,
+both outside a resize of the bits. Both targets stand in `signoff/pending`.
+
+### Drift after the resize
+
+`make drift` on the landed sizes, schematic:
+
+Phase change of each stage alone, reference state / delay state (deg)
+
+| Process | Change | 5.625 deg | 11.25 deg | 22.5 deg | 45 deg | 90 deg | 180 deg |
+|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | -0.48 / -0.00 | -0.44 / -0.00 | -0.01 / +0.31 | +0.11 / +0.19 | -0.26 / +0.32 | -0.82 / -0.84 |
+| typical | 1.32 V | +0.32 / +0.00 | +0.28 / +0.00 | +0.01 / -0.19 | -0.09 / -0.09 | +0.16 / -0.19 | +0.70 / +0.72 |
+| typical | -40 C | +0.61 / +0.38 | +0.62 / +0.43 | +0.16 / -0.14 | +0.17 / -0.05 | +0.74 / +0.44 | +2.11 / +2.13 |
+| typical | 85 C | -0.78 / -0.47 | -0.80 / -0.53 | -0.22 / +0.19 | -0.26 / +0.10 | -0.94 / -0.64 | -2.68 / -2.71 |
+| slow | 1.08 V | -0.58 / -0.00 | -0.56 / -0.00 | -0.01 / +0.47 | +0.13 / +0.46 | -0.33 / +0.53 | -0.78 / -0.81 |
+| slow | 1.32 V | +0.39 / +0.00 | +0.35 / +0.00 | +0.01 / -0.27 | -0.11 / -0.22 | +0.21 / -0.30 | +0.68 / +0.69 |
+| slow | -40 C | +0.67 / +0.42 | +0.68 / +0.47 | +0.19 / -0.18 | +0.22 / -0.13 | +0.81 / +0.46 | +2.29 / +2.30 |
+| slow | 85 C | -0.83 / -0.51 | -0.86 / -0.57 | -0.25 / +0.25 | -0.30 / +0.22 | -1.00 / -0.63 | -2.79 / -2.81 |
+| fast | 1.08 V | -0.38 / -0.00 | -0.34 / -0.00 | -0.01 / +0.20 | +0.08 / +0.10 | -0.19 / +0.19 | -0.85 / -0.87 |
+| fast | 1.32 V | +0.26 / +0.00 | +0.22 / +0.00 | +0.01 / -0.13 | -0.07 / -0.05 | +0.13 / -0.12 | +0.72 / +0.74 |
+| fast | -40 C | +0.61 / +0.35 | +0.61 / +0.40 | +0.13 / -0.12 | +0.13 / -0.04 | +0.70 / +0.40 | +1.93 / +1.95 |
+| fast | 85 C | -0.75 / -0.44 | -0.77 / -0.49 | -0.19 / +0.16 | -0.22 / +0.07 | -0.89 / -0.62 | -2.47 / -2.50 |
+
+Step change of each bit, alone / in the chain (deg)
+
+| Process | Change | 5.625 deg | 11.25 deg | 22.5 deg | 45 deg | 90 deg | 180 deg | Chain drift RMS |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | +0.48 / +0.42 | +0.44 / +0.33 | +0.32 / -0.02 | +0.08 / +0.36 | +0.58 / +0.22 | -0.02 / -0.03 | 1.05 |
+| typical | 1.32 V | -0.32 / -0.30 | -0.28 / -0.21 | -0.20 / +0.07 | +0.00 / -0.22 | -0.36 / -0.18 | +0.02 / +0.02 | 0.71 |
+| typical | -40 C | -0.23 / -0.29 | -0.20 / -0.21 | -0.29 / -0.14 | -0.22 / -0.63 | -0.30 / -0.09 | +0.02 / +0.02 | 0.66 |
+| typical | 85 C | +0.31 / +0.38 | +0.27 / +0.31 | +0.41 / +0.27 | +0.36 / +0.89 | +0.30 / -0.00 | -0.02 / -0.02 | 0.90 |
+| slow | 1.08 V | +0.58 / +0.51 | +0.56 / +0.42 | +0.48 / +0.04 | +0.33 / +0.63 | +0.86 / +0.49 | -0.02 / -0.03 | 1.11 |
+| slow | 1.32 V | -0.39 / -0.37 | -0.35 / -0.27 | -0.28 / +0.04 | -0.11 / -0.38 | -0.51 / -0.37 | +0.02 / +0.02 | 0.60 |
+| slow | -40 C | -0.24 / -0.32 | -0.21 / -0.30 | -0.36 / -0.34 | -0.34 / -1.00 | -0.35 / -0.00 | +0.01 / +0.01 | 1.06 |
+| slow | 85 C | +0.32 / +0.39 | +0.30 / +0.41 | +0.50 / +0.53 | +0.53 / +1.34 | +0.37 / -0.05 | -0.01 / -0.02 | 1.46 |
+| fast | 1.08 V | +0.38 / +0.31 | +0.34 / +0.22 | +0.21 / -0.01 | +0.02 / +0.22 | +0.38 / +0.20 | -0.02 / -0.03 | 1.25 |
+| fast | 1.32 V | -0.26 / -0.22 | -0.22 / -0.14 | -0.14 / +0.03 | +0.01 / -0.14 | -0.24 / -0.18 | +0.02 / +0.02 | 0.99 |
+| fast | -40 C | -0.25 / -0.27 | -0.21 / -0.14 | -0.25 / -0.08 | -0.17 / -0.41 | -0.30 / -0.44 | +0.02 / +0.02 | 0.61 |
+| fast | 85 C | +0.31 / +0.34 | +0.27 / +0.21 | +0.35 / +0.17 | +0.29 / +0.59 | +0.28 / +0.36 | -0.03 / -0.03 | 0.67 |
+
+No bit's step now moves by more than 0.86 deg alone (the 90-degree bit at 1.08 V on the slow
+process) or 1.34 deg in the chain (the 45-degree bit at 85 C on the slow process). The chain's drift is also set by the trim itself: the tap voltages
+follow vdd, so at 1.08 V every state's trim moves by an amount that depends on its code. On the
+fast process, where the trim point puts state 0 at code 31 and the rest spread over the string,
+1.08 V alone drifts the chain 1.25 deg RMS although no bit moves by more than 0.4 deg.
+
+### Crossings
+
+`make crossings` runs the trim and trim_range benches with the process against the passives:
+ss with best-case passives and ff with worst-case passives, each at both ends of the supply at
+its own temperature. Schematic, landed sizes:
+
+| Corner | RMS error | Drift | Rails | Trim range | Loss | Amplitude error | S11 |
+|---|---|---|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 2.25 deg | 1.39 deg | 28 | 8.23 deg | 12.2 dB | 0.84 dB | -6.21 dB |
+| ss, bcs, 1.32 V, -40 C | 1.62 deg | 1.83 deg | 28 | 9.99 deg | 11.4 dB | 0.80 dB | -6.25 dB |
+| ff, wcs, 1.08 V, 85 C | 1.64 deg | 1.60 deg | 27 | 7.92 deg | 14.1 dB | 1.27 dB | -6.00 dB |
+| ff, wcs, 1.32 V, 85 C | 1.45 deg | 1.21 deg | 27 | 9.25 deg | 13.3 dB | 1.17 dB | -6.08 dB |
+
+Every binding row holds there. S11 reads -5.9986 dB at ff, worst-case passives, 1.08 V and 85 C,
+which misses the -6 dB stretch row by 0.002 dB, and the rail codes are 27 to 28 because MOS and
+MIM now pull the bits apart. Both are recorded here and not mended, because the stretch row
+gates nothing and the rails are the open item above.
 
 ## Benches
 
@@ -114,9 +310,11 @@ and vntol 1e-10, which brings that sample to 1e-5 uV.
 
 ## Run time
 
-One chain point (an operating point and one .sp point with `alter` on the pins) takes 0.23 s at
-typical and 0.48 s at slow, where most operating points start with gmin stepping (corner deck of
-the trim bench, 64 points, one thread). A stage point with six ports takes 0.32 s. One trim run
-holds 132 points and takes 42 s at typical and about 60 s at slow. The whole `signoff run` of
-signoff/phase_shifter.toml took 12 minutes of wall time on 8 cores (53 minutes of CPU), of which
-the spec check took 11 minutes and the planted fault 55 s.
+One chain point (an operating point and one .sp point with `alter` on the pins) takes 0.18 s at
+typical and 0.67 s at slow, where most operating points start with gmin stepping (corner deck of
+the trim bench, 64 points, one thread, landed sizes). Before the resize they took 0.23 and
+0.48 s. A stage point with six ports takes about 0.3 s. One trim run holds 136 points, with the
+stage decks at the corner's own supply and temperature. The whole `signoff run` of
+signoff/phase_shifter.toml at five corners and 40 mismatch samples took 12 minutes of wall time
+on 8 cores (61 minutes of CPU), of which the spec check took 11 minutes and the planted fault
+48 s.
