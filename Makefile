@@ -2,15 +2,19 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+MAGIC ?= magic
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRIM_RUN := build/signoff/phase_shifter.sim.trim/spec/trim/typical
 
-.PHONY: all trim test tcltest signoff pending clean drift crossings
+.PHONY: all trim test tcltest signoff pending clean drift crossings layout drc-magic extract picture
 
 all: trim
 
-# typical die trimmed, with its 64-state table
-trim:
+# typical die trimmed on the extracted core, with its 64-state table
+trim: layout extract
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --corner typical --samples 0
 	mkdir -p build/trim
 	cp $(TRIM_RUN)/codes.csv $(TRIM_RUN)/trim_table.csv build/trim/
@@ -18,16 +22,42 @@ trim:
 	@echo "state, code, phase error and loss: build/trim/trim_table.csv"
 	@column -s, -t < build/trim/trim_table.csv
 
+# Drawn core, rebuilt every time so that a patched script always takes effect
+layout:
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=build/layout/rf_core.gds
+	@echo "layout: build/layout/rf_core.gds"
+
+drc-magic: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/drc_magic.tcl > build/layout/drc_magic.log 2>&1; \
+		status=$$?; grep '^drc-magic' build/layout/drc_magic.log; exit $$status
+
+# doc/rf_core.png, committed, is made here
+picture: layout
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/rf_core.gds -rd png=doc/rf_core.png
+
+# Core extracted flat by Magic, capacitance only, each device's fingers merged.
+# Magic's own netlist stays beside it (rf_core.raw.spice).
+extract:
+	@test -f build/layout/rf_core.gds || { echo "extract: no build/layout/rf_core.gds, run make layout"; exit 1; }
+	EXTRACT_GDS=build/layout/rf_core.gds EXTRACT_TOP=rf_core EXTRACT_OUT=build/layout/rf_core \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
+		|| { tail -n 20 build/layout/extract.log; exit 1; }
+	$(TCLSH) layout/merge_fingers.tcl build/layout/rf_core.raw.spice build/layout/rf_core.spice rf_core \
+		design/rf_core.spice build/layout/rf_core.ext/rf_core.ext
+
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout extract
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: tcltest signoff
+test: tcltest drc-magic signoff
 
 pending:
 	@cat signoff/pending
@@ -49,7 +79,7 @@ build/drift/%.log:
 		--corner $(word 1,$(subst -, ,$*)) $(at_$(word 2,$(subst -, ,$*))) \
 		--out build/drift/$* > $@ 2>&1
 
-drift:
+drift: layout extract
 	rm -rf build/drift
 	$(MAKE) -j 6 $(DRIFT_LOGS)
 	$(TCLSH) benches/drift_table.tcl $(DRIFT_LOGS:.log=) > build/drift/drift_table.md
@@ -58,7 +88,7 @@ drift:
 # Process against passives, outside CI
 CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply
 
-crossings:
+crossings: layout extract
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml trim trim_range --samples 0 --corner $(CROSSINGS) \
 		--out build/crossings 2>&1 | tee build/crossings.log

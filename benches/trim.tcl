@@ -278,7 +278,7 @@ proc stage_deck {dir name header_path vdd port_stages runs {probe_tap 1}} {
         }
     }
     if {$probe_tap && [lsearch $port_stages 6] >= 0} {
-        lappend lines [pin_alters 0 16 $vdd] $::tap_options "op" "echo RUN tap" "print v(xcore.xbias.tap)"
+        lappend lines [pin_alters 0 16 $vdd] $::tap_options "op" "echo RUN tap" "print v(xcore.$::tap_net)"
     }
     lappend lines ".endc" ".end"
     write_file [file join $dir $name.sp] [join $lines "\n"]
@@ -309,7 +309,7 @@ proc chain_deck {dir name header_path vdd points {probe_tap 0}} {
         lappend lines "print s_1_1" "print s_2_1" "print s_1_2" "print s_2_2"
     }
     if {$probe_tap} {
-        lappend lines [pin_alters 0 16 $vdd] $::tap_options "op" "echo RUN tap" "print v(x1.xcore.xbias.tap)"
+        lappend lines [pin_alters 0 16 $vdd] $::tap_options "op" "echo RUN tap" "print v(x1.xcore.$::tap_net)"
     }
     lappend lines ".endc" ".end"
     write_file [file join $dir $name.sp] [join $lines "\n"]
@@ -328,6 +328,11 @@ proc chain_at {matrices state} {
 # Main
 set dir [env_value SIGNOFF_DIR]
 set header [read_file [env_value SIGNOFF_HEADER]]
+
+# Tap name in the core as simulated, schematic or extracted
+if {[catch {phasetrim::inner_net [read_file [env_value SIGNOFF_NETLIST]] rf_core xbias.tap} tap_net]} {
+    fail $tap_net
+}
 env_value SIGNOFF_NETLIST
 set corner_vdd [env_value SIGNOFF_VDD]
 
@@ -403,8 +408,8 @@ set check_states [list 0 45]
 set points {}
 foreach state $check_states { lappend points [list $state [lindex $codes $state]] }
 set check_runs [chain_deck $dir identity $trim_header $trim_vdd $points 1]
-set tap_stage [run_value $high_runs tap v(xcore.xbias.tap)]
-set tap_chain [run_value $check_runs tap v(x1.xcore.xbias.tap)]
+set tap_stage [run_value $high_runs tap v(xcore.$tap_net)]
+set tap_chain [run_value $check_runs tap v(x1.xcore.$tap_net)]
 set tap_difference_uv [expr {abs($tap_stage - $tap_chain) * 1e6}]
 set phase_difference 0.0
 set db_difference 0.0

@@ -44,13 +44,13 @@ foreach state 0 1
 
 * the off arm is minus in state 0 and plus in state 1
   if $state eq 0
-    set node_a = "isl_minus_a"
-    set node_b = "isl_minus_b"
+    set node_a = "xspdt.isl_minus_a"
+    set node_b = "xspdt.isl_minus_b"
     set name_a = "vterm_minus_a"
     set name_b = "vterm_minus_b"
   else
-    set node_a = "isl_plus_a"
-    set node_b = "isl_plus_b"
+    set node_a = "xspdt.isl_plus_a"
+    set node_b = "xspdt.isl_plus_b"
     set name_a = "vterm_plus_a"
     set name_b = "vterm_plus_b"
   end
@@ -71,8 +71,8 @@ foreach state 0 1
     if ($code eq 0) or ($code eq 16) or ($code eq 31)
       op
       let tap = v(x1.xcore.xbias.tap)
-      let term_a = v(x1.xcore.xspdt.$node_a)
-      let term_b = v(x1.xcore.xspdt.$node_b)
+      let term_a = v(x1.xcore.$node_a)
+      let term_b = v(x1.xcore.$node_b)
       set code_sfx = "_code$code"
       echo "tap$code_sfx$sfx = $&tap"
       echo "$name_a$code_sfx$sfx = $&term_a"

@@ -3,15 +3,15 @@
 
 * plus arm
 xsh_plus in_plus g_sh_plus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 6.6 ohm grounds the unused balun output
-xcin_plus in_plus isl_plus_a cap_cmim w=40.77u l=40.77u   $ 2.5 pF, large beside the junction behind it
+xcin_plus in_plus isl_plus_a cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units, large beside the junction behind it
 xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 8.5 deg of trim at slow for 4.9 dB of stage loss, 800 um costs 6 dB
-xcout_plus out isl_plus_b cap_cmim w=40.77u l=40.77u   $ 2.5 pF
+xcout_plus out isl_plus_b cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units
 
 * minus arm
 xsh_minus in_minus g_sh_minus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ mirrors the plus arm
-xcin_minus in_minus isl_minus_a cap_cmim w=40.77u l=40.77u   $ mirrors the plus arm
+xcin_minus in_minus isl_minus_a cap_cmim w=28.81u l=28.81u m=2   $ mirrors the plus arm
 xser_minus isl_minus_a g_ser_minus isl_minus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ mirrors the plus arm
-xcout_minus out isl_minus_b cap_cmim w=40.77u l=40.77u   $ mirrors the plus arm
+xcout_minus out isl_minus_b cap_cmim w=28.81u l=28.81u m=2   $ mirrors the plus arm
 
 * island feeds
 * Both terminals of each series switch get their own feed, because with the switch off the far
@@ -27,18 +27,4 @@ xrg_sh_minus on_plus g_sh_minus vss rhigh w=0.5u l=10u   $ as xrg_ser_plus
 xrg_ser_minus on_minus g_ser_minus vss rhigh w=0.5u l=10u   $ mirrors the plus arm
 xrg_sh_plus on_minus g_sh_plus vss rhigh w=0.5u l=10u   $ mirrors the plus arm
 
-* wire loads
-xwin_plus in_plus vss cparasitic c=3f
-xwin_minus in_minus vss cparasitic c=3f
-xwout out vss cparasitic c=3f
-xwisl_plus_a isl_plus_a vss cparasitic c=3f
-xwisl_plus_b isl_plus_b vss cparasitic c=3f
-xwisl_minus_a isl_minus_a vss cparasitic c=3f
-xwisl_minus_b isl_minus_b vss cparasitic c=3f
-
-* MIM bottom plates, 2 % of each block
-xpcin_plus isl_plus_a vss cparasitic c=50f
-xpcout_plus isl_plus_b vss cparasitic c=50f
-xpcin_minus isl_minus_a vss cparasitic c=50f
-xpcout_minus isl_minus_b vss cparasitic c=50f
 .ends spdt

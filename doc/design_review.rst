@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked from the
 specification and the plan alone. They reported eleven faults, each with a failing case, and
 the plan was fixed for all of them. A second review read the landed schematic and the plan for
-the layout and the model, and its findings 12 and 13, with one case on the model, are in the
-table too. Its findings on the layout, the settling and the Touchstone reader come with the
-parts they concern. The table keeps each finding with the test or run that covers it now.
-Findings 3, 5 and 7 and the model case are covered by parts that are not built yet, and those
+the layout and the model, and its findings 12 to 16, with one case on the model, are in the
+table too. Its findings on the settling and the Touchstone reader come with the parts they
+concern. The table keeps each finding with the test or run that covers it now.
+Findings 5 and 7 and the model case are covered by parts that are not built yet, and those
 parts stand in ``signoff/pending``.
 
 .. list-table::
@@ -41,8 +41,9 @@ parts stand in ``signoff/pending``.
      - serious
      - Circuit faults are planted in what stays schematic (the chain and its coils). The
        layout fault patches the drawing.
-     - Not covered yet. The faults check of both configurations after the core is drawn
-       (``layout_fault`` and ``drawn_core`` in ``signoff/pending``).
+     - The faults check of both configurations: the coil written at ten times its value in
+       ``design/phase_shifter.spice`` fails ``trim_range`` on the extracted core, and a DC
+       block drawn at half its area by ``layout/spdt.tcl`` fails LVS.
    * - 4
      - rf_out and the chain up to the balun float at DC when the neighbours are capacitor
        coupled, and ngspice falls back to a transient operating point.
@@ -121,6 +122,40 @@ parts stand in ``signoff/pending``.
        ``trim_point_rms_deg``, ``rail_codes`` and ``drift_rms_deg`` at every corner, held by
        the stretch rows ``untrimmed_spread``, ``untrimmed_peak`` and ``rail_codes``. The
        spread and the rail codes are still over their targets (``signoff/pending``).
+   * - 14
+     - Once the core is extracted its inner nets are flat (``xbias_tap``), and sign-off renames
+       probes only in plain decks and only where the path starts at the core's own instance,
+       so the probes of ``x1.xcore.xbias.tap`` and of the islands fail every trim row and hide
+       the coil fault.
+     - serious
+     - Every bench that probes the core reads the names from the netlist it simulates
+       (``phasetrim::inner_net``): a path through instances on the schematic, the path
+       joined by underscores on the extraction. ``trim_range`` became a command bench that
+       runs ``benches/trim_range.sp`` with the names put in. The tap and the four islands
+       are labelled in the layout's top cell.
+     - ``tests/netnames.test``, and the ``trim`` and ``trim_range`` benches at typical with and
+       without ``--schematic`` (``doc/design_notes.md``, Drawn core).
+   * - 15
+     - Magic extracts each finger as its own device, gives a net's diffusion to one finger and
+       as = 0 to the others, and the kit's wrapper adds default areas wherever as is 0, so the
+       500 um switch would be simulated with about 2.3 times its junction.
+     - serious
+     - Sign off on the project's own netlist (``extracted`` key): Magic's extraction of the
+       flattened layout, which gives every finger its own share of the diffusion, with each
+       device's parallel fingers merged into one sg13_lv device with its ng and the drawn
+       areas, every capacitor kept (``make extract``, ``layout/merge_fingers.tcl``).
+     - ``tests/merge.test``: each terminal's area as ngspice hands it to the model lies within
+       10 % of the drawn diffusion, and fingers that disagree on length or nets are refused.
+       The first extraction of the series array was read for as = 0 (design notes, Drawn
+       core).
+   * - 16
+     - A per-finger extraction carries about 780 transistors a chain point instead of 180 and
+       about four times the CPU, past the 30-minute aim.
+     - serious
+     - The merged netlist of 15 keeps the transistor count (746 fingers become 150
+       transistors).
+     - Chain point time and whole run time, schematic against extracted, in the design notes
+       and the README.
    * - M1
      - A model fitted only at the corner picks its codes at the corner's supply and
        temperature, trims the drift out and agrees with the transistors only by accident.

@@ -30,5 +30,6 @@ source [file join $phasetrim::directory network.tcl]
 source [file join $phasetrim::directory touchstone.tcl]
 source [file join $phasetrim::directory pick.tcl]
 source [file join $phasetrim::directory codes.tcl]
+source [file join $phasetrim::directory netnames.tcl]
 
 package provide phasetrim 1.0

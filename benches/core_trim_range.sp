@@ -1,0 +1,65 @@
+Trim range of the 180-degree stage alone, balun and common-node coil around the core
+.include design/coil.spice
+.include design/marchand_balun.spice
+.include design/rf_core.spice
+
+* stage as in the chain (design/phase_shifter.spice, tests/core_bench.test holds them equal)
+xrin n5 0 0 rhigh w=1u l=2u
+xbal n5 bal_plus bal_minus 0 marchand_balun
+xcore bal_plus bal_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 vdd 0 rf_core
+xlcom rf_out 0 coil ind=45p
+vsupply vdd 0 {vdd}
+
+* ports
+vp1 n5 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+* changed with alter
+vstate5 state5 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+
+foreach state 0 1
+  alter vstate5 dc = $state*$vsup
+  set state_sfx = "_state$state"
+  foreach code 0 31
+    let b = $code/31
+    alter vtrim0 dc = b*$vsup
+    alter vtrim1 dc = b*$vsup
+    alter vtrim2 dc = b*$vsup
+    alter vtrim3 dc = b*$vsup
+    alter vtrim4 dc = b*$vsup
+    sp lin 1 28e9 28e9
+    let phase = 57.2957795*ph(s_2_1)
+    let loss = -db(s_2_1)
+    set code_sfx = "_code$code"
+    echo "loss_db$code_sfx$state_sfx = $&loss"
+    if $code eq 0
+      set first = "$&phase"
+    end
+  end
+  let range = phase - ($first)
+  let range = mag(range - 360*floor((range + 180)/360))
+  if $state eq 0
+    set range_plus = "$&range"
+  else
+    set range_minus = "$&range"
+  end
+end
+
+* the larger of a and b is (a + b + |a - b|)/2, as the control language has no max
+let lesser = (($range_plus) + ($range_minus) - mag(($range_plus) - ($range_minus)))/2
+echo "trim_range_plus_deg = $range_plus"
+echo "trim_range_minus_deg = $range_minus"
+echo "trim_range_deg = $&lesser"
+.endc
+.end

@@ -1,0 +1,391 @@
+# SPDT of the 180-degree bit, drawn from the kit's device generators
+
+namespace eval spdt {
+    variable cell spdt
+    variable side 1
+    variable made {}
+
+    # RF row and control lines
+    variable rf_y 42.5
+    variable line_y {bias 10.5 series 8.5 shunt 6.5 vss 4.5}
+    variable pad_size 3.0
+
+    # Plus arm centres (the minus arm is the same drawing with x negated)
+    variable edge_x -127.0
+    variable shunt_x -111.0
+    variable cin_x -81.205
+    variable series_x -48.6
+    variable cout_x -18.005
+    variable control_pad_x -8.0
+
+    # MIM unit, two of them make one 2.5 pF block
+    variable cap_unit 28.81
+
+    # Series switch rows and the buses between them
+    variable row_pitch 6.8
+    variable bus_height 2.6
+
+    # Feed resistors
+    variable feed_y -24.5
+}
+
+proc spdt::fmt {value} {
+    return [format %.3f $value]
+}
+
+# Paint in arm coordinates, so the minus arm mirrors the plus arm
+proc spdt::paint_rect {layer x1 y1 x2 y2} {
+    variable side
+    set xa [expr {$side * $x1}]
+    set xb [expr {$side * $x2}]
+    box values [fmt [expr {min($xa, $xb)}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {max($xa, $xb)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Metal from one level to another over a rectangle, cut areas set back for the end caps
+proc spdt::stack {x1 y1 x2 y2 from to} {
+    set insets {1 0.06 2 0.06 3 0.06 4 0.06 5 0.35 6 0.05}
+    for {set level $from} {$level <= $to} {incr level} {
+        paint_rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [dict get $insets $level]
+        paint_rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
+proc spdt::label_rect {name layer x1 y1 x2 y2 {port 0}} {
+    paint_rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$port} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# Place a generated device with its centre at (x, y) in arm coordinates.
+# Equal parameter sets share one generated cell, because the generator names
+# its cell after the parameters and would draw a second copy into it.
+proc spdt::place {generator name x y args} {
+    variable cell
+    variable side
+    variable made
+    set turn 0
+    if {[dict exists $args turn]} {
+        set turn [dict get $args turn]
+        dict unset args turn
+    }
+    set key [list $generator {*}$args]
+    box values 0 0 0 0
+    if {[dict exists $made $key]} {
+        getcell [dict get $made $key]
+        identify $name
+    } else {
+        magic::gencell $generator $name {*}$args
+        load $cell
+        dict set made $key [instance list celldef $name]
+    }
+    select cell $name
+    if {$turn} {
+        clockwise $turn
+    }
+    lassign [box values] llx lly urx ury
+    set half_w [expr {($urx - $llx) / 2.0}]
+    set half_h [expr {($ury - $lly) / 2.0}]
+    move to [fmt [expr {$side * $x - $half_w}]] [fmt [expr {$y - $half_h}]]
+    if {$side < 0} {
+        sideways
+    }
+    select clear
+}
+
+# Finger straps of one 50-finger device, even strips one way and odd strips the other
+proc spdt::comb {x y even_up} {
+    for {set strip 0} {$strip <= 50} {incr strip} {
+        set finger_x [expr {$x - 12.75 + 0.51 * $strip}]
+        set up [expr {($strip % 2 == 0) == $even_up}]
+        if {$up} {
+            paint_rect metal2 [expr {$finger_x - 0.1}] [expr {$y + 0.9}] \
+                [expr {$finger_x + 0.1}] [expr {$y + 2.2}]
+        } else {
+            paint_rect metal2 [expr {$finger_x - 0.1}] [expr {$y - 2.2}] \
+                [expr {$finger_x + 0.1}] [expr {$y - 0.9}]
+        }
+    }
+}
+
+# Both gate rows out past the guard ring to a gate line on the outer end
+proc spdt::gate_rows {x y} {
+    foreach row {1.14 -1.30} {
+        paint_rect metal1 [expr {$x - 14.6}] [expr {$y + $row}] \
+            [expr {$x - 12.7}] [expr {$y + $row + 0.16}]
+    }
+}
+
+# One feed resistor with metal1 stubs at both ends, returns the end heights
+proc spdt::feed {name x y} {
+    place sg13g2::rhigh $name $x $y w 0.5 l 10 bar 0 vias 0 guard 0
+    paint_rect metal1 [expr {$x - 0.3}] [expr {$y + 5.2}] [expr {$x + 0.3}] [expr {$y + 5.8}]
+    paint_rect metal1 [expr {$x - 0.3}] [expr {$y - 5.8}] [expr {$x + 0.3}] [expr {$y - 5.2}]
+    return [list [expr {$y + 5.8}] [expr {$y - 5.8}]]
+}
+
+# Metal1 drop from a resistor end down to a control line on metal2
+proc spdt::drop {x top line} {
+    paint_rect metal1 [expr {$x - 0.3}] [expr {$line - 0.4}] [expr {$x + 0.3}] $top
+    stack [expr {$x - 0.3}] [expr {$line - 0.4}] [expr {$x + 0.3}] [expr {$line + 0.4}] 1 2
+}
+
+# Bottom-edge pad on metal3 with a riser up to its control line
+proc spdt::pad {x line} {
+    variable pad_size
+    set half [expr {$pad_size / 2.0}]
+    paint_rect metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$line + 0.5}]
+    stack [expr {$x - 0.5}] [expr {$line - 0.5}] [expr {$x + 0.5}] [expr {$line + 0.5}] 2 3
+    paint_rect metal3 [expr {$x - $half}] 0 [expr {$x + $half}] $pad_size
+}
+
+# The generator's own straps between stacked units sit too close to the MIM
+# for Magic's DRC, so a row of two is drawn and turned upright instead
+proc spdt::cap_block {name x} {
+    variable rf_y
+    variable cap_unit
+    place sg13g2::cap_cmim $name $x $rf_y w $cap_unit l $cap_unit nx 2 ny 1 turn 90
+    set half [expr {$cap_unit / 2.0 + 0.6}]
+    paint_rect metal5 [expr {$x - $half}] [expr {$rf_y - 0.3}] [expr {$x + $half}] [expr {$rf_y + 0.3}]
+}
+
+# Top plates of a two-unit block on TopMetal2, one via field over each unit
+proc spdt::cap_top {x} {
+    variable rf_y
+    variable cap_unit
+    set half [expr {$cap_unit / 2.0 - 0.2}]
+    set pitch [expr {$cap_unit + 1.8}]
+    paint_rect metal7 [expr {$x - $half}] [expr {$rf_y - $pitch / 2.0 - $half}] \
+        [expr {$x + $half}] [expr {$rf_y + $pitch / 2.0 + $half}]
+    foreach unit {-0.5 0.5} {
+        set y [expr {$rf_y + $unit * $pitch}]
+        paint_rect via6 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc spdt::arm {arm} {
+    variable side
+    variable rf_y
+    variable line_y
+    variable edge_x
+    variable shunt_x
+    variable cin_x
+    variable series_x
+    variable cout_x
+    variable control_pad_x
+    variable row_pitch
+    variable bus_height
+    variable feed_y
+    variable cap_unit
+
+    set side [expr {$arm eq "plus" ? 1 : -1}]
+    set cap_half [expr {$cap_unit / 2.0 + 0.6}]
+    set feed_center [expr {$rf_y + $feed_y}]
+    set island_a isl_${arm}_a
+    set island_b isl_${arm}_b
+
+    # Series switch, five rows between six buses
+    set bus_half [expr {$bus_height / 2.0}]
+    for {set row 1} {$row <= 5} {incr row} {
+        set y [expr {$rf_y + ($row - 3) * $row_pitch}]
+        place sg13g2::sg13_lv_nmos xser_${arm}_$row $series_x $y \
+            w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0
+        comb $series_x $y [expr {$row % 2}]
+        gate_rows $series_x $y
+    }
+    for {set bus 0} {$bus <= 5} {incr bus} {
+        set y [expr {$rf_y + ($bus - 2.5) * $row_pitch}]
+        set y1 [expr {$y - $bus_half}]
+        set y2 [expr {$y + $bus_half}]
+        stack [expr {$series_x - 12.95}] $y1 [expr {$series_x + 12.95}] $y2 2 5
+        if {$bus % 2 == 0} {
+            paint_rect metal5 [expr {$series_x - 13.7}] $y1 $series_x $y2
+        } else {
+            paint_rect metal5 $series_x $y1 [expr {$series_x + 13.7}] $y2
+        }
+    }
+    set stack_bottom [expr {$rf_y - 2.5 * $row_pitch - $bus_half}]
+    set stack_top [expr {$rf_y + 2.5 * $row_pitch + $bus_half}]
+    set gate_top [expr {$rf_y + 2 * $row_pitch + 1.3}]
+
+    # Islands on Metal5, from each block's bottom plate to the switch buses
+    cap_block xcin_$arm $cin_x
+    cap_block xcout_$arm $cout_x
+    set island_a_x1 [expr {$cin_x + $cap_half - 0.5}]
+    set island_a_x2 [expr {$series_x - 13.6}]
+    set island_b_x1 [expr {$series_x + 13.6}]
+    set island_b_x2 [expr {$cout_x - $cap_half + 0.5}]
+    paint_rect metal5 $island_a_x1 $stack_bottom $island_a_x2 $stack_top
+    paint_rect metal5 $island_b_x1 $stack_bottom $island_b_x2 $stack_top
+    label_rect $island_a metal5 [expr {$island_a_x2 - 1}] $rf_y $island_a_x2 [expr {$rf_y + 1}]
+    label_rect $island_b metal5 $island_b_x1 $rf_y [expr {$island_b_x1 + 1}] [expr {$rf_y + 1}]
+
+    # Island feeds under the island ends, and the series gate feed beside them
+    set feed_a_x [expr {$series_x - 16.0}]
+    set feed_b_x [expr {$series_x + 14.8}]
+    set gate_x [expr {$series_x - 14.4}]
+    set bias_y [dict get $line_y bias]
+    foreach {name x} [list xrfa_$arm $feed_a_x xrfb_$arm $feed_b_x] {
+        lassign [feed $name $x $feed_center] top bottom
+        set landing [expr {$stack_bottom + 0.1}]
+        paint_rect metal1 [expr {$x - 0.3}] $top [expr {$x + 0.3}] $landing
+        stack [expr {$x - 0.4}] $landing [expr {$x + 0.4}] [expr {$landing + 0.8}] 1 5
+        drop $x $bottom $bias_y
+    }
+    paint_rect metal2 [expr {$feed_a_x - 0.5}] [expr {$bias_y - 0.5}] \
+        [expr {$feed_b_x + 0.5}] [expr {$bias_y + 0.5}]
+    pad $series_x $bias_y
+
+    lassign [feed xrg_ser_$arm $gate_x $feed_center] top bottom
+    paint_rect metal1 [expr {$gate_x - 0.2}] $top [expr {$gate_x + 0.2}] $gate_top
+    label_rect g_ser_$arm metal1 [expr {$gate_x - 0.2}] $rf_y [expr {$gate_x + 0.2}] [expr {$rf_y + 0.4}]
+    drop $gate_x $bottom [dict get $line_y series]
+
+    # Shunt switch with drains up to the input bus and sources down to ground
+    set shunt_y [expr {$rf_y - 3.6}]
+    place sg13g2::sg13_lv_nmos xsh_$arm $shunt_x $shunt_y \
+        w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0
+    comb $shunt_x $shunt_y 1
+    gate_rows $shunt_x $shunt_y
+    stack [expr {$shunt_x - 12.95}] [expr {$rf_y - 1.5}] [expr {$shunt_x + 12.95}] [expr {$rf_y + 1.5}] 2 7
+    set ground_top [expr {$shunt_y - 2.1}]
+    set ground_bottom [expr {$ground_top - 3.0}]
+    stack [expr {$shunt_x - 12.95}] $ground_bottom [expr {$shunt_x + 12.95}] $ground_top 2 3
+
+    # Ground bus tied to the guard ring's lower contact row through narrow straps.
+    # A wide plate right on the row would sit 0.21 um from the gate row, under
+    # the 0.22 um that wide Metal1 needs.
+    paint_rect metal1 [expr {$shunt_x - 12.95}] $ground_bottom [expr {$shunt_x + 12.95}] [expr {$shunt_y - 1.92}]
+    for {set strap -2} {$strap <= 2} {incr strap} {
+        set strap_x [expr {$shunt_x + 5.0 * $strap}]
+        paint_rect metal1 [expr {$strap_x - 0.125}] [expr {$shunt_y - 1.95}] \
+            [expr {$strap_x + 0.125}] [expr {$shunt_y - 1.55}]
+    }
+    stack [expr {$shunt_x - 12.9}] $ground_bottom [expr {$shunt_x + 12.9}] $ground_top 1 2
+
+    set shunt_gate_x [expr {$shunt_x - 14.4}]
+    lassign [feed xrg_sh_$arm $shunt_gate_x $feed_center] top bottom
+    paint_rect metal1 [expr {$shunt_gate_x - 0.2}] $top [expr {$shunt_gate_x + 0.2}] [expr {$shunt_y + 1.3}]
+    label_rect g_sh_$arm metal1 [expr {$shunt_gate_x - 0.2}] $shunt_y \
+        [expr {$shunt_gate_x + 0.2}] [expr {$shunt_y + 0.4}]
+    drop $shunt_gate_x $bottom [dict get $line_y shunt]
+
+    # Ground riser from the shunt to the vss line
+    set vss_y [dict get $line_y vss]
+    paint_rect metal3 [expr {$shunt_x - 2}] [expr {$vss_y - 0.5}] [expr {$shunt_x + 2}] $ground_top
+    stack [expr {$shunt_x - 2}] [expr {$vss_y - 0.5}] [expr {$shunt_x + 2}] [expr {$vss_y + 0.5}] 2 3
+
+    # Control lines on metal2, from the centre crossover outwards
+    foreach {kind end} [list series [expr {$gate_x - 0.5}] shunt [expr {$shunt_gate_x - 0.5}] vss [expr {$shunt_x - 2}]] {
+        set y [dict get $line_y $kind]
+        set start [expr {$kind eq "vss" ? 0 : -2.6}]
+        paint_rect metal2 $start [expr {$y - 0.5}] $end [expr {$y + 0.5}]
+    }
+    pad $control_pad_x [dict get $line_y series]
+
+    # RF wiring on TopMetal2
+    cap_top $cin_x
+    cap_top $cout_x
+    set cap_inner [expr {$cap_unit / 2.0 - 0.2}]
+    paint_rect metal7 $edge_x [expr {$rf_y - 5}] $cin_x [expr {$rf_y + 5}]
+    paint_rect metal7 [expr {$cout_x + $cap_inner - 0.5}] [expr {$rf_y - 5}] 0 [expr {$rf_y + 5}]
+}
+
+# on_plus and on_minus swap lines at the axis, so both arms keep the same drawing
+proc spdt::crossover {} {
+    variable side
+    variable line_y
+    set side 1
+    set upper [dict get $line_y series]
+    set lower [dict get $line_y shunt]
+
+    paint_rect metal2 -2.6 [expr {$lower - 0.5}] 0.4 [expr {$lower + 0.5}]
+    paint_rect metal2 -0.4 [expr {$lower - 0.5}] 0.4 [expr {$upper + 0.5}]
+    paint_rect metal2 -0.4 [expr {$upper - 0.5}] 2.6 [expr {$upper + 0.5}]
+
+    paint_rect metal2 -2.6 [expr {$upper - 0.5}] -1.2 [expr {$upper + 0.5}]
+    stack -2.2 [expr {$upper - 0.5}] -1.2 [expr {$upper + 0.5}] 2 3
+    paint_rect metal3 -2.2 [expr {$lower - 0.5}] -1.2 [expr {$upper + 0.5}]
+    paint_rect metal3 -2.2 [expr {$lower - 0.5}] 2.2 [expr {$lower + 0.5}]
+    stack 1.2 [expr {$lower - 0.5}] 2.2 [expr {$lower + 0.5}] 2 3
+    paint_rect metal2 1.2 [expr {$lower - 0.5}] 2.6 [expr {$lower + 0.5}]
+}
+
+proc spdt::draw {} {
+    variable cell
+    variable side
+    variable made
+    variable line_y
+    variable pad_size
+
+    set saved_units [units]
+    units microns
+    snap internal
+    set made {}
+
+    load $cell -silent
+    select top cell
+    select area
+    delete
+    select clear
+
+    arm plus
+    arm minus
+    crossover
+    set side 1
+    pad 0 [dict get $line_y vss]
+
+    # Ports in the schematic's order
+    set pins [pins]
+    foreach name {in_plus in_minus out bias_plus bias_minus on_plus on_minus vss} {
+        lassign [dict get $pins $name] x y layer
+        set half [expr {$layer eq "metal7" ? 3.0 : $pad_size / 2.0 - 0.2}]
+        label_rect $name $layer [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}] 1
+    }
+
+    units {*}$saved_units
+    select clear
+}
+
+proc spdt::pins {} {
+    variable rf_y
+    variable edge_x
+    variable series_x
+    variable control_pad_x
+    variable pad_size
+    set pad_y [expr {$pad_size / 2.0}]
+    set in_x [expr {$edge_x + 5.0}]
+    return [dict create \
+        in_plus [list $in_x $rf_y metal7] \
+        in_minus [list [expr {-$in_x}] $rf_y metal7] \
+        out [list 0.0 $rf_y metal7] \
+        bias_plus [list $series_x $pad_y metal3] \
+        bias_minus [list [expr {-$series_x}] $pad_y metal3] \
+        on_plus [list $control_pad_x $pad_y metal3] \
+        on_minus [list [expr {-$control_pad_x}] $pad_y metal3] \
+        vss [list 0.0 $pad_y metal3]]
+}
+
+# Inner nets that benches probe, as {x y layer} on their metal
+proc spdt::probes {} {
+    variable rf_y
+    variable series_x
+    set island_a_x [expr {$series_x - 14.1}]
+    set island_b_x [expr {$series_x + 14.1}]
+    set y [expr {$rf_y + 0.5}]
+    return [dict create \
+        isl_plus_a [list $island_a_x $y metal5] \
+        isl_plus_b [list $island_b_x $y metal5] \
+        isl_minus_a [list [expr {-$island_a_x}] $y metal5] \
+        isl_minus_b [list [expr {-$island_b_x}] $y metal5]]
+}

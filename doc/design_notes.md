@@ -1,11 +1,12 @@
 # Design notes
 
-Each design failure met on the way, with its cause and fix. Every figure here comes from the
-schematic, run through `signoff sim` at the corner named, unless it says otherwise. The sizing
-runs of the last resize (attempts and tables under "Corners by design") come from a design script
-kept outside the project, which simulates each stage's two-port in ngspice at every corner and
-cascades them as the trim bench does. For the landed sizes its figures equal those of the
-sign-off run.
+Each design failure met on the way, with its cause and fix. Up to "Corners by design" every
+figure comes from the schematic, run through `signoff sim` at the corner named, unless it says
+otherwise. From "Drawn core" on, the core is simulated from its extraction (`make extract`) and
+the other blocks from the schematic, and each table says which. The sizing runs of the resizes
+come from a design script kept outside the project, which simulates each stage's two-port in
+ngspice at every corner and cascades them as the trim bench does. For the landed sizes its
+figures equal those of the sign-off run.
 
 ## 180-degree bit
 
@@ -207,6 +208,9 @@ matched in their reference states and interact.
 
 ### What stays open
 
+These are the figures of the schematic landing. The bits were resized again on the extracted
+core (Drawn core), where the same two targets stay open.
+
 The untrimmed error at typical is 2.23 deg RMS and 5.37 deg at its peak (targets 1.5 and 3),
 and 17 and 25 states sit at a rail code at the slow and fast trim points (target none). The MIM
 corner (plus or minus 10 %) moves the 45-degree bit by -5.4 and +6.4 deg in the chain at those
@@ -264,19 +268,167 @@ fast process, where the trim point puts state 0 at code 31 and the rest spread o
 
 `make crossings` runs the trim and trim_range benches with the process against the passives:
 ss with best-case passives and ff with worst-case passives, each at both ends of the supply at
-its own temperature. Schematic, landed sizes:
+its own temperature. Extracted core and the landed sizes of Drawn core:
 
 | Corner | RMS error | Drift | Rails | Trim range | Loss | Amplitude error | S11 |
 |---|---|---|---|---|---|---|---|
-| ss, bcs, 1.08 V, -40 C | 2.25 deg | 1.39 deg | 28 | 8.23 deg | 12.2 dB | 0.84 dB | -6.21 dB |
-| ss, bcs, 1.32 V, -40 C | 1.62 deg | 1.83 deg | 28 | 9.99 deg | 11.4 dB | 0.80 dB | -6.25 dB |
-| ff, wcs, 1.08 V, 85 C | 1.64 deg | 1.60 deg | 27 | 7.92 deg | 14.1 dB | 1.27 dB | -6.00 dB |
-| ff, wcs, 1.32 V, 85 C | 1.45 deg | 1.21 deg | 27 | 9.25 deg | 13.3 dB | 1.17 dB | -6.08 dB |
+| ss, bcs, 1.08 V, -40 C | 3.34 deg | 0.92 deg | 38 | 5.51 deg | 14.8 dB | 0.75 dB | -5.40 dB |
+| ss, bcs, 1.32 V, -40 C | 2.23 deg | 1.22 deg | 38 | 6.85 deg | 13.3 dB | 0.69 dB | -5.69 dB |
+| ff, wcs, 1.08 V, 85 C | 2.16 deg | 1.29 deg | 43 | 5.75 deg | 16.3 dB | 1.20 dB | -4.85 dB |
+| ff, wcs, 1.32 V, 85 C | 2.06 deg | 1.21 deg | 43 | 6.75 deg | 15.5 dB | 1.12 dB | -5.05 dB |
 
-Every binding row holds there. S11 reads -5.9986 dB at ff, worst-case passives, 1.08 V and 85 C,
-which misses the -6 dB stretch row by 0.002 dB, and the rail codes are 27 to 28 because MOS and
-MIM now pull the bits apart. Both are recorded here and not mended, because the stretch row
-gates nothing and the rails are the open item above.
+Every binding row holds there. The error target of 2.5 deg is missed at ss with best-case
+passives, 1.08 V and -40 C (3.34 deg), where the MIM and the MOS pull the bits apart and 38
+states sit at a rail code, and S11 misses the -6 dB stretch row as it does at the named corners.
+Both are recorded here and not mended, because the stretch rows gate nothing and the rails are
+the open item above. On the schematic landing, before the layout, the same run gave 2.25 deg at
+worst and S11 of -5.9986 dB at worst.
+
+## Drawn core
+
+rf_core (the SPDT, the trim bias and the state5 driver) is drawn by `layout/rf_core.tcl` from the
+kit's Magic generators, one file a block (`layout/spdt.tcl`, `layout/switch_driver.tcl`,
+`layout/trim_bias.tcl`). The SPDT lies on top with the common node on its axis and the minus arm
+drawn as the plus arm mirrored, the driver sits under the SPDT's gate pads and the trim bias
+below it, 254 x 373 um in all. The series switch is five generator devices of 50 fingers
+(2 um each) a arm, every DC block two 28.81 um cap_cmim units (2.499 pF against 2.500 pF for the
+single 40.77 um block it replaces, by the kit's model), and the rppd string one column of 7.2 um
+slots with a dummy at each end.
+
+`make layout` writes the GDS and adds the implant marks that Magic leaves off the poly
+resistors, `make extract` extracts it and merges the fingers, `make drc-magic` runs Magic's full
+rules. KLayout's deck and netgen's LVS run through `signoff run signoff/rf_core.toml`, which
+passed: no DRC violation, 194 devices and 11 ports matched, and the DC block drawn at half its
+area fails LVS.
+
+**Capacitance with negative values.** Extracted with hierarchy, Magic corrects each cell's
+substrate capacitance for the shapes drawn over it in the parent with negative capacitors, and
+on this layout they came out too large: -41 fF in all from out to ground, 16 to 22 fF on the
+islands against 35 fF flat. The layout is now flattened before it is extracted, which gives
+6.1 fF on out and 35.5 fF on each island and keeps each finger's own share of the diffusion.
+
+**Resistor bodies without a DC path.** Magic gives each poly resistor's body a node of its own
+that only capacitors touch, and the first extracted chain stopped on "singular matrix" at
+those 42 nodes. The merge reads each body from Magic's .ext file and shares its capacitors half
+to each end of its resistor.
+
+**Junction areas (finding 15).** Magic's flat netlist of the hierarchical extraction carried
+650 of the core's 746 fingers at as = 0. For the series array alone (five devices of w 2 nf 50)
+199 of 250 fingers were at 0, and the kit's wrapper then simulated 227.5 and 224.1 um2 of
+junction on the two terminals against 98.0 and 95.0 um2 drawn. The flattened extraction gives
+every finger its own share, and the merged netlist carries w = 500 um, ng = 250, as = 95 um2 and
+ad = 98 um2 on each series switch, the drawn diffusion exactly.
+
+**Probe names (finding 14).** Each bench that probes the core now takes the names of the tap
+and the islands from the netlist it simulates, and `trim_range` became a command bench that runs
+`benches/trim_range.sp` with those names put in. Before the layout key was committed, both ran at
+typical with and without `--schematic`, on the first extraction and the sizes of the schematic
+landing: `trim` gave 0.30 deg (schematic) and 2.00 deg (extracted), `trim_range` 8.16 and
+5.94 deg, with the tap and island voltages printed on both netlists.
+
+**Probed nets came back as ports.** The tap and the four islands are labelled in the top cell,
+and Magic's GDS reader made those labels ports of the extracted subcircuit. The merge keeps the
+schematic's ports, in its order, and leaves the others as named inner nets.
+
+**Magic's DRC on the GDS.** Read back from GDS, every cap_cmim unit showed MIM.e on all four
+edges against its own top plate (32 errors), which the kit's KLayout deck does not flag.
+`make drc-magic` checks the database that `make layout` saved, with drc(full), and finds none.
+
+**Coupling across the series switch.** Each island pair of the off arm carries 171 fF to the
+other island, 158 fF of it between the generator's source and drain strips (0.63 fF a 2 um
+finger) and the rest between the buses. It adds to the switch's off capacitance, which detunes
+the common node and takes trim range: at typical with the 45 pH coil the stage alone gives
+6.98 deg and 6.74 dB of loss, and 8.38 deg and 5.87 dB with that coupling removed from the
+netlist. The coupling scales with the total width of the switch, not with its finger count, so
+it was kept and the chain was retuned around it.
+
+**Common-node coil.** The 58 pH coil was set for the schematic's capacitance on out. On the
+extracted core the range of the stage alone peaks near 45 pH:
+
+| Coil | typical range | typical loss | slow range | slow loss |
+|---|---|---|---|---|
+| 36 pH | 4.74 deg | 8.46 dB | 4.48 deg | 8.49 dB |
+| 41 pH | 6.44 deg | 7.07 dB | 5.90 deg | 7.26 dB |
+| 44 pH | 6.92 deg | 6.76 dB | 6.19 deg | 7.07 dB |
+| 46 pH | 6.97 deg | 6.74 dB | 6.14 deg | 7.12 dB |
+| 48 pH | 6.84 deg | 6.84 dB | 5.95 deg | 7.27 dB |
+| 53 pH | 6.06 deg | 7.38 dB | 5.15 deg | 7.89 dB |
+| 58 pH | 5.13 deg | 8.07 dB | 4.32 deg | 8.61 dB |
+
+The lesser range of the two states and the loss of state 0 at code 0, from the `core_trim_range`
+deck of `signoff/rf_core.toml` with the coil changed in its run folder, extracted core. The coil
+is now 45 pH. The schematic core, which has less on out, is off resonance with it (4.19 deg at
+typical and 3.67 deg at hot_low_supply for the stage alone), so from here on the schematic no
+longer stands for the design.
+
+**Bits recentred on the extracted core.** Put back in the chain, the first extraction (with
+hierarchy, 58 pH) moved every bit's step: untrimmed error at typical 5.65 deg RMS (12.1 deg peak), 40 states at a rail code,
+and 5.89 and 7.41 deg after trim at slow and cold_high_supply, over the 5 deg limit. The five
+bits were resized with the same design script and least-squares fit as before, on the
+extracted core. Three runs were made. The first two fitted against the extraction with
+hierarchy (58 pH, then 53 pH) and gave 3.58 and 3.03 deg at worst, but that extraction's
+capacitance was wrong, as above. The third, on the flat extraction with 45 pH, landed (sizes in
+`design/phase_shifter.spice`): untrimmed 2.01 deg RMS and 4.46 deg peak at typical, and 2.89 deg
+at worst after trim (hot_low_supply), which the sign-off run confirms to the second decimal.
+
+### Drift on the extracted core
+
+`make drift` on the landed sizes, extracted core:
+
+Step change of each bit, alone / in the chain (deg)
+| Process | Change | 5.625 deg | 11.25 deg | 22.5 deg | 45 deg | 90 deg | 180 deg | Chain drift RMS |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.08 V | +0.50 / +0.43 | +0.31 / +0.18 | +0.22 / +0.06 | -0.12 / +0.18 | +0.27 / -0.09 | -0.04 / -0.05 | 0.60 |
+| typical | 1.32 V | -0.33 / -0.31 | -0.19 / -0.12 | -0.13 / -0.02 | +0.15 / -0.09 | -0.17 / +0.05 | +0.03 / +0.03 | 0.40 |
+| typical | -40 C | -0.24 / -0.31 | -0.11 / -0.16 | -0.26 / -0.37 | -0.06 / -0.73 | -0.04 / +0.17 | +0.02 / +0.03 | 0.61 |
+| typical | 85 C | +0.32 / +0.40 | +0.17 / +0.25 | +0.37 / +0.57 | +0.16 / +1.03 | +0.02 / -0.29 | -0.03 / -0.04 | 0.86 |
+| slow | 1.08 V | +0.61 / +0.55 | +0.39 / +0.24 | +0.31 / +0.13 | +0.14 / +0.47 | +0.37 / +0.17 | -0.04 / -0.06 | 0.64 |
+| slow | 1.32 V | -0.40 / -0.39 | -0.24 / -0.16 | -0.18 / -0.07 | +0.03 / -0.28 | -0.22 / -0.13 | +0.03 / +0.04 | 0.36 |
+| slow | -40 C | -0.25 / -0.32 | -0.13 / -0.24 | -0.32 / -0.64 | -0.19 / -1.15 | -0.04 / +0.34 | +0.02 / +0.02 | 1.02 |
+| slow | 85 C | +0.34 / +0.40 | +0.19 / +0.33 | +0.44 / +0.88 | +0.34 / +1.49 | +0.02 / -0.47 | -0.03 / -0.03 | 1.39 |
+| fast | 1.08 V | +0.39 / +0.31 | +0.23 / +0.13 | +0.15 / +0.04 | -0.12 / +0.05 | +0.19 / -0.15 | -0.04 / -0.04 | 0.79 |
+| fast | 1.32 V | -0.26 / -0.22 | -0.15 / -0.08 | -0.09 / -0.01 | +0.11 / -0.00 | -0.13 / +0.09 | +0.03 / +0.03 | 0.62 |
+| fast | -40 C | -0.26 / -0.32 | -0.12 / -0.09 | -0.23 / -0.16 | -0.02 / -0.36 | -0.07 / -0.07 | +0.03 / +0.03 | 0.41 |
+| fast | 85 C | +0.32 / +0.40 | +0.17 / +0.17 | +0.32 / +0.30 | +0.12 / +0.58 | +0.03 / -0.02 | -0.04 / -0.04 | 0.54 |
+
+No bit's step moves by more than 0.61 deg alone (the 5.625-degree bit at 1.08 V on the slow
+process) or 1.49 deg in the chain (the 45-degree bit at 85 C on the slow process), close to the
+schematic landing's 0.86 and 1.34 deg.
+
+### Schematic against extracted
+
+Schematic: the last landing before the layout (58 pH, earlier bit sizes, estimated wire loads of
+3 fF on out and 53 fF on each island), rerun with `signoff sim signoff/phase_shifter.toml trim
+trim_range --samples 0` on that commit at five corners. Extracted: this landing, from the
+sign-off run.
+
+| Figure | Netlist | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|---|
+| Trim range, plus / minus state | schematic | 8.87 / 8.90 | 7.28 / 7.29 | 10.30 / 10.35 | 8.54 / 8.55 | 8.64 / 8.69 |
+| | extracted | 6.21 / 6.23 | 5.39 / 5.40 | 6.96 / 6.98 | 6.36 / 6.38 | 5.74 / 5.76 |
+| Worst-state loss (dB) | schematic | 12.4 | 13.9 | 12.0 | 12.7 | 12.5 |
+| | extracted | 14.6 | 16.1 | 13.9 | 14.8 | 14.9 |
+| Untrimmed error at the trim point, code 16 (deg RMS) | schematic | 2.23 | 6.42 | 7.11 | 6.42 | 7.11 |
+| | extracted | 2.01 | 6.14 | 6.46 | 6.14 | 6.46 |
+| States at a rail code at the trim point | schematic | 1 | 17 | 25 | 17 | 25 |
+| | extracted | 6 | 35 | 42 | 35 | 42 |
+| RMS phase error after trim (deg) | schematic | 0.09 | 1.52 | 0.77 | 2.31 | 2.17 |
+| | extracted | 0.18 | 2.08 | 1.86 | 2.31 | 2.89 |
+| S11, worst state (dB) | schematic | -6.26 | -6.07 | -6.06 | -6.43 | -6.08 |
+| | extracted | -5.26 | -5.07 | -5.24 | -5.47 | -5.12 |
+
+The untrimmed error and the rail codes at cold_high_supply and hot_low_supply are those of the
+slow and fast trim points, where their codes are picked.
+
+Capacitance to ground and to other nets, from the merged extraction (`make extract`), both arms
+alike to 0.2 fF:
+
+| Net | Schematic estimate | Extracted, to ground | Extracted, to other nets |
+|---|---|---|---|
+| out (common node) | 3 fF | 6.1 fF | 15.6 fF |
+| each island | 53 fF | 35.5 fF | 203 fF, of which 171 fF to the other island |
+| in_plus, in_minus | none | 51.0 fF | 12.9 fF |
+| tap | none | 0.5 fF | 8.6 fF |
 
 ## Benches
 
@@ -310,11 +462,13 @@ and vntol 1e-10, which brings that sample to 1e-5 uV.
 
 ## Run time
 
-One chain point (an operating point and one .sp point with `alter` on the pins) takes 0.18 s at
-typical and 0.67 s at slow, where most operating points start with gmin stepping (corner deck of
-the trim bench, 64 points, one thread, landed sizes). Before the resize they took 0.23 and
-0.48 s. A stage point with six ports takes about 0.3 s. One trim run holds 136 points, with the
-stage decks at the corner's own supply and temperature. The whole `signoff run` of
-signoff/phase_shifter.toml at five corners and 40 mismatch samples took 12 minutes of wall time
-on 8 cores (61 minutes of CPU), of which the spec check took 11 minutes and the planted fault
-48 s.
+One chain point (an operating point and one .sp point with `alter` on the pins) takes 0.27 s at
+typical and 0.67 s at slow on the extracted core, against 0.24 and 0.73 s on the schematic of the
+last landing (corner deck of the trim bench, 64 points, one thread, both timed in the same way,
+two decks at a time). The merged netlist holds 150 transistors and 1109 capacitors. Magic's
+extraction as it comes, one device a finger, puts 746 transistors in the core. For the first
+series array extracted alone and put into the schematic core, a `trim_range` point took 1.13 s
+with one device a finger, 0.27 s merged and 0.32 s on the schematic (typical, finding 16).
+`make signoff` (layout, extraction and both configurations) took
+14 minutes on 8 cores, of which the spec check of signoff/phase_shifter.toml took 12 minutes and
+its planted fault 67 s.
