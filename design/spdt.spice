@@ -4,7 +4,7 @@
 * plus arm
 xsh_plus in_plus g_sh_plus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 6.6 ohm grounds the unused balun output
 xcin_plus in_plus isl_plus_a cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units, large beside the junction behind it
-xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 8.5 deg of trim at slow for 4.9 dB of stage loss, 800 um costs 6 dB
+xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 6.2 deg of trim at slow for 7.1 dB of stage loss as extracted (8.5 deg and 4.9 dB on the schematic)
 xcout_plus out isl_plus_b cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units
 
 * minus arm

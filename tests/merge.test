@@ -171,7 +171,7 @@ test merge-4.1 {a resistor body left to capacitors alone is refused} -body {
 } -match glob -result {MERGE FINGERS: 1 nodes touch only capacitors: a_n6810_2600#}
 
 test merge-4.2 {the body's capacitors go half to each end of its resistor} -body {
-    lsearch -all -inline [split [lindex [merge_fingers::merged_netlist [CasePath body_flat.spice] feed "" [CasePath body_flat.ext]] 0] \n] C*
+    lsearch -all -inline [split [lindex [merge_fingers::merged_netlist [CasePath body_flat.spice] feed "" [CasePath body_flat_records.txt]] 0] \n] C*
 } -result {{C0_1 bias island 4e-17} {C1_1 island vss 6e-16} {C1_2 bias vss 6e-16} {C2 island vss 2.0f}}
 
 # Flat netlist
