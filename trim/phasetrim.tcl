@@ -31,5 +31,8 @@ source [file join $phasetrim::directory touchstone.tcl]
 source [file join $phasetrim::directory pick.tcl]
 source [file join $phasetrim::directory codes.tcl]
 source [file join $phasetrim::directory netnames.tcl]
+source [file join $phasetrim::directory ngspice.tcl]
+source [file join $phasetrim::directory stages.tcl]
+source [file join $phasetrim::directory model_network.tcl]
 
 package provide phasetrim 1.0
