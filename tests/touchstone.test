@@ -189,15 +189,16 @@ test touchstone-4.3 {an extra frequency beyond the stated count is refused} -bod
     ReadFault $path $freqs
 } -result {refused: holds 4 data lines, but [Number of Frequencies] is 3}
 
-test touchstone-4.4 {an extra frequency that was not asked for is refused} -body {
+test touchstone-4.4 {an extra frequency beyond the asked ones is passed over} -body {
     set text [string map {"\[End\]" "30000000000 0 0 0 0 0 0 0 0\n\[End\]"
         "\[Number of Frequencies\] 3" "\[Number of Frequencies\] 4"} $good_text]
-    ReadFault [WriteText extra_counted.s2p $text] $freqs
-} -result {refused: holds 4 frequencies, but 3 were asked for}
+    set back [phasetrim::touchstone::read [WriteText extra_counted.s2p $text] $freqs]
+    list [llength $back] [expr {[LargestDifference $sparams $back] < 1e-12}]
+} -result {3 1}
 
-test touchstone-4.5 {a frequency not asked for is refused} -body {
+test touchstone-4.5 {an asked frequency that the file lacks is refused} -body {
     ReadFault $good {27e9 28.1e9 29e9}
-} -match glob -result {refused: line * frequency 28000000000 Hz was not asked for}
+} -result {refused: holds no frequency 28100000000 Hz, which was asked for}
 
 test touchstone-4.6 {a frequency listed twice is refused} -body {
     set path [WriteText twice.s2p [string map {29000000000 27000000000} $good_text]]
@@ -293,6 +294,134 @@ test touchstone-4.26 {a file that is not there is refused} -body {
 test touchstone-4.27 {an empty frequency list is refused} -body {
     phasetrim::touchstone::read $good {}
 } -returnCodes error -errorCode {PHASETRIM VALUE} -result {frequency list is empty}
+
+# Band sweep
+set sweep_freqs {26e9 27e9 28e9 29e9 30e9}
+set sweep_sparams {}
+foreach k {1 2 3 4 5} {
+    lappend sweep_sparams [list \
+        [list [expr {0.01 * $k}] [expr {-0.02 * $k}]] \
+        [list [expr {0.7 - 0.01 * $k}] [expr {-0.1 * $k}]] \
+        [list [expr {0.1 * $k}] [expr {0.7 - 0.01 * $k}]] \
+        [list [expr {-0.03 * $k}] [expr {0.015 * $k}]]]
+}
+set sweep [file join $folder sweep.s2p]
+phasetrim::touchstone::write $sweep $sweep_freqs $sweep_sparams "stage filter_22 state 0\nband 26 to 30 GHz"
+set sweep_text [ReadText $sweep]
+
+proc SweepPoints {indices} {
+    lmap i $indices {lindex $::sweep_sparams $i}
+}
+
+test touchstone-5.1 {the 28 GHz point alone is taken out of the sweep} -body {
+    set back [phasetrim::touchstone::read $sweep {28e9}]
+    list [llength $back] [expr {[LargestDifference [SweepPoints 2] $back] < 1e-12}]
+} -result {1 1}
+
+test touchstone-5.2 {several points in increasing order} -body {
+    set back [phasetrim::touchstone::read $sweep {26e9 28e9 30e9}]
+    list [llength $back] [expr {[LargestDifference [SweepPoints {0 2 4}] $back] < 1e-12}]
+} -result {3 1}
+
+test touchstone-5.3 {several points in decreasing order} -body {
+    set back [phasetrim::touchstone::read $sweep {30e9 29e9 27e9}]
+    list [llength $back] [expr {[LargestDifference [SweepPoints {4 3 1}] $back] < 1e-12}]
+} -result {3 1}
+
+test touchstone-5.4 {the whole sweep in mixed order} -body {
+    set back [phasetrim::touchstone::read $sweep {28e9 26e9 30e9 27e9 29e9}]
+    expr {[LargestDifference [SweepPoints {2 0 4 1 3}] $back] < 1e-12}
+} -result 1
+
+test touchstone-5.5 {exact values of the 28 GHz point} -body {
+    set s [lindex [phasetrim::touchstone::read $sweep {28e9}] 0]
+    lmap value [concat {*}$s] {format %.12f $value}
+} -result {0.030000000000 -0.060000000000 0.670000000000 -0.300000000000 0.300000000000 0.670000000000 -0.090000000000 0.045000000000}
+
+test touchstone-5.6 {one data line more than the stated count is refused} -body {
+    set text [string map {"\[End\]" "31000000000 0 0 0 0 0 0 0 0\n\[End\]"} $sweep_text]
+    ReadFault [WriteText sweep_more.s2p $text] {28e9}
+} -result {refused: holds 6 data lines, but [Number of Frequencies] is 5}
+
+test touchstone-5.7 {one data line fewer than the stated count is refused} -body {
+    set first [string first "\n30000000000" $sweep_text]
+    set last [string first "\n\[End\]" $sweep_text]
+    set text [string replace $sweep_text $first [expr {$last - 1}]]
+    ReadFault [WriteText sweep_fewer.s2p $text] {28e9}
+} -result {refused: holds 4 data lines, but [Number of Frequencies] is 5}
+
+test touchstone-5.8 {an asked frequency between sweep points is refused} -body {
+    ReadFault $sweep {28e9 28.5e9}
+} -result {refused: holds no frequency 28500000000 Hz, which was asked for}
+
+test touchstone-5.9 {an asked frequency outside the band is refused} -body {
+    ReadFault $sweep {31e9}
+} -result {refused: holds no frequency 31000000000 Hz, which was asked for}
+
+test touchstone-5.10 {|S| above 1 on a line not asked for is refused} -body {
+    set text [string map {"30000000000 0.05 -0.1" "30000000000 1.05 -0.1"} $sweep_text]
+    ReadFault [WriteText sweep_gain.s2p $text] {28e9}
+} -match glob -result {refused: line 13: |S11| = 1.05475116 at 30000000000 Hz is above 1*}
+
+test touchstone-5.11 {a sweep without its end is refused} -body {
+    ReadFault [WriteText sweep_no_end.s2p [string map {"\[End\]\n" ""} $sweep_text]] {28e9}
+} -result {refused: missing [End]}
+
+test touchstone-5.12 {a falling frequency is refused} -body {
+    set text [string map {"\n29000000000 " "\n27500000000 "} $sweep_text]
+    ReadFault [WriteText sweep_falling.s2p $text] {28e9}
+} -result {refused: line 12: frequency 27500000000 Hz comes after 28000000000 Hz, but frequencies must increase}
+
+test touchstone-5.13 {swapped lines of a sweep are refused} -body {
+    set lines [split $sweep_text \n]
+    set text [join [lreplace $lines 9 10 [lindex $lines 10] [lindex $lines 9]] \n]
+    ReadFault [WriteText sweep_swapped.s2p $text] {28e9}
+} -result {refused: line 11: frequency 27000000000 Hz comes after 28000000000 Hz, but frequencies must increase}
+
+test touchstone-5.14 {a repeated sweep point is refused} -body {
+    set text [string map {"\n30000000000 " "\n27000000000 "} $sweep_text]
+    ReadFault [WriteText sweep_repeated.s2p $text] {28e9}
+} -result {refused: line 13: frequency 27000000000 Hz appears twice}
+
+test touchstone-5.15 {every cut copy of the sweep is refused for the 28 GHz point} -body {
+    set size [string length $sweep_text]
+    set path [file join $folder sweep_cut.s2p]
+    set wrong {}
+    for {set offset 0} {$offset < $size} {incr offset} {
+        WriteText sweep_cut.s2p [string range $sweep_text 0 [expr {$offset - 1}]]
+        set fault [ReadFault $path {28e9}]
+        if {![string match "refused: *" $fault]} {
+            lappend wrong "$offset: $fault"
+        }
+    }
+    list $size $wrong
+} -match glob -result {* {}}
+
+test touchstone-5.16 {every shorter copy of the sweep is refused with its last line closed} -body {
+    set size [string length $sweep_text]
+    set path [file join $folder sweep_cut_closed.s2p]
+    set wrong {}
+    for {set offset 0} {$offset < $size} {incr offset} {
+        set text [string range $sweep_text 0 [expr {$offset - 1}]]
+        if {[string index $text end] ne "\n"} {
+            append text "\n"
+        }
+        if {$text eq $sweep_text} {
+            continue
+        }
+        WriteText sweep_cut_closed.s2p $text
+        set fault [ReadFault $path {28e9}]
+        if {![string match "refused: *" $fault]} {
+            lappend wrong "$offset: $fault"
+        }
+    }
+    return $wrong
+} -result {}
+
+test touchstone-5.17 {a cut after the 28 GHz line names the missing end} -body {
+    set cut [string first "\n29000000000" $sweep_text]
+    ReadFault [WriteText sweep_cut_data.s2p [string range $sweep_text 0 $cut]] {28e9}
+} -result {refused: missing [End]}
 
 removeDirectory touchstone_cases
 cleanupTests

@@ -253,13 +253,17 @@ proc phasetrim::touchstone::read {path freqs} {
     if {$line_count != $count} {
         Refuse $path "holds $line_count data lines, but \[Number of Frequencies\] is $count"
     }
-    if {$count != [llength $freqs]} {
-        Refuse $path "holds $count frequencies, but [llength $freqs] were asked for"
-    }
 
-    # Data lines
+    # Every data line, asked or not
     lassign $options scale format
-    set result [lrepeat [llength $freqs] ""]
+    if {$order eq "12_21"} {
+        set names {s11 s12 s21 s22}
+    } else {
+        set names {s11 s21 s12 s22}
+    }
+    set sweep {}
+    set matrices {}
+    set previous ""
     foreach {number tokens} $records {
         if {[llength $tokens] != 9} {
             Refuse $path "line $number: [llength $tokens] numbers, a 2-port line needs 9"
@@ -273,27 +277,19 @@ proc phasetrim::touchstone::read {path freqs} {
         # Convert with scan because expr reads a leading zero as octal
         set values [lmap token $tokens {scan $token %g}]
         set f [expr {[lindex $values 0] * $scale}]
-        set index -1
-        set i 0
-        foreach asked $freqs {
-            if {abs($f - $asked) <= $frequency_tolerance * abs($asked)} {
-                set index $i
-                break
-            }
-            incr i
-        }
-        if {$index < 0} {
-            Refuse $path "line $number: frequency [format %.12g $f] Hz was not asked for"
-        }
-        if {[lindex $result $index] ne ""} {
-            Refuse $path "line $number: frequency [format %.12g $f] Hz appears twice"
-        }
 
-        if {$order eq "12_21"} {
-            set names {s11 s12 s21 s22}
-        } else {
-            set names {s11 s21 s12 s22}
+        # Earlier lines are searched only once the sweep fails to rise, which
+        # keeps a long sweep linear and still names a repeated point.
+        if {$previous ne "" && $f <= $previous + $frequency_tolerance * abs($previous)} {
+            foreach earlier $sweep {
+                if {abs($f - $earlier) <= $frequency_tolerance * abs($earlier)} {
+                    Refuse $path "line $number: frequency [format %.12g $f] Hz appears twice"
+                }
+            }
+            Refuse $path "line $number: frequency [format %.12g $f] Hz comes after [format %.12g $previous] Hz, but frequencies must increase"
         }
+        set previous $f
+
         foreach name $names {first second} [lrange $values 1 end] {
             set value [ToComplex $format $first $second]
             set magnitude [::phasetrim::complex::abs $value]
@@ -302,7 +298,28 @@ proc phasetrim::touchstone::read {path freqs} {
             }
             set parameter($name) $value
         }
-        lset result $index [list $parameter(s11) $parameter(s21) $parameter(s12) $parameter(s22)]
+        lappend sweep $f
+        lappend matrices [list $parameter(s11) $parameter(s21) $parameter(s12) $parameter(s22)]
+    }
+
+    # Asked points, nearest line within the tolerance
+    set result {}
+    foreach asked $freqs {
+        set index -1
+        set best ""
+        set i 0
+        foreach f $sweep {
+            set distance [expr {abs($f - $asked)}]
+            if {$distance <= $frequency_tolerance * abs($asked) && ($best eq "" || $distance < $best)} {
+                set index $i
+                set best $distance
+            }
+            incr i
+        }
+        if {$index < 0} {
+            Refuse $path "holds no frequency [format %.12g $asked] Hz, which was asked for"
+        }
+        lappend result [lindex $matrices $index]
     }
     return $result
 }
