@@ -34,5 +34,6 @@ source [file join $phasetrim::directory netnames.tcl]
 source [file join $phasetrim::directory ngspice.tcl]
 source [file join $phasetrim::directory stages.tcl]
 source [file join $phasetrim::directory model_network.tcl]
+source [file join $phasetrim::directory model_cards.tcl]
 
 package provide phasetrim 1.0
