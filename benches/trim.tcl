@@ -9,6 +9,11 @@ set trim_temp 27
 set trim_vdd 1.2
 set freq 28e9
 set freqs [list $freq]
+
+# The trim-point stages and the corner chain are swept over the band, and picked
+# and judged at 28 GHz; the other points give the band figures with the same codes.
+set band {26e9 27e9 28e9 29e9 30e9}
+set band_index [lsearch -exact $band $freq]
 set chain_path [file join $root design/phase_shifter.spice]
 
 proc fail {message} {
@@ -28,9 +33,9 @@ proc magnitude_db {value} {
     return [phasetrim::db [expr {hypot($re, $im)}]]
 }
 
-# S matrix of one stage at 28 GHz, read back through its Touchstone file
+# S matrix of one stage at 28 GHz, read back out of its band file
 proc stage_two_port {sweeps key path comment} {
-    phasetrim::touchstone::write $path $::freqs [dict get $sweeps $key] $comment
+    phasetrim::touchstone::write $path $::band [dict get $sweeps $key] $comment
     return [lindex [phasetrim::touchstone::read $path [list $::freq]] 0]
 }
 
@@ -72,7 +77,7 @@ try {
     set all_codes {}
     for {set code 0} {$code < 32} {incr code} { lappend all_codes $code }
     set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
-        $trim_vdd $freqs $all_codes $tap_net]
+        $trim_vdd $band $all_codes $tap_net]
     foreach bit {0 1} {
         for {set stage 1} {$stage <= 5} {incr stage} {
             set stage_s($stage,$bit) [stage_two_port $trim_sweeps $stage,$bit \
@@ -137,17 +142,29 @@ try {
     set points {}
     for {set state 0} {$state < 64} {incr state} { lappend points [list $state [lindex $codes $state]] }
     set corner_runs [phasetrim::stages::chain_deck $dir corner $corner_header $netlist_path $chain_path \
-        $corner_vdd $points $freqs]
+        $corner_vdd $points $band]
     set chain_phase {}
     set chain_s21_db {}
     set chain_s11_db {}
     for {set state 0} {$state < 64} {incr state} {
-        set s [phasetrim::ngspice::two_port $corner_runs p$state 1 2]
+        set s [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $band_index [llength $band]]
         lappend chain_phase [phasetrim::s21_phase_deg $s]
         lappend chain_s21_db [magnitude_db [lindex $s 1]]
         lappend chain_s11_db [magnitude_db [lindex $s 0]]
     }
     set rms [phasetrim::rms_phase_error $chain_phase]
+
+    # band, codes of 28 GHz held
+    set band_rms {}
+    foreach band_freq $band {
+        set index [lsearch -exact $band $band_freq]
+        set phases {}
+        for {set state 0} {$state < 64} {incr state} {
+            lappend phases [phasetrim::s21_phase_deg \
+                [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $index [llength $band]]]
+        }
+        lappend band_rms [phasetrim::rms_phase_error $phases]
+    }
 
     # stage two-ports at the corner's own supply and temperature
     set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
@@ -212,6 +229,11 @@ try {
     puts [format "rail_codes = %d" [phasetrim::rail_codes $codes]]
     puts [format "drift_rms_deg = %.4f" [phasetrim::drift_rms $trim_point_phase $chain_phase]]
     puts [format "state0_code = %d" [lindex $codes 0]]
+    foreach band_freq $band value $band_rms {
+        if {$band_freq != $freq} {
+            puts [format "rms_phase_error_%dghz_deg = %.4f" [expr {round($band_freq / 1e9)}] $value]
+        }
+    }
     for {set bit 0} {$bit < 6} {incr bit} {
         puts [format "reference_drift_bit%d_deg = %.4f" $bit [lindex $reference_drift $bit]]
         puts [format "delay_drift_bit%d_deg = %.4f" $bit [lindex $delay_drift $bit]]
