@@ -9,12 +9,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRIM_RUN := build/signoff/phase_shifter.sim.trim/spec/trim/typical
 
-.PHONY: all trim test tcltest signoff pending clean drift crossings layout drc-magic extract picture
+.PHONY: all trim test tcltest signoff pending clean drift crossings layout drc-magic extract picture model FORCE
 
 all: trim
 
+GDS := build/layout/rf_core.gds
+EXTRACTED := build/layout/rf_core.spice
+
 # typical die trimmed on the extracted core, with its 64-state table
-trim: layout extract
+trim: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --corner typical --samples 0
 	mkdir -p build/trim
 	cp $(TRIM_RUN)/codes.csv $(TRIM_RUN)/trim_table.csv build/trim/
@@ -23,35 +26,38 @@ trim: layout extract
 	@column -s, -t < build/trim/trim_table.csv
 
 # Drawn core, rebuilt every time so that a patched script always takes effect
-layout:
+layout: $(GDS)
+
+$(GDS): FORCE
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl > build/layout/magic.log 2>&1 \
 		|| { tail -n 20 build/layout/magic.log; exit 1; }
-	$(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=build/layout/rf_core.gds
-	@echo "layout: build/layout/rf_core.gds"
+	$(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=$(GDS)
+	@echo "layout: $(GDS)"
 
-drc-magic: layout
+drc-magic: $(GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/drc_magic.tcl > build/layout/drc_magic.log 2>&1; \
 		status=$$?; grep '^drc-magic' build/layout/drc_magic.log; exit $$status
 
 # doc/rf_core.png, committed, is made here
-picture: layout
-	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/rf_core.gds -rd png=doc/rf_core.png
+picture: $(GDS)
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/rf_core.png
 
 # Core extracted flat by Magic, capacitance only, each device's fingers merged.
 # Magic's own netlist stays beside it (rf_core.raw.spice).
-extract:
-	@test -f build/layout/rf_core.gds || { echo "extract: no build/layout/rf_core.gds, run make layout"; exit 1; }
-	EXTRACT_GDS=build/layout/rf_core.gds EXTRACT_TOP=rf_core EXTRACT_OUT=build/layout/rf_core \
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/extract.tcl layout/merge_fingers.tcl design/rf_core.spice
+	EXTRACT_GDS=$(GDS) EXTRACT_TOP=rf_core EXTRACT_OUT=build/layout/rf_core \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 \
 		|| { tail -n 20 build/layout/extract.log; exit 1; }
-	$(TCLSH) layout/merge_fingers.tcl build/layout/rf_core.raw.spice build/layout/rf_core.spice rf_core \
+	$(TCLSH) layout/merge_fingers.tcl build/layout/rf_core.raw.spice $(EXTRACTED) rf_core \
 		design/rf_core.spice build/layout/rf_core.ext/rf_core.ext
 
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: layout extract
+signoff: $(EXTRACTED)
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -79,7 +85,7 @@ build/drift/%.log:
 		--corner $(word 1,$(subst -, ,$*)) $(at_$(word 2,$(subst -, ,$*))) \
 		--out build/drift/$* > $@ 2>&1
 
-drift: layout extract
+drift: $(EXTRACTED)
 	rm -rf build/drift
 	$(MAKE) -j 6 $(DRIFT_LOGS)
 	$(TCLSH) benches/drift_table.tcl $(DRIFT_LOGS:.log=) > build/drift/drift_table.md
@@ -88,10 +94,12 @@ drift: layout extract
 # Process against passives, outside CI
 CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply
 
-crossings: layout extract
+crossings: $(EXTRACTED)
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml trim trim_range --samples 0 --corner $(CROSSINGS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -56,7 +56,7 @@ foreach state 0 1
   end
 end
 
-* the larger of a and b is (a + b + |a - b|)/2, as the control language has no max
+* the lesser of a and b is (a + b - |a - b|)/2, as the control language has no min
 let lesser = (($range_plus) + ($range_minus) - mag(($range_plus) - ($range_minus)))/2
 echo "trim_range_plus_deg = $range_plus"
 echo "trim_range_minus_deg = $range_minus"
