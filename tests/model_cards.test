@@ -5,9 +5,6 @@ namespace import -force ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] trim]
 package require phasetrim
-if {[info commands phasetrim::model::read_cards] eq ""} {
-    source [file join $here .. trim model_cards.tcl]
-}
 
 set folder [makeDirectory model_cards]
 set model_directory $phasetrim::model::module_directory

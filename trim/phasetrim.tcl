@@ -35,5 +35,6 @@ source [file join $phasetrim::directory ngspice.tcl]
 source [file join $phasetrim::directory stages.tcl]
 source [file join $phasetrim::directory model_network.tcl]
 source [file join $phasetrim::directory model_cards.tcl]
+source [file join $phasetrim::directory model_fit.tcl]
 
 package provide phasetrim 1.0
