@@ -54,6 +54,31 @@ $(EXTRACTED): $(GDS) layout/extract.tcl layout/merge_fingers.tcl design/rf_core.
 	$(TCLSH) layout/merge_fingers.tcl build/layout/rf_core.raw.spice $(EXTRACTED) rf_core \
 		design/rf_core.spice build/layout/rf_core.ext/rf_core.ext
 
+# Model cards for an integrator: three trim points (tt, ss, ff at 27 C and 1.2 V) and the four
+# other corners, fitted by the model bench in its runs at the five corners
+MODEL_RUN := build/model/runs/spec/model
+MODEL_CORNERS := typical,slow,fast,cold_high_supply,hot_low_supply
+
+model: $(EXTRACTED)
+	rm -rf build/model
+	$(SIGNOFF) sim signoff/phase_shifter.toml model --samples 0 --corner $(MODEL_CORNERS) --out build/model/runs
+	cp $(MODEL_RUN)/typical/cards_trim_point.spice build/model/trim_point_tt.spice
+	cp $(MODEL_RUN)/slow/cards_trim_point.spice build/model/trim_point_ss.spice
+	cp $(MODEL_RUN)/fast/cards_trim_point.spice build/model/trim_point_ff.spice
+	for corner in slow fast cold_high_supply hot_low_supply; do \
+		cp $(MODEL_RUN)/$$corner/cards_corner.spice build/model/corner_$$corner.spice || exit 1; \
+	done
+	@# corners that share a process share its trim point, card for card
+	grep -v '^\*' $(MODEL_RUN)/slow/cards_trim_point.spice > build/model/runs/ss_a.txt
+	grep -v '^\*' $(MODEL_RUN)/cold_high_supply/cards_trim_point.spice > build/model/runs/ss_b.txt
+	grep -v '^\*' $(MODEL_RUN)/fast/cards_trim_point.spice > build/model/runs/ff_a.txt
+	grep -v '^\*' $(MODEL_RUN)/hot_low_supply/cards_trim_point.spice > build/model/runs/ff_b.txt
+	cmp build/model/runs/ss_a.txt build/model/runs/ss_b.txt
+	cmp build/model/runs/ff_a.txt build/model/runs/ff_b.txt
+	cp $(MODEL_RUN)/typical/*.osdi model/phase_shifter_model.spice build/model/
+	@echo "model cards, OSDI modules and the model chain: build/model/"
+	@ls build/model
+
 tcltest:
 	$(TCLSH) tests/all.tcl
 
