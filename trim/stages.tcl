@@ -214,6 +214,16 @@ proc phasetrim::stages::CheckFrequencies {runs run freqs} {
     }
 }
 
+# Deck written, run and read, each labelled run checked for its frequencies
+proc phasetrim::stages::RunDeck {path lines labels freqs} {
+    ::phasetrim::ngspice::write_text $path [join $lines "\n"]
+    set result [::phasetrim::ngspice::parse_runs [::phasetrim::ngspice::run $path]]
+    foreach label $labels {
+        CheckFrequencies $result $label $freqs
+    }
+    return $result
+}
+
 proc phasetrim::stages::DeckHead {title header_path netlist_path} {
     join [list $title ".include $header_path" ".include $netlist_path"] "\n"
 }
@@ -253,13 +263,7 @@ proc phasetrim::stages::stage_deck {dir name header_path netlist_path chain_path
         lappend lines [pin_alters 0 16 $vdd] $tap_options "op" "echo RUN tap" "print v(xcore.$tap_net)"
     }
     lappend lines ".endc" ".end"
-    set path [file join $dir $name.sp]
-    ::phasetrim::ngspice::write_text $path [join $lines "\n"]
-    set result [::phasetrim::ngspice::parse_runs [::phasetrim::ngspice::run $path]]
-    foreach run $runs {
-        CheckFrequencies $result [lindex $run 0] $freqs
-    }
-    return $result
+    RunDeck [file join $dir $name.sp] $lines [lmap run $runs {lindex $run 0}] $freqs
 }
 
 # S matrices of one ported stage in one run, a list over the sweep
@@ -333,11 +337,5 @@ proc phasetrim::stages::chain_deck {dir name header_path netlist_path chain_path
         lappend lines [pin_alters 0 16 $vdd] $tap_options "op" "echo RUN tap" "print v(x1.xcore.$tap_net)"
     }
     lappend lines ".endc" ".end"
-    set path [file join $dir $name.sp]
-    ::phasetrim::ngspice::write_text $path [join $lines "\n"]
-    set result [::phasetrim::ngspice::parse_runs [::phasetrim::ngspice::run $path]]
-    foreach point $points {
-        CheckFrequencies $result p[lindex $point 0] $freqs
-    }
-    return $result
+    RunDeck [file join $dir $name.sp] $lines [lmap point $points {string cat p [lindex $point 0]}] $freqs
 }
