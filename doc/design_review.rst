@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked from the
 specification and the plan alone. They reported eleven faults, each with a failing case, and
 the plan was fixed for all of them. A second review read the landed schematic and the plan for
-the layout and the model, and its findings 12 to 16, with one case on the model, are in the
-table too. Its findings on the settling and the Touchstone reader come with the parts they
-concern. The table keeps each finding with the test or run that covers it now.
-Findings 5 and 7 and the model case are covered by parts that are not built yet, and those
-parts stand in ``signoff/pending``.
+the layout and the model (findings 12 to 18, with one case on the model, M1). A third review
+read the drawn and extracted core and the plan for the model, the trim map, the settling and
+the datasheet (findings 19 to 27). The table keeps each finding with the test or run that covers
+it now. Findings 17, 20 and 25 are covered by parts that are not built yet, and those parts
+stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,17 +55,20 @@ parts stand in ``signoff/pending``.
      - A 90-degree capacitor at half value is mostly absorbed by the trim, so that fault is
        caught at one corner at best.
      - moderate
-     - The model fault instances the 90-degree stage with the 45-degree stage's capacitor,
-       a 35 deg error that no trim absorbs.
-     - Not covered yet. The model's fault entry comes with the Verilog-A model
-       (``verilog_a_model`` and ``model_fault`` in ``signoff/pending``).
+     - The model fault instances the 90-degree stage with the 45-degree stage's capacitor.
+     - The ``[[fault]]`` ``tests/faults/model_capacitor.patch`` on the row
+       ``model_rms_phase_error``. On the resized bits it is caught at one corner only: the
+       model's error after trim with the slip is 0.93, 3.17, 3.26, 3.62 and 6.07 deg (typical,
+       slow, fast, cold_high_supply, hot_low_supply), not the 35 deg that the plan expected,
+       because the 90-degree bit now switches through its bypass and the trim takes most of
+       the slip (design notes, Model).
    * - 6
      - A one-point Touchstone file cut two bytes short still holds nine numbers and parses.
      - moderate
      - Touchstone 2.0 with ``[Number of Frequencies]`` and ``[End]``. The reader also refuses
-       a frequency it did not ask for and any \|S\| above 1.
-     - ``tests/touchstone.test`` (cuts at every byte of a written file, \|S21\| above 1) and
-       ``tests/cases.test`` (the same on the committed case files).
+       a count that disagrees, an asked frequency that is absent and any \|S\| above 1.
+     - ``tests/touchstone.test`` (cuts at every byte of a written file, one point and a sweep,
+       \|S21\| above 1) and ``tests/cases.test`` (the same on the committed case files).
    * - 7
      - At ss with worst-case MIM the 90, 45 and 22.5 degree bits lag together, about 15 deg
        peak to peak at slow, more than a typical budget allows for.
@@ -162,5 +165,95 @@ parts stand in ``signoff/pending``.
      - serious
      - Two parameter sets for each corner's process, one at 27 C and 1.2 V to pick the codes,
        one at the corner to judge them.
-     - Not covered yet. The rule stands in the ``verilog_a_model`` and ``model_agreement``
-       entries of ``signoff/pending``.
+     - The ``model`` bench fits both sets in its run at every corner and prints the
+       transistor figure it compares with, held by the locked row ``model_agreement``.
+   * - 17
+     - Settling after a state5 change is 1.7 us at slow, not 40 ns, because the newly on
+       island discharges slowly and its switch has little gate drive until it does.
+     - moderate
+     - Settling is measured in phase and stated in the datasheet.
+     - Not covered yet (``settling_bench`` and ``datasheet`` in ``signoff/pending``).
+   * - 18
+     - The trim procedure's reader refuses a Touchstone file with more frequencies than it
+       asks for, so a band sweep cannot be trimmed at 28 GHz as it is.
+     - moderate
+     - The reader takes the asked frequencies out of a longer sweep and still refuses a cut
+       file, a missing ``[End]``, a count that disagrees, an absent point, frequencies that do
+       not rise, and \|S\| above 1 on any line.
+     - ``tests/touchstone.test`` 5.1 to 5.17 on a five-point sweep, among them a cut at every
+       byte with only 28 GHz asked. The ``trim`` bench writes each stage from 26 to 30 GHz
+       and reads it back at 28 GHz, and prints the RMS phase error at 26, 27, 29 and 30 GHz.
+   * - 19
+     - An exact pi fit of the 180-degree stage in state 1 (S21 at -171.8 deg) has -24.1 ohm in
+       its series branch, and the model then has gain at low frequency.
+     - serious
+     - Every element zero or positive, the fitter refusing otherwise. The stage model has an
+       ideal transformer of ratio +1 or -1 at its input, and the inversion is used where the
+       plain pi needs a negative element.
+     - ``tests/model_fit.test`` 2.1 to 2.4 (the inversion at -171.8 deg, and not for the
+       45-degree bit at -118.8 deg), 3.1 to 3.5 (refusals) and 4.1 to 4.4 (every fitted set
+       passive from 0.1 to 60 GHz, largest singular value of S at most 1).
+   * - 20
+     - Settling measured with a 28 GHz tone costs hours a run.
+     - serious
+     - Quasi-static settling: a bias-only transient, then .sp at about 20 instants with the
+       islands and gates held through bench bias tees.
+     - Not covered yet (``settling_bench`` in ``signoff/pending``).
+   * - 21
+     - OpenVAF refuses ddt() inside a condition on a voltage, so a branch that is a coil in one
+       state and a capacitor in the other does not compile.
+     - moderate
+     - Every branch is written unconditionally (r and l in series, c across them), and the
+       state and code choose only its values.
+     - ``tests/model_modules.test``: 1.1 to 1.3 compile the three modules, 1.4 shows the
+       refusal, 2.1 to 2.6 compare each module's .sp result with its card's own network at
+       every state and code within 0.01 deg (1.3e-7 deg measured).
+   * - 22
+     - One polynomial over the 32 codes misses the 180-degree stage by 0.10 deg, because the
+       graded string bends at codes 8 and 23.
+     - moderate
+     - Each element of the 180-degree model is a cubic in the code on each of the three
+       segments of the string.
+     - ``tests/model_fit.test`` 5.1 to 5.3 (a synthetic curve with kinks at 8 and 23), and the
+       ``model`` bench, which prints ``fit_residual_worst_deg`` and fails above 0.02 deg
+       (0.0008 to 0.0023 deg at the five corners).
+   * - 23
+     - A card that lacks a parameter runs in ngspice on the module's default with no message.
+     - moderate
+     - The card reader takes the parameter list from the module's source and refuses a file
+       without its end line or a card with another count.
+     - ``tests/model_cards.test`` 3.2 to 3.18, among them a cut at every line and a parameter
+       dropped from each kind of card.
+   * - 24
+     - A plan that committed the model's cards would let a bench judge stale cards, and no
+       circuit fault could move a figure of the model.
+     - serious
+     - The ``model`` bench simulates the transistor stages through ``$SIGNOFF_HEADER`` and
+       ``$SIGNOFF_NETLIST`` and fits both card sets in its run.
+     - The ``[[fault]]`` ``tests/faults/model_capacitor.patch`` on the row
+       ``model_rms_phase_error`` (see 5).
+   * - 25
+     - The trim range at the slow and fast trim points is narrower than the bits' process
+       spread there, so 35 and 42 states sit at a rail code and the RMS rows hold by
+       averaging.
+     - moderate
+     - The trim map lists, per corner, the states that cannot reach their ideal phase, and
+       the datasheet states them.
+     - Not covered yet (``trim_map`` and ``datasheet`` in ``signoff/pending``). The ``trim``
+       bench prints ``rail_codes`` at every corner.
+   * - 26
+     - Magic's own ext2spice merge writes the 500 um switch as w = 2 um with M = 250, and the
+       kit's card divides a fringe term by ng, so that form has about 30 % more drain
+       capacitance than the schematic's ng form.
+     - informational
+     - The project's merge, with ng and the drawn areas, stays.
+     - ``tests/merge.test``.
+   * - 27
+     - The stage-deck machinery lives in the trim bench, and the model bench and trim map
+       need it too.
+     - moderate
+     - Headers at other conditions, stage netlists, decks, runs and their reading are in the
+       trim package (``trim/stages.tcl``, ``trim/ngspice.tcl``).
+     - The ``trim`` and ``model`` benches call ``phasetrim::stages::measure`` and
+       ``chain_deck``. The ``trim`` bench gave the same figures, tables and Touchstone files,
+       byte for byte, before and after the move (typical).

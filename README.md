@@ -76,6 +76,23 @@ corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the cor
 | RMS phase error after trim (design target) | 2.5 deg max | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
 | Drift from the trim point (design target) | 2.0 deg max | 0 | 0.76 deg | 0.52 deg | 1.21 deg | 1.26 deg |
 | States at a rail code at the trim point (design target) | none | 6 | 35 | 42 | 35 | 42 |
+| RMS phase error after trim, Verilog-A model chain (project row) | 5.0 deg max | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0000 deg | 0.0001 deg |
+
+The model rows come from the `model` bench: cards fitted in the run to the transistor stages
+(extracted core), codes picked on the model at 27 C and 1.2 V and judged on the model chain at
+the corner, compared with the transistor stage cascade picked and judged the same way.
+
+The chain is trimmed at 28 GHz. With the same codes, the RMS phase error of the chain away from
+28 GHz is as follows (`trim` bench, extracted core, printed and gating nothing).
+
+| RMS phase error after trim, 28 GHz codes | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| 26 GHz | 9.44 deg | 9.52 deg | 9.62 deg | 9.56 deg | 11.42 deg |
+| 27 GHz | 5.41 deg | 5.18 deg | 5.69 deg | 5.32 deg | 7.22 deg |
+| 28 GHz | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
+| 29 GHz | 6.27 deg | 7.95 deg | 5.39 deg | 9.33 deg | 4.33 deg |
+| 30 GHz | 12.44 deg | 14.43 deg | 10.69 deg | 16.89 deg | 9.23 deg |
 
 | Figure (extracted core) | Limit | Result | Corner |
 |---|---|---|---|
@@ -83,7 +100,6 @@ corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the cor
 | Static supply current | 60 uA max | 48.2 uA | typical |
 | Input P1dB (stretch) | +3 dBm min | +16.3 dBm | typical |
 | Untrimmed error, every state at code 16 (design target) | 1.5 deg RMS, 3 deg peak | 2.01 deg RMS, 4.46 deg peak | typical |
-| Model against transistors | 0.5 deg max | not built yet | |
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|
@@ -92,12 +108,21 @@ corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the cor
 | LVS | match | 194 devices and 11 ports match |
 | Planted DC block at half its area | fails LVS | fails LVS |
 
-Every binding row is met at all five corners on the extracted core. The Verilog-A model is not
-built, and every part still missing is listed in `signoff/pending`, which CI prints, with the
-design targets above that are missed (the untrimmed error, the rail codes, the error target at
-hot_low_supply and S11). Against the schematic, the drawn core costs about 2 dB of stage loss and
-a third of the trim range, mostly through 171 fF of coupling across each off series switch
-(`doc/design_notes.md`, Drawn core). Both sign-off runs together took 14 minutes on 8 cores.
+The planted faults of `signoff/phase_shifter.toml` are caught: the common-node coil at ten times
+its value fails `trim_range` at every corner (0.64 to 0.91 deg), and the 90-degree stage with the
+45-degree stage's capacitor moves the model's own error to 6.07 deg at hot_low_supply against
+5.0 deg (0.93 to 3.62 deg at the other corners, because the trim takes most of that slip).
+
+Every binding row and the model's agreement with the transistors are met at all five corners on
+the extracted core, and both sign-off runs end SIGNOFF PASS. The parts of the specification still
+missing (the trim map, the settling bench and the datasheet) are listed in `signoff/pending`,
+which CI prints, with the design targets above that are missed (the untrimmed error, the rail
+codes, the error target at hot_low_supply and S11). The chain holds its phase accuracy over a
+narrow band only, as the table above shows. Against the schematic, the drawn core costs about
+2 dB of stage loss and a third of the trim range, mostly through 171 fF of coupling across each
+off series switch (`doc/design_notes.md`, Drawn core). The whole CI run (`.ci/run` on a clean
+clone with an empty HOME: the tcltest suite, layout, Magic DRC, extraction and both sign-off
+runs) took 1063 s, under 18 minutes, on 8 cores.
 
 `make drift` tabulates the drift of each bit with one of supply and temperature changed at a
 time, and `make crossings` runs the trim and trim_range benches with the process against the
@@ -106,8 +131,8 @@ passives. Both run outside CI, and their last results are in `doc/design_notes.m
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models and Magic
-set-up), Magic 8.3, KLayout, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off command of
-this machine. `signoff` judges every figure of the chain against the locked limits in
+set-up), Magic 8.3, KLayout, OpenVAF, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off
+command of this machine. `signoff` judges every figure of the chain against the locked limits in
 `signoff/phase_shifter.limits.toml`, and the drawn core in `signoff/rf_core.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -123,14 +148,49 @@ make test    # runs the tcltest suite, draws the core and checks it with Magic's
 loss in `build/trim/trim_table.csv`. CI runs `.ci/run`, which installs the Debian packages it
 uses, calls `make test`, prints `signoff/pending` and ends with the tcltest totals.
 
+## Verilog-A model
+
+Each stage has a model in `model/`, one module a kind of stage, compiled by OpenVAF and pin for
+pin the same as the transistor block, so that `model/phase_shifter_model.spice` drops into a deck
+in place of the chain.
+
+| Module | Stands for | Pins |
+|---|---|---|
+| line_stage_model | xs1, xs2 (line_stage) | rf_in rf_out bit vdd vss |
+| filter_stage_model | xs3 to xs5 (filter_stage) | rf_in rf_out bit vdd vss |
+| stage180_model | balun, rf_core and common coil, n5 to rf_out | rf_in rf_out state5 trim0..trim4 vdd vss |
+
+The state and trim inputs are DC levels against vdd/2. Each state is an ideal transformer of
+ratio +1 or -1 followed by a pi of three branches (a resistor in series with a coil, and a
+capacitor across both), fitted exactly to the stage's two-port at 28 GHz with every element zero
+or positive. The inversion is used only where the plain pi would need a negative element, which
+is the 180-degree stage's select 1 state. In the 180-degree model each element is a cubic in the
+trim code on each of the three segments of the graded string (codes 0 to 7, 8 to 22 and 23 to
+31). The model is exact at 28 GHz only. At 26 and 30 GHz the 180-degree stage is about 31 deg
+off, which is the balun's group delay, so band figures must come from the transistor stages.
+
+The cards are fitted in the sign-off run from the transistor stages at the same corner, one set
+at 27 C and 1.2 V with which the codes are picked and one at the corner with which they are
+judged (`benches/model.tcl`). `make model` runs the model bench at the five corners and writes
+the seven card sets an integrator needs to `build/model/` (trim points `trim_point_tt`,
+`trim_point_ss` and `trim_point_ff`, and `corner_slow`, `corner_fast`,
+`corner_cold_high_supply` and `corner_hot_low_supply`), with the compiled modules and the model
+chain. A card file ends with the line `* end of model cards`, and `phasetrim::model::read_cards`
+refuses a file without it or a card whose parameter count differs from its module's, because
+ngspice runs a missing parameter on its default without a message.
+
 ## Trim procedure
 
 The procedure is the Tcl package `phasetrim` in `trim/`. The `trim` bench (`benches/trim.tcl`)
-simulates each stage's two-port alone at 27 C and 1.2 V (the 180-degree stage at each of the 32
-codes in both states), writes them as Touchstone 2.0 files and reads them back, cascades them as
-T-parameters for the 64 states, and picks the codes. For every candidate code of state 0 it takes
+simulates each stage's two-port alone at 27 C and 1.2 V from 26 to 30 GHz (the 180-degree stage
+at each of the 32 codes in both states), writes them as Touchstone 2.0 files and reads the 28 GHz
+point back out of each sweep, cascades them as T-parameters for the 64 states, and picks the
+codes. For every candidate code of state 0 it takes
 the nearest code for every other state and keeps the set with the least RMS error. The whole
-chain is then simulated at the corner with those codes. The stage decks and the chain deck hold
+chain is then simulated at the corner with those codes from 26 to 30 GHz, and the RMS phase
+error with the 28 GHz codes is printed at 26, 27, 29 and 30 GHz as well. The stage decks, the
+reading of their results and the headers at other conditions are in the package
+(`trim/stages.tcl`, `trim/ngspice.tcl`), shared with the model bench. The stage decks and the chain deck hold
 the same instances in the same order, so a seeded sample is the same die in both. The bench
 checks this on the tap voltage at code 16 (within 1 uV) and checks the cascade against the chain
 (within 0.1 deg and 0.05 dB), and fails otherwise.
@@ -154,8 +214,9 @@ with and without `--schematic`.
 |---|---|
 | design/ | one subcircuit a block: line_stage, filter_stage, coil, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
 | layout/ | the drawn core (rf_core.tcl and one file a block), the extraction and finger merge, Magic's DRC, the resistor marks and the picture |
-| benches/ | trim and trim_range (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, the drift table script and the crossing corners |
-| trim/ | the trim procedure (`package require phasetrim`) |
+| benches/ | trim, model and trim_range (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, the drift table script and the crossing corners |
+| trim/ | the trim procedure (`package require phasetrim`), the stage decks, and the model's fitter and card files |
+| model/ | the Verilog-A stage models and the model chain |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the design review table and the picture of the core |

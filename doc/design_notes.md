@@ -430,6 +430,76 @@ alike to 0.2 fF:
 | in_plus, in_minus | none | 51.0 fF | 12.9 fF |
 | tap | none | 0.5 fF | 8.6 fF |
 
+## Model
+
+Each stage has a Verilog-A model (`model/`), one module a kind of stage, compiled by OpenVAF and
+pin for pin the same as the transistor block. A state is an ideal transformer of ratio +1 or -1
+followed by a pi of three branches, each branch a resistor in series with a coil and a capacitor
+across both. The values are fitted exactly to the stage's two-port at 28 GHz
+(`trim/model_fit.tcl`), and the 180-degree model carries each element as a cubic in the trim code
+on each segment of the string. The `model` bench simulates the transistor stages at 27 C and
+1.2 V and at the corner, fits both card sets in its run, picks the codes on the model's own
+stages with the trim-point cards and judges them on the model chain with the corner cards.
+
+**Inversion where the plan put it.** The plan wrote the balun's inversion wherever a state lags
+by more than 90 deg. The 45-degree bit in its delay state lags by 118.8 deg (typical), and behind
+an inversion its series branch needs a negative conductance (-4.5 mS), while the plain pi fits
+with every element positive. The fitter now tries the plain pi first and takes the inversion only
+where a branch would otherwise be negative. In all seven card sets of `make model` only the
+180-degree stage's select 1 state (S21 near -172 deg) takes it.
+
+**Quadratic segments too close to the limit.** A quadratic per segment of the trim code left a
+worst residual of 0.011 deg at typical, half the 0.02 deg allowed, and a straight line per
+segment 0.13 deg (typical stage files, checked in a throwaway script before the fitter was
+written). A cubic per segment gives 0.0008 to 0.0023 deg at the five corners (`make model`).
+
+**One-point sweeps in ngspice.** With the stage decks printing indexed points for the band
+sweep, a one-point `sp` failed with "indexing a scalar", because ngspice keeps a one-point
+analysis as scalars. Points are printed by index only where a sweep has more than one. A
+`sp lin 2` gave one point in the module tests, which sweep three.
+
+**OpenVAF targets the host.** OpenVAF compiles for the processor it runs on unless told
+otherwise, the same hazard as `-march=native`, so `phasetrim::model::compile` passes
+`--target_cpu generic`.
+
+**The model fault is weaker than planned.** The 90-degree stage instanced with the 45-degree
+stage's capacitor was planned as a 35 deg bit error. On the resized bits the 90-degree stage
+switches through its bypass with small shunt arms, so the slip moves its step by 3.4 deg in the
+chain at code 16 and the trim takes most of it. The model's error after trim with the slip is
+0.93, 3.17, 3.26, 3.62 and 6.07 deg at typical, slow, fast, cold_high_supply and
+hot_low_supply, so the fault fails its 5.0 deg row at hot_low_supply alone, by about 1 deg. We
+keep it as the slip it is and do not weaken the design to make it louder.
+
+### Model against transistors
+
+`make model`, five corners, extracted core and schematic stages, transistor stages fitted in
+the run. The transistor figure picks the codes on the trim-point cascade of the transistor stages
+and judges them on the corner cascade.
+
+| Figure | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| Model RMS phase error after trim (deg) | 0.1785 | 2.0790 | 1.8579 | 2.3143 | 2.8892 |
+| Transistor cascade, same method (deg) | 0.1785 | 2.0790 | 1.8579 | 2.3143 | 2.8891 |
+| Difference (deg, limit 0.5) | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0001 |
+| Worst fit residual at 28 GHz (deg) | 0.0012 | 0.0008 | 0.0023 | 0.0008 | 0.0017 |
+| Worst stage error at 26 GHz (deg) | 31.8 | 32.4 | 30.1 | 32.4 | 30.1 |
+| Worst stage error at 30 GHz (deg) | 29.9 | 29.0 | 30.2 | 29.0 | 30.2 |
+
+The model picks the same 64 codes as the transistors at every corner. Away from 28 GHz the
+model is not exact: the 180-degree stage's error at 26 and 30 GHz is the balun's group delay,
+about 31 deg in both of its states, while the other stages stay within 1.9 deg. Because that
+delay is common to both states it barely moves the relative phase, but the model must not be
+used for band figures, which come from the transistor stage files.
+
+### Band
+
+The trim bench sweeps the trim-point stages and the corner chain from 26 to 30 GHz and keeps
+the 28 GHz codes. At typical (extracted core) the RMS phase error after trim is 9.44, 5.41,
+6.27 and 12.44 deg at 26, 27, 29 and 30 GHz, against 0.18 deg at 28 GHz, so the chain as sized
+holds its phase accuracy over a narrow band only. The sweep adds 5.7 s of CPU to a trim run at
+typical (47.3 s to 53.0 s), and the 28 GHz figures, tables and stage files are the same to the
+byte as before.
+
 ## Benches
 
 **ngspice .sp with many ports.** The first trim bench measured all six stages in one .sp
@@ -472,3 +542,10 @@ with one device a finger, 0.27 s merged and 0.32 s on the schematic (typical, fi
 `make signoff` (layout, extraction and both configurations) took
 14 minutes on 8 cores, of which the spec check of signoff/phase_shifter.toml took 12 minutes and
 its planted fault 67 s.
+
+With the band sweep and the model bench, `.ci/run` on a clean clone with an empty HOME took
+1063 s on 8 cores, of which the spec check of signoff/phase_shifter.toml took 839 s and its two
+planted faults 144 s. The model bench takes 25 s at typical, where the corner is its own trim
+point, and 30 to 60 s at the other corners (two transistor stage sets of 66 runs at three
+frequencies, 15 s of CPU for the deck of stages 4 to 6, and under 2 s for the model decks).
+`make model` (five corners in parallel) took 2 minutes.
