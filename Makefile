@@ -124,6 +124,45 @@ crossings: $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml trim trim_range --samples 0 --corner $(CROSSINGS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
 
+# Every state at every code at the five corners, with its misses, outside CI
+.PHONY: trim-map
+trim-map: $(EXTRACTED)
+	mkdir -p build/trim_map
+	$(SIGNOFF) sim benches/trim_map.toml trim_map --samples 0 \
+		--corner typical,slow,fast,cold_high_supply,hot_low_supply -j 3 --out build/trim_map/runs
+	$(TCLSH) benches/trim_map_summary.tcl build/trim_map/runs build/trim_map/summary.md
+	@cat build/trim_map/summary.md
+
+# Joint sizing of the five phase bits from the chain's sizes, outside CI.
+# SIZING_ARGS can name another start (-start FILE) and folder (-out FOLDER).
+.PHONY: sizing
+sizing: $(EXTRACTED)
+	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)
+
+# Runs behind the datasheet's curves, outside CI: the trim bench at the five corners and the
+# settling bench at its two, both on the extracted core
+.PHONY: datasheet-runs
+datasheet-runs: $(EXTRACTED)
+	$(SIGNOFF) sim signoff/phase_shifter.toml trim --samples 0 --corner $(MODEL_CORNERS) -j 3 \
+		--out build/datasheet/trim
+	$(SIGNOFF) sim signoff/phase_shifter.toml settling --samples 0 --corner slow,hot_low_supply -j 2 \
+		--out build/datasheet/settling
+
+# Datasheet curves (doc/datasheet_*.png, committed) from datasheet-runs and trim-map
+.PHONY: plots
+plots:
+	@command -v gnuplot >/dev/null || { \
+		echo "plots: gnuplot is missing; on Debian install it with 'apt-get install gnuplot-nox'" >&2; exit 1; }
+	$(TCLSH) doc/plot_data.tcl build/datasheet/trim build/trim_map/runs build/datasheet/settling build/plots
+	gnuplot -e "data='build/plots'; out='doc'" doc/plots.gp
+	@ls doc/datasheet_*.png
+
+# The settling bench's quasi-static phase against a 28 GHz tone through the stage, at slow, outside CI
+.PHONY: settling-tone
+settling-tone: $(EXTRACTED)
+	$(SIGNOFF) sim benches/settling_tone.toml settling_tone --corner slow --samples 0 -j 1 \
+		--out build/settling_tone
+
 FORCE:
 
 clean:

@@ -17,63 +17,8 @@ set residual_limit_deg 0.02
 set identity_limit_deg 0.01
 set pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4}
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc env_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-# Matrices of every stage key at one point of the sweep
-proc at_point {sweeps index} {
-    set result [dict create]
-    dict for {key sweep} $sweeps {
-        dict set result $key [lindex $sweep $index]
-    }
-    return $result
-}
-
-proc codes_list {} {
-    set codes {}
-    for {set code 0} {$code < 32} {incr code} { lappend codes $code }
-    return $codes
-}
-
-# Cascade of one state at one code from a dict of stage matrices
-proc cascade_state {matrices state code} {
-    set chain {}
-    for {set stage 1} {$stage <= 5} {incr stage} {
-        lappend chain [dict get $matrices $stage,[expr {($state >> ($stage - 1)) & 1}]]
-    }
-    lappend chain [dict get $matrices 6,[expr {($state >> 5) & 1}],$code]
-    return [phasetrim::cascade $chain]
-}
-
-# Codes picked on the cascade of the 64 states
-proc pick_codes {matrices} {
-    set phases [dict create]
-    for {set state 0} {$state < 64} {incr state} {
-        set row {}
-        foreach code [codes_list] {
-            lappend row [phasetrim::s21_phase_deg [cascade_state $matrices $state $code]]
-        }
-        dict set phases $state [phasetrim::unwrap $row]
-    }
-    dict get [phasetrim::pick $phases] codes
-}
-
-proc cascade_phases {matrices codes} {
-    set phases {}
-    for {set state 0} {$state < 64} {incr state} {
-        lappend phases [phasetrim::s21_phase_deg [cascade_state $matrices $state [lindex $codes $state]]]
-    }
-    return $phases
-}
+interp alias {} fail {} phasetrim::bench::fail model
+interp alias {} env_value {} phasetrim::bench::env_value model
 
 # Model decks
 proc pin_sources {vdd} {
@@ -167,22 +112,22 @@ try {
     set trim_header [file join $dir trim_header.spice]
     phasetrim::ngspice::write_text $trim_header $trim_text
     set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
-        $trim_vdd $freqs [codes_list]]
+        $trim_vdd $freqs [phasetrim::codes]]
 
     # The typical corner is its own trim point, so its stages are not simulated twice.
     if {$trim_text eq $corner_text && $corner_vdd == $trim_vdd} {
         set corner_sweeps $trim_sweeps
     } else {
         set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
-            $corner_vdd $freqs [codes_list]]
+            $corner_vdd $freqs [phasetrim::codes]]
     }
-    set trim_matrices [at_point $trim_sweeps $freq_index]
-    set corner_matrices [at_point $corner_sweeps $freq_index]
+    set trim_matrices [phasetrim::at_point $trim_sweeps $freq_index]
+    set corner_matrices [phasetrim::at_point $corner_sweeps $freq_index]
 
     # transistor figure
-    set transistor_codes [pick_codes $trim_matrices]
+    set transistor_codes [phasetrim::pick_codes $trim_matrices]
     phasetrim::write_codes [file join $dir transistor_codes.csv] $transistor_codes
-    set transistor_rms [phasetrim::rms_phase_error [cascade_phases $corner_matrices $transistor_codes]]
+    set transistor_rms [phasetrim::rms_phase_error [phasetrim::cascade_phases $corner_matrices $transistor_codes]]
 
     # cards, read back before use
     set residual 0.0
@@ -195,15 +140,15 @@ try {
         set cards($set_name) [phasetrim::model::read_cards $path $modules]
         set residual [expr {max($residual, [phasetrim::model::phase_error $cards($set_name) $matrices $freq])}]
     }
-    set band_26 [phasetrim::model::phase_error $cards(trim_point) [at_point $trim_sweeps 0] [lindex $freqs 0]]
-    set band_30 [phasetrim::model::phase_error $cards(trim_point) [at_point $trim_sweeps 2] [lindex $freqs 2]]
+    set band_26 [phasetrim::model::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 0] [lindex $freqs 0]]
+    set band_30 [phasetrim::model::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 2] [lindex $freqs 2]]
 
     # model stages with the trim-point cards
     set cards_path [file join $dir cards_trim_point.spice]
     set low_runs [model_stages model_stages_low $cards_path {1 2 3} {{bit0 0 0} {bit1 63 0}} $trim_vdd]
     set runs {}
     foreach select {0 1} {
-        foreach code [codes_list] {
+        foreach code [phasetrim::codes] {
             lappend runs [list s${select}c$code [expr {$select ? 63 : 0}] $code]
         }
     }
@@ -217,13 +162,13 @@ try {
         foreach stage {4 5} ports {{1 2} {3 4}} {
             dict set model_matrices $stage,$bit [phasetrim::ngspice::two_port $high_runs s${bit}c0 {*}$ports]
         }
-        foreach code [codes_list] {
+        foreach code [phasetrim::codes] {
             dict set model_matrices 6,$bit,$code [phasetrim::ngspice::two_port $high_runs s${bit}c$code 5 6]
         }
     }
     set identity [phasetrim::model::phase_error $cards(trim_point) $model_matrices $freq]
 
-    set model_codes [pick_codes $model_matrices]
+    set model_codes [phasetrim::pick_codes $model_matrices]
     phasetrim::write_codes [file join $dir model_codes.csv] $model_codes
     set code_differences 0
     foreach model_code $model_codes transistor_code $transistor_codes {

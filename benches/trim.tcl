@@ -16,17 +16,8 @@ set band {26e9 27e9 28e9 29e9 30e9}
 set band_index [lsearch -exact $band $freq]
 set chain_path [file join $root design/phase_shifter.spice]
 
-proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
-}
-
-proc env_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
+interp alias {} fail {} phasetrim::bench::fail trim
+interp alias {} env_value {} phasetrim::bench::env_value trim
 
 proc magnitude_db {value} {
     lassign $value re im

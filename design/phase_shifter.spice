@@ -1,6 +1,8 @@
 * 6-bit 28 GHz phase shifter chain
 .subckt phase_shifter rf_in rf_out state0 state1 state2 state3 state4 state5
 + trim0 trim1 trim2 trim3 trim4 vdd vss
+* Bit sizes from the joint least-squares fit on the stage cascade (make sizing, benches/size_bits.tcl).
+* Restarted here, that script trades untrimmed error and drift for S11 (doc/design_notes.md).
 * switched-line bits
 xs1 rf_in n1 state0 vdd vss line_stage lval=78.38p wsw=88.64u   $ 5.625 deg, Ron 7.2 ohm near half the 14-ohm coil keeps the reference state inductive
 xs2 n1 n2 state1 vdd vss line_stage lval=81.85p wsw=159.4u   $ 11.25 deg, as xs1, Ron 4.0 ohm against 14 ohm of coil

@@ -36,5 +36,11 @@ source [file join $phasetrim::directory stages.tcl]
 source [file join $phasetrim::directory model_network.tcl]
 source [file join $phasetrim::directory model_cards.tcl]
 source [file join $phasetrim::directory model_fit.tcl]
+source [file join $phasetrim::directory cascade.tcl]
+source [file join $phasetrim::directory trim_map.tcl]
+source [file join $phasetrim::directory settling.tcl]
+source [file join $phasetrim::directory production.tcl]
+source [file join $phasetrim::directory bench.tcl]
+source [file join $phasetrim::directory sizing.tcl]
 
 package provide phasetrim 1.0

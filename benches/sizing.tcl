@@ -1,0 +1,191 @@
+#!/usr/bin/env tclsh
+# Sizing bench: two-ports of the five bits at the corner and its trim point, each size also perturbed
+
+set root [pwd]
+lappend auto_path [file join $root trim]
+package require phasetrim
+
+set trim_temp 27
+set trim_vdd 1.2
+set freqs {28e9}
+set code $phasetrim::sizing::trim_code
+set chain_path [file join $root design/phase_shifter.spice]
+
+# Three two-ports a deck keeps .sp at six ports
+set slots_per_deck 3
+
+interp alias {} fail {} phasetrim::bench::fail sizing
+interp alias {} env_value {} phasetrim::bench::env_value sizing
+
+# Instance lines of one stage between ports p<slot>_in and p<slot>_out, with its sizes
+proc two_port_lines {stage slot sizes} {
+    lassign [lindex $phasetrim::stages::stage_groups [expr {$stage - 1}]] in_net out_net names
+    set lines {}
+    foreach name $names {
+        lassign [dict get $::instances $name] nodes rest
+        set mapped {}
+        foreach node $nodes {
+            if {$node eq $in_net} {
+                lappend mapped p${slot}_in
+            } elseif {$node eq $out_net} {
+                lappend mapped p${slot}_out
+            } elseif {$node eq "vss"} {
+                lappend mapped 0
+            } else {
+                lappend mapped $node
+            }
+        }
+        set tokens {}
+        foreach token $rest {
+            if {[regexp {^([a-z]+)=} $token -> parameter] && [dict exists $sizes $name.$parameter]} {
+                set token "$parameter=[phasetrim::sizing::netlist_value $name.$parameter [dict get $sizes $name.$parameter]]"
+            }
+            lappend tokens $token
+        }
+        lappend lines "${name}_$slot [join $mapped] [join $tokens]"
+    }
+    return $lines
+}
+
+# One deck of up to three two-ports, each item {label stage sizes}, in both states at code 16
+proc run_deck {name header vdd items} {
+    set lines [list "* sizing two-ports: [join [lmap item $items {lindex $item 0}] {, }]" \
+        ".include $header" ".include $::netlist_path"]
+    set slot 0
+    foreach item $items {
+        incr slot
+        lappend lines {*}[two_port_lines [lindex $item 1] $slot [lindex $item 2]]
+    }
+    lappend lines [phasetrim::stages::pin_sources $vdd]
+    for {set slot 1} {$slot <= [llength $items]} {incr slot} {
+        set a [expr {2 * $slot - 1}]
+        set b [expr {2 * $slot}]
+        lappend lines "vp$a p${slot}_in 0 dc 0 ac 1 portnum $a z0 50"
+        lappend lines "vp$b p${slot}_out 0 dc 0 ac 1 portnum $b z0 50"
+    }
+    lappend lines ".control" "set num_threads=1"
+    foreach {run state} {bit0 0 bit1 63} {
+        lappend lines [phasetrim::stages::pin_alters $state $::code $vdd]
+        lappend lines [phasetrim::stages::sweep $::freqs] "echo RUN $run"
+        lappend lines {*}[phasetrim::stages::PrintFrequencies [llength $::freqs]]
+        for {set slot 1} {$slot <= [llength $items]} {incr slot} {
+            lappend lines {*}[phasetrim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] [llength $::freqs]]
+        }
+    }
+    lappend lines ".endc" ".end"
+    set runs [phasetrim::stages::RunDeck [file join $::dir $name.sp] $lines {bit0 bit1} $::freqs]
+
+    set result {}
+    set slot 0
+    foreach item $items {
+        incr slot
+        foreach bit {0 1} {
+            lappend result [list [lindex $item 0] [lindex $item 1] $bit \
+                [phasetrim::ngspice::two_port $runs bit$bit [expr {2 * $slot - 1}] [expr {2 * $slot}]]]
+        }
+    }
+    return $result
+}
+
+# Every two-port at one condition, as {label stage bit S}
+proc measure {condition header vdd items} {
+    set result {}
+    set deck 0
+    for {set first 0} {$first < [llength $items]} {incr first $::slots_per_deck} {
+        incr deck
+        lappend result {*}[run_deck ${condition}_$deck $header $vdd \
+            [lrange $items $first [expr {$first + $::slots_per_deck - 1}]]]
+    }
+    return $result
+}
+
+# Stage matrices keyed stage,bit of the unperturbed sizes
+proc base_matrices {two_ports} {
+    set matrices [dict create]
+    foreach entry $two_ports {
+        lassign $entry label stage bit s
+        if {$label eq "base"} {
+            dict set matrices $stage,$bit $s
+        }
+    }
+    return $matrices
+}
+
+# Main
+set dir [env_value SIGNOFF_DIR]
+set netlist_path [env_value SIGNOFF_NETLIST]
+set corner_header [env_value SIGNOFF_HEADER]
+set corner_name [env_value SIGNOFF_CORNER]
+set corner_vdd [env_value SIGNOFF_VDD]
+set corner_temp [env_value SIGNOFF_TEMP]
+if {[llength $argv] != 1} {
+    fail "usage: tclsh benches/sizing.tcl SIZE_FILE"
+}
+
+try {
+    set sizes [phasetrim::sizing::read_sizes [lindex $argv 0]]
+
+    # chain with these sizes
+    set sized_path [file join $dir phase_shifter_sized.spice]
+    phasetrim::ngspice::write_text $sized_path \
+        [phasetrim::sizing::sized_chain [phasetrim::ngspice::read_text $chain_path] $sizes]
+    lassign [phasetrim::stages::chain_instances $sized_path] ports chain
+    set instances [dict create]
+    foreach instance $chain {
+        lassign $instance name nodes rest
+        dict set instances $name [list $nodes $rest]
+    }
+
+    # base stages, then each size perturbed in its own stage
+    set items {}
+    for {set stage 1} {$stage <= 6} {incr stage} {
+        lappend items [list base $stage $sizes]
+    }
+    set factor [expr {exp($phasetrim::sizing::perturbation)}]
+    foreach name $phasetrim::sizing::names {
+        set perturbed $sizes
+        dict set perturbed $name [expr {[dict get $sizes $name] * $factor}]
+        lappend items [list $name [phasetrim::sizing::stage_of $name] $perturbed]
+    }
+
+    # corner, and the trim point unless the corner is its own
+    set trim_header [file join $dir trim_header.spice]
+    phasetrim::ngspice::write_text $trim_header \
+        [phasetrim::stages::header_at [phasetrim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
+    set measured(corner) [measure corner $corner_header $corner_vdd $items]
+    if {$corner_temp == $trim_temp && $corner_vdd == $trim_vdd} {
+        set measured(trim) $measured(corner)
+    } else {
+        set measured(trim) [measure trim $trim_header $trim_vdd $items]
+    }
+
+    # numbers for the search
+    set lines [list "# stage two-ports at 28 GHz, code 16, written by benches/sizing.tcl" \
+        "corner $corner_name" "perturbation $phasetrim::sizing::perturbation"]
+    foreach name $phasetrim::sizing::names {
+        lappend lines [format "size %s %.9g" $name [dict get $sizes $name]]
+    }
+    foreach condition {corner trim} {
+        foreach entry $measured($condition) {
+            lassign $entry label stage bit s
+            lappend lines "two_port $condition $label $stage $bit [join [concat {*}$s]]"
+        }
+    }
+    lappend lines "end"
+    phasetrim::ngspice::write_text [file join $dir sizing_stages.txt] "[join $lines \n]\n"
+
+    # figures of the unperturbed sizes
+    set corner_states [phasetrim::sizing::chain_states [base_matrices $measured(corner)]]
+    set trim_states [phasetrim::sizing::chain_states [base_matrices $measured(trim)]]
+    set figures [dict get [phasetrim::sizing::figures [dict create $corner_name \
+        [dict create corner $corner_states trim $trim_states]]] $corner_name]
+    puts [format "untrimmed_code16_rms_deg = %.4f" [dict get $figures untrimmed_rms_deg]]
+    puts [format "untrimmed_code16_peak_deg = %.4f" [dict get $figures untrimmed_peak_deg]]
+    puts [format "untrimmed_code16_spread_deg = %.4f" [dict get $figures spread_deg]]
+    puts [format "drift_code16_rms_deg = %.4f" [dict get $figures drift_rms_deg]]
+    puts [format "s11_worst_db = %.4f" [dict get $figures s11_worst_db]]
+    puts [format "insertion_loss_worst_db = %.4f" [dict get $figures loss_worst_db]]
+    puts [format "rms_amplitude_error_db = %.4f" [dict get $figures amplitude_rms_db]]
+} trap PHASETRIM message {
+    fail $message
+}

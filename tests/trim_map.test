@@ -1,0 +1,302 @@
+# Cascade over states and codes, and the trim map's error, reach, spread and model figures
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root trim]
+package require phasetrim
+
+proc NumbersMatch {expected actual} {
+    set expected [concat {*}[concat {*}$expected]]
+    set actual [concat {*}[concat {*}$actual]]
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch numbers NumbersMatch
+
+proc Refusal {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "accepted"
+    }
+    lrange [dict get $options -errorcode] 0 1
+}
+
+# Synthetic phase table. State k at code c has the phase
+#   base - k x 5.625 + offset_k + (c - 16) x slope_k
+# so with state 0 at code 16 and no offset of its own, the error of state k at
+# code c is offset_k + (c - 16) x slope_k.
+proc Table {offsets slopes {base 40.0}} {
+    set table {}
+    for {set k 0} {$k < 64} {incr k} {
+        set offset [expr {[dict exists $offsets $k] ? [dict get $offsets $k] : 0.0}]
+        set slope [expr {[dict exists $slopes $k] ? [dict get $slopes $k] : 0.25}]
+        set row {}
+        for {set c 0} {$c < 32} {incr c} {
+            lappend row [phasetrim::wrap [expr {$base - $k * 5.625 + $offset + ($c - 16) * $slope}]]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc Zeros {} {
+    lrepeat 64 [lrepeat 32 0.0]
+}
+
+proc SetPoint {table state code value} {
+    lset table $state $code $value
+    return $table
+}
+
+# Matched line of loss magnitude and phase (deg), as an S matrix
+proc Line {magnitude deg} {
+    set s21 [phasetrim::complex::polar $magnitude $deg]
+    list {0.0 0.0} $s21 $s21 {0.0 0.0}
+}
+
+# Ideal bits of 0.9 in magnitude. The 180-degree stage moves 0.25 deg a code,
+# and in select 1 lags 7.75 deg more than its step, so that states 32 to 63
+# need 31 codes more than states 0 to 31, which only state 0 at code 0 allows.
+proc IdealStages {} {
+    set matrices [dict create]
+    for {set stage 1} {$stage <= 5} {incr stage} {
+        dict set matrices $stage,0 [Line 0.9 0.0]
+        dict set matrices $stage,1 [Line 0.9 [expr {-5.625 * (1 << ($stage - 1))}]]
+    }
+    for {set code 0} {$code < 32} {incr code} {
+        dict set matrices 6,0,$code [Line 0.9 [expr {($code - 16) * 0.25}]]
+        dict set matrices 6,1,$code [Line 0.9 [expr {-187.75 + ($code - 16) * 0.25}]]
+    }
+    return $matrices
+}
+
+# Cascade and pick
+test trim_map-1.1 {phase of the cascade adds the stages' phases} -body {
+    phasetrim::s21_phase_deg [phasetrim::cascade_state [IdealStages] 3 20]
+} -match numbers -result [expr {-16.875 + 1.0}]
+
+test trim_map-1.2 {loss of six stages of 0.9} -body {
+    lindex [dict get [phasetrim::cascade_table [IdealStages]] losses] 63 31
+} -match numbers -result [expr {-6 * 20 * log10(0.9)}]
+
+test trim_map-1.3 {codes of select 1 sit 31 above those of select 0} -body {
+    phasetrim::pick_codes [IdealStages]
+} -result [concat [lrepeat 32 0] [lrepeat 32 31]]
+
+set expected {}
+for {set k 0} {$k < 64} {incr k} {
+    lappend expected [phasetrim::wrap [expr {-$k * 5.625 - 4.0}]]
+}
+test trim_map-1.4 {each state at its own code} -body {
+    phasetrim::cascade_phases [IdealStages] [concat [lrepeat 32 0] [lrepeat 32 31]]
+} -match numbers -result $expected
+
+test trim_map-1.5 {a stage missing from the dict is refused} -body {
+    Refusal {phasetrim::cascade_state [dict remove [IdealStages] 6,1,7] 40 7}
+} -result {PHASETRIM CASCADE}
+
+test trim_map-1.6 {a point beyond the sweep is refused} -body {
+    Refusal {phasetrim::at_point [dict create 1,0 [list [Line 0.9 0.0]]] 1}
+} -result {PHASETRIM CASCADE}
+
+test trim_map-1.7 {at_point takes the asked point of every sweep} -body {
+    dict get [phasetrim::at_point [dict create 1,0 [list [Line 0.9 0.0] [Line 0.5 10.0]]] 1] 1,0
+} -match numbers -result [Line 0.5 10.0]
+
+# Errors over the map
+test trim_map-2.1 {error adds k x 5.625 and takes state 0 at its code as reference} -body {
+    set errors [phasetrim::map_errors [Table {5 2.0} {}] 16]
+    list [lindex $errors 0 16] [lindex $errors 5 20] [lindex $errors 63 16]
+} -match numbers -result {0.0 3.0 0.0}
+
+test trim_map-2.2 {another code of state 0 moves every error} -body {
+    lindex [phasetrim::map_errors [Table {5 2.0} {}] 18] 5 20
+} -match numbers -result 2.5
+
+test trim_map-2.3 {error is wrapped} -body {
+    lindex [phasetrim::map_errors [Table {7 179.0} {}] 16] 7 24
+} -match numbers -result -179.0
+
+# Reach
+test trim_map-3.1 {a state wholly above zero and one wholly below are out of reach, by their nearer end} -body {
+    phasetrim::reach_misses [phasetrim::map_errors [Table {3 10.0 7 -5.0 9 3.0} {}] 16]
+} -match numbers -result {{3 6.0} {7 -1.25}}
+
+test trim_map-3.2 {a state whose error straddles zero is in reach} -body {
+    phasetrim::reach_misses [phasetrim::map_errors [Table {9 3.0 10 -3.5} {}] 16]
+} -result {}
+
+test trim_map-3.3 {reach holds across the wrap at 180 deg} -body {
+    phasetrim::reach_misses [phasetrim::map_errors [Table {11 177.0} {}] 16]
+} -match numbers -result {{11 173.0}}
+
+test trim_map-4.1 {least trim range, narrow state first} -body {
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.2 50 0.3}] 16]
+} -match numbers -result 6.2
+
+test trim_map-4.2 {least trim range, narrow state last} -body {
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.3 50 0.2}] 16]
+} -match numbers -result 6.2
+
+test trim_map-4.3 {trim range of a state that wraps is its own span} -body {
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {20 178.0} {}] 16]
+} -match numbers -result 7.75
+
+# Spread at one code
+test trim_map-5.1 {spread and RMS at code 16} -body {
+    set spread [phasetrim::code_spread [phasetrim::map_errors [Table {5 2.0 9 -3.0} {}] 16] 16]
+    list [dict get $spread rms_deg] [dict get $spread spread_deg]
+} -match numbers -result [list [expr {sqrt(13.0 / 63)}] 5.0]
+
+test trim_map-5.2 {state 0 counts at zero in the spread} -body {
+    set offsets [dict create]
+    for {set k 1} {$k < 64} {incr k} { dict set offsets $k 2.0 }
+    dict get [phasetrim::code_spread [phasetrim::map_errors [Table $offsets {}] 16] 16] spread_deg
+} -match numbers -result 2.0
+
+test trim_map-5.3 {spread is taken at the asked code, against state 0 at that code} -body {
+    set errors [phasetrim::map_errors [Table {5 2.0} {5 0.5}] 10]
+    dict get [phasetrim::code_spread $errors 20] spread_deg
+} -match numbers -result 3.0
+
+# Model against transistors
+test trim_map-6.1 {worst difference and misses, larger first} -body {
+    set model [SetPoint [SetPoint [SetPoint [Zeros] 3 4 0.9] 10 20 -0.7] 11 0 0.4]
+    set differences [phasetrim::model_differences [Zeros] $model 0.5]
+    list [dict get $differences worst_deg] {*}[dict get $differences misses]
+} -match numbers -result {0.9 {3 4 0.9} {10 20 -0.7}}
+
+test trim_map-6.2 {worst difference and misses, larger last} -body {
+    set model [SetPoint [SetPoint [SetPoint [Zeros] 3 4 0.7] 10 20 -0.9] 11 0 0.4]
+    dict get [phasetrim::model_differences [Zeros] $model 0.5] worst_deg
+} -match numbers -result 0.9
+
+test trim_map-6.3 {difference is model less transistors, wrapped} -body {
+    set transistors [SetPoint [Zeros] 2 2 179.8]
+    set model [SetPoint [Zeros] 2 2 -179.6]
+    dict get [phasetrim::model_differences $transistors $model 0.5] misses
+} -match numbers -result {{2 2 0.6}}
+
+# Refusals
+test trim_map-7.1 {a table short of a state is refused} -body {
+    Refusal {phasetrim::map_errors [lrange [Table {} {}] 0 62] 16}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.2 {a table short of a code is refused} -body {
+    set table [Table {} {}]
+    lset table 40 [lrange [lindex $table 40] 0 30]
+    Refusal {phasetrim::reach_misses $table}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.3 {a value that is not a number is refused} -body {
+    Refusal {phasetrim::least_trim_range [SetPoint [Zeros] 17 9 nan]}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.4 {a reference code off the string is refused} -body {
+    Refusal {phasetrim::map_errors [Table {} {}] 32}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.5 {a model table short of a state is refused} -body {
+    Refusal {phasetrim::model_differences [Zeros] [lrange [Zeros] 1 end] 0.5}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.6 {a garbled loss table is not written} -body {
+    set path [makeFile {} trim_map_refused.csv]
+    Refusal {phasetrim::write_map $path [Zeros] [SetPoint [Zeros] 0 0 1.2.3] [Zeros] [Zeros]}
+} -result {PHASETRIM MAP}
+
+# Files
+test trim_map-8.1 {map file has a header and one row a point} -body {
+    set path [makeFile {} trim_map.csv]
+    set errors [SetPoint [Zeros] 63 31 -1.25]
+    set losses [SetPoint [Zeros] 63 31 12.5]
+    phasetrim::write_map $path $errors $losses [SetPoint $errors 63 31 -1.5] [SetPoint $losses 63 31 12.0]
+    set lines [split [string trim [viewFile trim_map.csv]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -result {2049 state,code,phase_error_deg,loss_db,model_phase_error_deg,model_loss_db 63,31,-1.2500,12.5000,-1.5000,12.0000}
+
+test trim_map-8.2 {misses file lists reach and model misses} -body {
+    set path [makeFile {} trim_map_misses.txt]
+    phasetrim::write_misses $path {{3 6.0} {7 -1.25}} [dict create trim_point {} corner {{10 20 -0.7}}]
+    lsearch -all -inline -not [split [string trim [viewFile trim_map_misses.txt]] \n] #*
+} -result {{out_of_reach 3 6.0000} {out_of_reach 7 -1.2500} {model_miss corner 10 20 -0.7000}}
+
+test trim_map-8.3 {card networks give a two-port a stage state and a 180-degree code} -body {
+    set modules [dict create]
+    foreach module {line_stage_model filter_stage_model stage180_model} {
+        dict set modules {*}[phasetrim::model::module_parameters [file join $root model $module.va]]
+    }
+    set cards [phasetrim::model::read_cards [file join $here cases model_stages.spice] $modules]
+    dict size [phasetrim::card_matrices $cards 28e9]
+} -result 74
+
+# Summary of five runs
+proc RunFolders {directory corners} {
+    foreach corner $corners {
+        set run [file join $directory spec trim_map $corner]
+        file mkdir $run
+        set channel [open [file join $run figures.txt] w]
+        foreach name {state0_code trim_point_rms_deg corner_rms_deg rail_codes untrimmed_code16_rms_deg
+            untrimmed_code16_spread_deg least_trim_range_deg reach_margin_deg out_of_reach_worst_deg
+            model_difference_worst_deg model_code_differences fit_residual_worst_deg} {
+            puts $channel "$name = 1.5000"
+        }
+        puts $channel "out_of_reach_states = 1"
+        puts $channel "model_misses = 0"
+        close $channel
+        set channel [open [file join $run misses.txt] w]
+        puts $channel "# out_of_reach state outside_deg (trim point)"
+        puts $channel "out_of_reach 14 0.7653"
+        close $channel
+    }
+}
+
+proc Summary {directory} {
+    set out [file join $directory summary.md]
+    if {[catch {exec [info nameofexecutable] [file join $::root benches trim_map_summary.tcl] $directory $out 2>@1} message]} {
+        return [list failed $message]
+    }
+    viewFile summary.md $directory
+}
+
+set all_corners {typical slow fast cold_high_supply hot_low_supply}
+
+test trim_map-9.1 {summary of five runs lists the state out of reach} -body {
+    set directory [makeDirectory summary_five]
+    RunFolders $directory $all_corners
+    string match "*| hot_low_supply | 14 (+0.77) |*" [Summary $directory]
+} -result 1
+
+test trim_map-9.2 {summary fails on a missing run folder} -body {
+    set directory [makeDirectory summary_four]
+    RunFolders $directory [lrange $all_corners 0 3]
+    lindex [Summary $directory] 0
+} -result failed
+
+test trim_map-9.3 {summary fails where the misses disagree with the count} -body {
+    set directory [makeDirectory summary_count]
+    RunFolders $directory $all_corners
+    set channel [open [file join $directory spec trim_map slow misses.txt] a]
+    puts $channel "out_of_reach 20 -0.5000"
+    close $channel
+    lindex [Summary $directory] 0
+} -result failed
+
+test trim_map-9.4 {summary fails on an unread figure line} -body {
+    set directory [makeDirectory summary_garbled]
+    RunFolders $directory $all_corners
+    set channel [open [file join $directory spec trim_map fast figures.txt] a]
+    puts $channel "rail_codes = many"
+    close $channel
+    lindex [Summary $directory] 0
+} -result failed
+
+cleanupTests

@@ -1,0 +1,392 @@
+# Joint sizing of the five phase bits on the cascade of their stage two-ports
+
+package require math::linearalgebra
+
+namespace eval phasetrim::sizing {
+    # Sizes the search moves, in this order. The one- and two-finger bypasses of xs3 and
+    # xs4 are left out, so that those bits keep switching their shunt capacitance alone.
+    variable names {
+        xs1.lval xs1.wsw
+        xs2.lval xs2.wsw
+        xs3.lval xs3.cw xs3.wsh
+        xs4.lval xs4.cw xs4.wsh
+        xs5.lval xs5.cw xs5.wbyp xs5.wsh
+    }
+
+    # Each size is perturbed by this step in its logarithm for the Jacobian
+    variable perturbation 0.02
+
+    variable trim_code 16
+}
+
+proc phasetrim::sizing::Refuse {message} {
+    throw {PHASETRIM SIZING} $message
+}
+
+proc phasetrim::sizing::stage_of {name} {
+    if {![regexp {^xs([1-5])\.} $name -> stage]} {
+        Refuse "'$name' is not a size of xs1 to xs5"
+    }
+    return $stage
+}
+
+# Size file
+# One size a line, "xs3.cw 9.513e-06", in SI units; '#' starts a comment.
+proc phasetrim::sizing::read_sizes {path} {
+    variable names
+    if {[catch {open $path r} channel]} {
+        Refuse "$path: cannot be opened ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+
+    set found [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] != 2} {
+            Refuse "$path line $number: expected a name and a value, got '$line'"
+        }
+        lassign $tokens name value
+        if {$name ni $names} {
+            Refuse "$path line $number: '$name' is not a size of the search"
+        }
+        if {[dict exists $found $name]} {
+            Refuse "$path line $number: $name given twice"
+        }
+        if {![::phasetrim::IsNumber $value] || $value <= 0.0} {
+            Refuse "$path line $number: $name = '$value' is not a positive number"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+
+    set sizes [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            Refuse "$path: no size for $name"
+        }
+        dict set sizes $name [dict get $found $name]
+    }
+    return $sizes
+}
+
+proc phasetrim::sizing::write_sizes {path sizes {comment ""}} {
+    variable names
+    set lines {}
+    if {$comment ne ""} {
+        lappend lines "# $comment"
+    }
+    foreach name $names {
+        if {![dict exists $sizes $name]} {
+            Refuse "sizes lack $name"
+        }
+        lappend lines [format "%s %.9g" $name [dict get $sizes $name]]
+    }
+    ::phasetrim::ngspice::write_text $path "[join $lines \n]\n"
+}
+
+# Netlist value of a size, pH for coils and um for the rest
+proc phasetrim::sizing::netlist_value {name value} {
+    if {[string match *.lval $name]} {
+        return "[format %.6g [expr {$value * 1e12}]]p"
+    }
+    return "[format %.6g [expr {$value * 1e6}]]u"
+}
+
+proc phasetrim::sizing::SiValue {text} {
+    set scales {p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([pnum]?)$} $text -> number suffix]
+        && [::phasetrim::IsNumber $number]} {
+        if {$suffix eq ""} {
+            return [expr {double($number)}]
+        }
+        return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    Refuse "'$text' is not a size"
+}
+
+# Sizes as the chain netlist gives them
+proc phasetrim::sizing::chain_sizes {text} {
+    variable names
+    set sizes [dict create]
+    foreach name $names {
+        lassign [split $name .] instance parameter
+        set lines [regexp -all -inline -line -nocase "^$instance\\s.*\$" $text]
+        if {[llength $lines] != 1} {
+            Refuse "chain has [llength $lines] lines of $instance, expected one"
+        }
+        if {![regexp -nocase "\\s$parameter=(\\S+)" [lindex $lines 0] -> value]} {
+            Refuse "$instance has no $parameter"
+        }
+        dict set sizes $name [SiValue $value]
+    }
+    return $sizes
+}
+
+# Chain netlist with the sizes put in
+proc phasetrim::sizing::sized_chain {text sizes} {
+    variable names
+    foreach name $names {
+        lassign [split $name .] instance parameter
+        if {![dict exists $sizes $name]} {
+            Refuse "sizes lack $name"
+        }
+        set value [netlist_value $name [dict get $sizes $name]]
+        set pattern "(^$instance\\s\[^\\n\]*\\s$parameter=)\\S+"
+        set count [regsub -line -nocase $pattern $text "\\1$value" text]
+        if {$count != 1} {
+            Refuse "chain has $count settings of $name, expected one"
+        }
+    }
+    return $text
+}
+
+# Chain figures
+# Cascade of the 64 states with the 180-degree stage at one code, from a dict of
+# S matrices keyed stage,bit. Returns phase, s21_db and s11_db, one value a state.
+proc phasetrim::sizing::chain_states {matrices} {
+    for {set stage 1} {$stage <= 6} {incr stage} {
+        foreach bit {0 1} {
+            if {![dict exists $matrices $stage,$bit]} {
+                Refuse "no two-port of stage $stage, bit $bit"
+            }
+            set t($stage,$bit) [::phasetrim::s_to_t [dict get $matrices $stage,$bit]]
+        }
+    }
+    set phase {}
+    set s21_db {}
+    set s11_db {}
+    for {set state 0} {$state < 64} {incr state} {
+        set product $t(1,[expr {$state & 1}])
+        for {set stage 2} {$stage <= 6} {incr stage} {
+            set product [::phasetrim::MatrixProduct $product $t($stage,[expr {($state >> ($stage - 1)) & 1}])]
+        }
+        set s [::phasetrim::t_to_s $product]
+        lappend phase [::phasetrim::s21_phase_deg $s]
+        lappend s21_db [::phasetrim::db [::phasetrim::complex::abs [lindex $s 1]]]
+        lappend s11_db [::phasetrim::db [::phasetrim::complex::abs [lindex $s 0]]]
+    }
+    dict create phase $phase s21_db $s21_db s11_db $s11_db
+}
+
+# Excess of a value past its limit, zero on the good side
+proc phasetrim::sizing::one_sided {value limit side} {
+    ::phasetrim::CheckNumbers "one-sided term" [list $value $limit] 2
+    switch -- $side {
+        max { return [expr {max(0.0, $value - $limit)}] }
+        min { return [expr {max(0.0, $limit - $value)}] }
+        default { Refuse "side '$side' is neither max nor min" }
+    }
+}
+
+# Untrimmed error of the 64 states, state 0 at zero
+proc phasetrim::sizing::state_errors {states} {
+    linsert [::phasetrim::phase_errors [dict get $states phase]] 0 0.0
+}
+
+proc phasetrim::sizing::Mean {values} {
+    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
+}
+
+# One residual, with its square kept under its group
+proc phasetrim::sizing::Add {group value} {
+    upvar 1 values values groups groups
+    lappend values $value
+    set sum [expr {[dict exists $groups $group] ? [dict get $groups $group] : 0.0}]
+    dict set groups $group [expr {$sum + $value * $value}]
+}
+
+# Residuals of the objective
+# conditions maps each corner to {corner STATES trim STATES}, the chain states at the
+# corner and at its trim point. objective holds untrimmed (a corner), spread (corners
+# whose trim points are judged), weights, s11_max, loss_max (by corner) and
+# amplitude_max. Returns the residual values and the sum of squares of each group.
+proc phasetrim::sizing::residuals {conditions objective} {
+    set weights [dict get $objective weights]
+    set values {}
+    set groups [dict create]
+
+    # untrimmed error at the centring trim point
+    set corner [dict get $objective untrimmed]
+    set weight [dict get $weights untrimmed]
+    foreach error [lrange [state_errors [dict get $conditions $corner trim]] 1 end] {
+        Add untrimmed [expr {$weight * $error}]
+    }
+
+    # spread about the mean at the other trim points
+    set weight [dict get $weights spread]
+    foreach corner [dict get $objective spread] {
+        set errors [state_errors [dict get $conditions $corner trim]]
+        set mean [Mean $errors]
+        foreach error $errors {
+            Add spread_$corner [expr {$weight * ($error - $mean)}]
+        }
+    }
+
+    dict for {corner pair} $conditions {
+        set corner_states [dict get $pair corner]
+        set corner_errors [state_errors $corner_states]
+        set trim_errors [state_errors [dict get $pair trim]]
+
+        # drift from the trim point, state by state
+        set weight [dict get $weights drift]
+        foreach to [lrange $corner_errors 1 end] from [lrange $trim_errors 1 end] {
+            Add drift_$corner [expr {$weight * [::phasetrim::Wrap [expr {$to - $from}]]}]
+        }
+
+        # match and loss, every state
+        set s11_max [dict get $objective s11_max]
+        set loss_max [dict get $objective loss_max $corner]
+        foreach s11 [dict get $corner_states s11_db] s21 [dict get $corner_states s21_db] {
+            Add s11_$corner [expr {[dict get $weights s11] * [one_sided $s11 $s11_max max]}]
+            Add loss_$corner [expr {[dict get $weights loss] * [one_sided [expr {-$s21}] $loss_max max]}]
+        }
+
+        set amplitude [::phasetrim::rms_amplitude_error_db [dict get $corner_states s21_db]]
+        Add amplitude_$corner \
+            [expr {[dict get $weights amplitude] * [one_sided $amplitude [dict get $objective amplitude_max] max]}]
+    }
+    dict create values $values groups $groups
+}
+
+# Figures a reviewer reads, by corner
+proc phasetrim::sizing::figures {conditions} {
+    set result [dict create]
+    dict for {corner pair} $conditions {
+        set corner_states [dict get $pair corner]
+        set trim_states [dict get $pair trim]
+        set errors [state_errors $trim_states]
+        dict set result $corner [dict create \
+            untrimmed_rms_deg [::phasetrim::rms_phase_error [dict get $trim_states phase]] \
+            untrimmed_peak_deg [::phasetrim::peak_phase_error [dict get $trim_states phase]] \
+            spread_deg [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}] \
+            drift_rms_deg [::phasetrim::drift_rms [dict get $trim_states phase] [dict get $corner_states phase]] \
+            s11_worst_db [::phasetrim::worst_s11_db [dict get $corner_states s11_db]] \
+            loss_worst_db [::phasetrim::worst_loss_db [dict get $corner_states s21_db]] \
+            amplitude_rms_db [::phasetrim::rms_amplitude_error_db [dict get $corner_states s21_db]]]
+    }
+    return $result
+}
+
+proc phasetrim::sizing::sum_of_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Damped Gauss-Newton step
+# Solves (JtJ + lambda diag(JtJ)) step = -Jt r. A column that moves nothing gets a
+# small floor on its diagonal, so that the damping keeps its step at zero.
+proc phasetrim::sizing::damped_step {jacobian residuals lambda} {
+    if {[llength $jacobian] != [llength $residuals] || [llength $residuals] == 0} {
+        Refuse "Jacobian has [llength $jacobian] rows for [llength $residuals] residuals"
+    }
+    set columns [llength [lindex $jacobian 0]]
+    foreach row $jacobian {
+        if {[llength $row] != $columns} {
+            Refuse "Jacobian rows differ in length"
+        }
+        ::phasetrim::CheckNumbers "Jacobian" $row
+    }
+    ::phasetrim::CheckNumbers "residuals" $residuals
+    ::phasetrim::CheckNumbers "damping" [list $lambda] 1
+
+    set transposed [math::linearalgebra::transpose $jacobian]
+    set normal [math::linearalgebra::matmul $transposed $jacobian]
+    set gradient [math::linearalgebra::matmul $transposed $residuals]
+    set largest 0.0
+    for {set index 0} {$index < $columns} {incr index} {
+        set largest [expr {max($largest, [lindex $normal $index $index])}]
+    }
+    if {$largest == 0.0} {
+        Refuse "Jacobian is zero, so no step can be taken"
+    }
+    for {set index 0} {$index < $columns} {incr index} {
+        set diagonal [expr {max([lindex $normal $index $index], 1e-9 * $largest)}]
+        lset normal $index $index [expr {[lindex $normal $index $index] + $lambda * $diagonal}]
+    }
+    set step [math::linearalgebra::solveGauss $normal [math::linearalgebra::scale -1.0 $gradient]]
+    lmap value $step { expr {double($value)} }
+}
+
+# Levenberg-Marquardt search
+# evaluate is a command prefix called with a point x; it returns a dict of residuals
+# and jacobian (one row a residual). A step that raises the sum of squares is refused
+# and the damping raised. The search stops after max_evaluations evaluations, or when
+# the largest component of the next step falls below min_step.
+proc phasetrim::sizing::solve {evaluate start args} {
+    set options [dict merge {max_evaluations 10 min_step 1e-3 max_step 0.1 lambda 0.01 raise 4.0 lower 3.0} $args]
+    dict with options {}
+    ::phasetrim::CheckNumbers "start point" $start
+
+    set x $start
+    set point [{*}$evaluate $x]
+    set evaluations 1
+    set residual [dict get $point residuals]
+    set jacobian [dict get $point jacobian]
+    set objective [sum_of_squares $residual]
+    set history [list [dict create evaluation 1 x $x objective $objective accepted 1 lambda $lambda]]
+    set best_evaluation 1
+    set reason ""
+
+    while 1 {
+        if {$evaluations >= $max_evaluations} {
+            set reason "evaluation limit ($max_evaluations)"
+            break
+        }
+        set step [damped_step $jacobian $residual $lambda]
+        set largest [tcl::mathfunc::max {*}[lmap value $step { expr {abs($value)} }]]
+        if {$largest > $max_step} {
+            set step [lmap value $step { expr {$value * $max_step / $largest} }]
+            set largest $max_step
+        }
+        if {$largest < $min_step} {
+            set reason [format "step below %g" $min_step]
+            break
+        }
+
+        set trial [lmap value $x change $step { expr {$value + $change} }]
+        set point [{*}$evaluate $trial]
+        incr evaluations
+        set trial_residual [dict get $point residuals]
+        set trial_objective [sum_of_squares $trial_residual]
+        set accepted [expr {$trial_objective < $objective}]
+        lappend history [dict create evaluation $evaluations x $trial objective $trial_objective \
+            accepted $accepted lambda $lambda]
+        if {$accepted} {
+            set x $trial
+            set residual $trial_residual
+            set jacobian [dict get $point jacobian]
+            set objective $trial_objective
+            set best_evaluation $evaluations
+            set lambda [expr {$lambda / $lower}]
+        } else {
+            set lambda [expr {$lambda * $raise}]
+        }
+    }
+    dict create x $x objective $objective evaluations $evaluations best_evaluation $best_evaluation \
+        history $history reason $reason
+}
+
+# Jacobian by forward differences in the logarithm of each size
+# base and perturbed are residual lists, perturbed a dict by size name.
+proc phasetrim::sizing::jacobian {base perturbed step} {
+    variable names
+    set columns {}
+    foreach name $names {
+        if {![dict exists $perturbed $name]} {
+            Refuse "no residuals with $name perturbed"
+        }
+        set values [dict get $perturbed $name]
+        if {[llength $values] != [llength $base]} {
+            Refuse "residuals with $name perturbed number [llength $values], not [llength $base]"
+        }
+        lappend columns [lmap value $values reference $base { expr {($value - $reference) / $step} }]
+    }
+    math::linearalgebra::transpose $columns
+}
