@@ -7,8 +7,7 @@ the plan was fixed for all of them. A second review read the landed schematic an
 the layout and the model (findings 12 to 18, with one case on the model, M1). A third review
 read the drawn and extracted core and the plan for the model, the trim map, the settling and
 the datasheet (findings 19 to 27). The table keeps each finding with the test or run that covers
-it now. Findings 17, 20 and 25 are covered by parts that are not built yet, and those parts
-stand in ``signoff/pending``.
+it now.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +73,10 @@ stand in ``signoff/pending``.
        peak to peak at slow, more than a typical budget allows for.
      - moderate
      - Budget the untrimmed spread at each corner's trim point.
-     - Partly: the ``trim`` bench prints ``untrimmed_rms_phase_error_deg`` at every corner.
-       The peak-to-peak spread per corner comes with the trim map target (``trim_map`` in
-       ``signoff/pending``).
+     - The ``trim`` bench prints ``untrimmed_rms_phase_error_deg`` at every corner, and
+       ``make trim-map`` prints the untrimmed RMS and the spread from lowest to highest at
+       code 16 at each trim point (8.20, 15.84 and 16.46 deg at tt, ss and ff) beside the
+       least in-chain trim range.
    * - 8
      - With 32 equal taps the first step is 1.9 times the mean step.
      - moderate
@@ -171,8 +171,11 @@ stand in ``signoff/pending``.
      - Settling after a state5 change is 1.7 us at slow, not 40 ns, because the newly on
        island discharges slowly and its switch has little gate drive until it does.
      - moderate
-     - Settling is measured in phase and stated in the datasheet.
-     - Not covered yet (``settling_bench`` and ``datasheet`` in ``signoff/pending``).
+     - Settling is measured in phase and stated in the datasheet. The tap tree and pull-downs
+       were not resized for it yet.
+     - The ``settling`` bench at slow and hot_low_supply, with the stretch row ``settling``
+       (1000 ns): 1292 ns at slow (missed, in ``signoff/pending``) and 232 ns at
+       hot_low_supply, extracted core. ``doc/datasheet.md`` states both.
    * - 18
      - The trim procedure's reader refuses a Touchstone file with more frequencies than it
        asks for, so a band sweep cannot be trimmed at 28 GHz as it is.
@@ -198,7 +201,11 @@ stand in ``signoff/pending``.
      - serious
      - Quasi-static settling: a bias-only transient, then .sp at about 20 instants with the
        islands and gates held through bench bias tees.
-     - Not covered yet (``settling_bench`` in ``signoff/pending``).
+     - The ``settling`` bench (35 instants, about 40 s a corner), which fails when its first or
+       last instant is more than 0.02 deg from the old or new state's plain .sp.
+       ``tests/settling.test`` 1.1 to 5.4 hold the measurement to known answers and refusals.
+       One tone run at slow (``make settling-tone``) read 0.078 deg from the quasi-static
+       phase at a mid-settling instant, of which 0.090 deg is the transient's own lag.
    * - 21
      - OpenVAF refuses ddt() inside a condition on a voltage, so a branch that is a coil in one
        state and a capacitor in the other does not compile.
@@ -239,8 +246,10 @@ stand in ``signoff/pending``.
      - moderate
      - The trim map lists, per corner, the states that cannot reach their ideal phase, and
        the datasheet states them.
-     - Not covered yet (``trim_map`` and ``datasheet`` in ``signoff/pending``). The ``trim``
-       bench prints ``rail_codes`` at every corner.
+     - ``make trim-map`` (outside CI) lists the states out of reach at each trim point: 4
+       at typical, 35 at ss and 41 at ff, up to 5.46 deg outside (``doc/design_notes.md``,
+       Trim map). ``doc/datasheet.md`` states them. ``tests/trim_map.test`` 3.1 to 3.3 hold the
+       reach test to known answers. The ``trim`` bench prints ``rail_codes`` at every corner.
    * - 26
      - Magic's own ext2spice merge writes the 500 um switch as w = 2 um with M = 250, and the
        kit's card divides a fringe term by ng, so that form has about 30 % more drain
@@ -254,6 +263,8 @@ stand in ``signoff/pending``.
      - moderate
      - Headers at other conditions, stage netlists, decks, runs and their reading are in the
        trim package (``trim/stages.tcl``, ``trim/ngspice.tcl``).
-     - The ``trim`` and ``model`` benches call ``phasetrim::stages::measure`` and
-       ``chain_deck``. The ``trim`` bench gave the same figures, tables and Touchstone files,
-       byte for byte, before and after the move (typical).
+     - The ``trim``, ``model`` and ``trim_map`` benches call ``phasetrim::stages::measure``
+       and ``chain_deck``. The ``trim`` bench gave the same figures, tables and Touchstone
+       files, byte for byte, before and after the move (typical). The cascade and pick of the
+       model bench moved into ``trim/cascade.tcl`` for the trim map, and the model bench
+       printed the same figures, codes and cards before and after (typical).

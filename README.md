@@ -100,6 +100,8 @@ The chain is trimmed at 28 GHz. With the same codes, the RMS phase error of the 
 | Static supply current | 60 uA max | 48.2 uA | typical |
 | Input P1dB (stretch) | +3 dBm min | +16.3 dBm | typical |
 | Untrimmed error, every state at code 16 (design target) | 1.5 deg RMS, 3 deg peak | 2.01 deg RMS, 4.46 deg peak | typical |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1292 ns (missed) | slow |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 232 ns | hot_low_supply |
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|
@@ -114,19 +116,30 @@ its value fails `trim_range` at every corner (0.64 to 0.91 deg), and the 90-degr
 5.0 deg (0.93 to 3.62 deg at the other corners, because the trim takes most of that slip).
 
 Every binding row and the model's agreement with the transistors are met at all five corners on
-the extracted core, and both sign-off runs end SIGNOFF PASS. The parts of the specification still
-missing (the trim map, the settling bench and the datasheet) are listed in `signoff/pending`,
-which CI prints, with the design targets above that are missed (the untrimmed error, the rail
-codes, the error target at hot_low_supply and S11). The chain holds its phase accuracy over a
+the extracted core, and both sign-off runs end SIGNOFF PASS. Every part of the specification is
+built. `signoff/pending`, which CI prints, lists the design targets above that are missed (the
+untrimmed error, the rail codes, the error target at hot_low_supply, S11 and the settling at
+slow). The chain holds its phase accuracy over a
 narrow band only, as the table above shows. Against the schematic, the drawn core costs about
 2 dB of stage loss and a third of the trim range, mostly through 171 fF of coupling across each
 off series switch (`doc/design_notes.md`, Drawn core). The whole CI run (`.ci/run` on a clean
 clone with an empty HOME: the tcltest suite, layout, Magic DRC, extraction and both sign-off
 runs) took 1063 s, under 18 minutes, on 8 cores.
 
-`make drift` tabulates the drift of each bit with one of supply and temperature changed at a
-time, and `make crossings` runs the trim and trim_range benches with the process against the
-passives. Both run outside CI, and their last results are in `doc/design_notes.md`.
+The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
+the five corners, settling, the band, the production trim and the states out of reach.
+
+These targets run outside CI, and their last results are in `doc/design_notes.md`:
+
+| Target | Does |
+|---|---|
+| `make trim-map` | every state at every code at each corner's trim point and at the corner, from the transistor stage two-ports, with the model's map beside it, and its misses (states out of reach, model points more than 0.5 deg off) in `build/trim_map/summary.md` |
+| `make datasheet-runs` | the trim bench at the five corners and the settling bench at slow and hot_low_supply, into `build/datasheet/` |
+| `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from those runs and the trim map, with gnuplot (Debian's `gnuplot-nox`) |
+| `make sizing` | the joint least-squares sizing of the five bits on the stage cascade at five corners (`benches/size_bits.tcl`) |
+| `make settling-tone` | the settling bench's check with a 28 GHz tone at slow |
+| `make drift` | the drift of each bit with one of supply and temperature changed at a time |
+| `make crossings` | the trim and trim_range benches with the process against the passives |
 
 ## Getting started
 
@@ -195,6 +208,12 @@ the same instances in the same order, so a seeded sample is the same die in both
 checks this on the tap voltage at code 16 (within 1 uV) and checks the cascade against the chain
 (within 0.1 deg and 0.05 dB), and fails otherwise.
 
+A real die is trimmed from its measured files with the same pick:
+`tclsh trim/trim_die.tcl chain FOLDER codes.csv` reads the chain in every state at every code
+(`chain_state<k>_code<c>.s2p`), and `stages` in place of `chain` reads stage files named as the
+trim bench writes them. It prints the die's RMS phase error, loss, amplitude error, S11 and rail
+count, and writes its code table (`doc/datasheet.md`, Production trim).
+
 Beside the rows' figures the bench prints what the corners are designed against: the cascade
 after trim at the trim point (`trim_point_rms_deg`), the states other than 0 at code 0 or 31
 (`rail_codes`), the untrimmed cascade with every state at code 16 (`untrimmed_code16_rms_deg`,
@@ -214,9 +233,9 @@ with and without `--schematic`.
 |---|---|
 | design/ | one subcircuit a block: line_stage, filter_stage, coil, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
 | layout/ | the drawn core (rf_core.tcl and one file a block), the extraction and finger merge, Magic's DRC, the resistor marks and the picture |
-| benches/ | trim, model and trim_range (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, the drift table script and the crossing corners |
-| trim/ | the trim procedure (`package require phasetrim`), the stage decks, and the model's fitter and card files |
+| benches/ | trim, model, trim_range and settling (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, and the configurations and scripts of the targets outside CI (trim map, sizing, settling tone, drift table, crossing corners) |
+| trim/ | the trim procedure (`package require phasetrim`) and `trim_die.tcl` for a die's measured files, the stage decks, the model's fitter and card files, and the trim map, settling and sizing procedures |
 | model/ | the Verilog-A stage models and the model chain |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the picture of the core |
+| doc/ | the datasheet with its curves and their script (`plots.gp`, `plot_data.tcl`), design notes, the design review table and the picture of the core |

@@ -4,9 +4,10 @@ Each design failure met on the way, with its cause and fix. Up to "Corners by de
 figure comes from the schematic, run through `signoff sim` at the corner named, unless it says
 otherwise. From "Drawn core" on, the core is simulated from its extraction (`make extract`) and
 the other blocks from the schematic, and each table says which. The sizing runs of the resizes
-come from a design script kept outside the project, which simulates each stage's two-port in
-ngspice at every corner and cascades them as the trim bench does. For the landed sizes its
-figures equal those of the sign-off run.
+came from a design script kept outside the project, which simulated each stage's two-port in
+ngspice at every corner and cascaded them as the trim bench does. For the landed sizes its
+figures equal those of the sign-off run. The project's own sizing script, which does not
+reproduce those sizes, is described under "Sizing script".
 
 ## 180-degree bit
 
@@ -430,6 +431,50 @@ alike to 0.2 fF:
 | in_plus, in_minus | none | 51.0 fF | 12.9 fF |
 | tap | none | 0.5 fF | 8.6 fF |
 
+## Sizing script
+
+The five bits are sized by `make sizing` (`benches/size_bits.tcl`, outside CI), a damped least
+squares on the cascade of the stage two-ports at 28 GHz with every state at code 16, over the
+five corners and the three trim points. Each evaluation runs the `sizing` bench of
+`benches/sizing.toml` at the five corners (about 20 s of wall time on three cores), which
+simulates every stage at the corner and at its trim point with each size moved by 2 % in turn.
+The driver cascades them, and each step is solved with tcllib's `math::linearalgebra` on the
+damped normal equations, on the logarithm of each size.
+
+The objective counts one per degree in every state: the untrimmed error at the typical trim
+point, its spread about the mean at the slow and fast trim points, and the drift of each state
+from its trim point to every corner. S11 is held at -6.4 dB, the worst loss at 14 dB (typical)
+and 18 dB (other corners), and the RMS amplitude error at 1.0 dB, each one-sided at ten per dB
+a state. The weights were written from the figures before the first run and were not changed
+after it.
+
+**The script does not give the landed sizes.** The sizes in `design/phase_shifter.spice` were
+fitted on the extracted core by an earlier design script outside the project, whose weights
+were not kept. From those sizes the project's script reproduces the trim bench's figures
+(2.01 deg RMS and 4.46 deg peak untrimmed at typical, 6.14 and 6.46 deg RMS at the slow and
+fast trim points, extracted core), but the landed point is not a minimum of its objective. S11
+there sits 0.9 to 1.3 dB above its line at every corner and makes 42 % of the objective, so the
+search trades phase for match. Run `build/sizing` (12 evaluations, stopped on its limit, 249 s
+wall and 430 s CPU):
+
+| Figure, stage cascade at code 16 | Landed sizes | After 12 steps |
+|---|---|---|
+| Untrimmed error at typical, RMS / peak | 2.01 / 4.46 deg | 2.16 / 4.53 deg |
+| Untrimmed spread at the slow / fast trim points | 15.84 / 16.46 deg | 15.15 / 15.65 deg |
+| Drift RMS, worst corner (cold_high_supply) | 1.37 deg | 1.58 deg |
+| S11, worst state, worst corner (slow) | -5.07 dB | -5.58 dB |
+| Loss, worst state (slow) | 16.17 dB | 16.05 dB |
+| RMS amplitude error (slow) | 1.17 dB | 1.14 dB |
+
+The largest moves were xs5.cw +39 %, xs3.wsh -20 % and xs5.wbyp -17 %. Twelve more steps from
+there (`build/sizing/continued`) levelled off with S11 at -5.7 to -6.0 dB, the untrimmed error
+at typical at 2.29 deg and the drift at cold_high_supply at 1.64 deg. Started from the
+schematic landing's sizes ("The resize" above, `build/sizing/from_schematic`), it ended at
+other sizes with a similar objective (3529 against 3549), so the objective has several shallow
+minima. None of these was simulated as a chain with the trim, and the landed sizes stay. Note
+that the drift terms here are taken at code 16 and the trim bench's `drift_rms_deg` at the
+picked codes, so the two differ (1.37 and 1.21 deg at cold_high_supply).
+
 ## Model
 
 Each stage has a Verilog-A model (`model/`), one module a kind of stage, compiled by OpenVAF and
@@ -499,6 +544,100 @@ the 28 GHz codes. At typical (extracted core) the RMS phase error after trim is 
 holds its phase accuracy over a narrow band only. The sweep adds 5.7 s of CPU to a trim run at
 typical (47.3 s to 53.0 s), and the 28 GHz figures, tables and stage files are the same to the
 byte as before.
+
+## Trim map
+
+`make trim-map` runs the `trim_map` bench (`benches/trim_map.toml`, outside CI) at the five
+corners. It writes the phase error and loss of every state at every code at the corner's trim
+point, and at the corner with the trim-point codes held, both from the cascade of the
+transistor stage two-ports at 28 GHz. Beside them it writes the map of the model cards fitted in
+the same run. The phase error of state k at code c is taken against state 0 at its own picked
+code. A state is out of reach when its error over the 32 codes does not cross zero, and the map
+lists it with the error left at the nearer end.
+
+Run `build/trim_map/runs` (extracted core, 50 s wall and 131 s CPU on three cores):
+
+| Figure | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| Code of state 0 | 14 | 0 | 31 | 0 | 31 |
+| RMS phase error after trim at the trim point (deg) | 0.18 | 1.65 | 1.98 | 1.65 | 1.98 |
+| RMS phase error, codes held at the corner (deg) | 0.18 | 2.08 | 1.86 | 2.31 | 2.89 |
+| Untrimmed spread at code 16, lowest to highest (deg) | 8.20 | 15.84 | 16.46 | 15.84 | 16.46 |
+| Least in-chain trim range (deg) | 6.04 | 5.90 | 6.02 | 5.90 | 6.02 |
+| States at a rail code | 6 | 35 | 42 | 35 | 42 |
+| States out of reach | 4 | 35 | 41 | 35 | 41 |
+| Farthest out of reach (deg) | 0.98 | 5.46 | 5.14 | 5.46 | 5.14 |
+| Model against transistors, worst point (deg) | 0.0017 | 0.0009 | 0.0026 | 0.0009 | 0.0020 |
+
+At typical the states out of reach are 4, 14, 36 and 46, by 0.37 to 0.98 deg. No point of
+either map at any corner has the model more than 0.5 deg from the transistors, and the model
+picks the same codes. Corners that share a process share a trim point, so their trim-point
+columns agree. The model's map is computed from the cards' own networks, not from ngspice runs
+of the modules. Their agreement within 0.01 deg is shown by `tests/model_modules.test` and by
+the model bench's identity figure (0.0000 deg at typical, slow and fast), which covers the
+trim-point cards only.
+
+The cascade and pick of the model bench moved into the package (`trim/cascade.tcl`), shared by
+the model bench and the map. The model bench printed the same figures, codes and cards before
+and after the move (typical, `build/trim_map/model_before` and `model_after`).
+
+## Settling
+
+The `settling` bench measures the time from a state5 edge (100 ps) until the 180-degree stage's
+phase stays within 0.5 deg of its final value. A 28 GHz tone cannot serve in CI, so the bench is
+quasi-static. A transient of the stage's bias network (the chain's xrin, xbal, xcore and xlcom
+ended in 50 ohms, no tone, 1 ns steps over 4 us) is followed by an .sp of the stage at each of
+35 instants, with the four island terminals and the four switch gates held at their voltages
+of that instant through bench bias tees (a source behind a large coil). The instants are the
+edge, every 25 ns to 500 ns, eight more to 4 us, and six inside the bracket of the last
+crossing, and the figure is interpolated between the last instant out and the next. The first
+and last instants must equal the old and new state's phase from a plain .sp within 0.02 deg,
+or the bench fails (measured: 0.0004 deg and 0.0028 deg at worst).
+
+| Corner | settling_ns | Slowest code | Code 31 | Code 23 |
+|---|---|---|---|---|
+| slow | 1292 ns | 23 | 261 ns | 1292 ns |
+| hot_low_supply | 232 ns | 31 | 232 ns | 64 ns |
+
+From `signoff sim` of the settling bench at the two corners (`build/datasheet/settling`,
+extracted core). On the schematic the slow figure is 933 ns at code 23. The bench takes about
+40 s a corner.
+
+**Missed at slow.** At slow the target is 1 us and the extracted core takes 1292 ns. At code 23
+the new off island charges to about 0.6 V, where both devices of each transmission gate of the
+tap tree are close to off at ss, -40 C and 1.08 V. At 1 us the drop from the string to the tap
+is still 0.08 V, four times the drop across the 30 kohm feeds or the steering gate. At code 31
+the figure is about 260 ns, set by the newly on island discharging through its 30 kohm feed
+(about 180 ns), while its bias node is pulled below 0.15 V within 10 ns. A stronger tree near
+mid-rail or lower-resistance feeds would cut it. No design change has been tried yet, and the
+row stands in `signoff/pending`.
+
+**Instants too sparse.** With coarser instants, code 31 at slow read 203 ns instead of
+261 ns, because the phase came within 0.5 deg and then swung out to 0.66 deg for about 60 ns.
+The dense early instants and the refinement inside the last crossing fixed it.
+
+**One code is not enough.** The slowest code differs by corner (23 at slow, 31 at
+hot_low_supply), found by a scan of codes 8 to 31 at slow and 16 to 31 at hot_low_supply, so
+the bench runs both.
+
+**Tone check.** `make settling-tone` runs the stage at slow with code 23 from the 110 ns instant
+of the rise, with the held nodes started from the bias transient (`.ic`) and a 28 GHz tone
+from a 50-ohm source at 0.01 V, and reads the phase by correlation over the last 28 periods
+(`build/settling_tone`, extracted core). The tone gave -175.87 deg against -175.79 deg
+quasi-static, 4.97 deg from the final phase, a difference of 0.078 deg. A second tone run at a
+settled instant read 0.090 deg off its own .sp, which is the lag of the transient's integration
+at 128 steps a period, so the method itself differs by about 0.01 deg. At 32 steps a period the
+transient lagged by 1.36 deg, and a 0.1 V tone moved the phase by a further 0.34 deg because
+the switch is near threshold at that instant, so the check runs at 128 steps and 0.01 V.
+
+## Production trim
+
+`trim/trim_die.tcl` trims a die from its measured Touchstone files with the package's own pick,
+from the chain in every state at every code or from stage files named as the trim bench writes
+them. On the trim bench's stage files at typical (`build/datasheet/trim`, extracted core) it
+gave the bench's 64 codes and its trim-point figure, 0.1785 deg RMS. `tests/production.test`
+holds it to a synthetic die whose codes are known, read from both kinds of file and out of a
+band sweep.
 
 ## Benches
 

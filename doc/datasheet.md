@@ -1,0 +1,237 @@
+# chiral-phase: 6-bit 28 GHz phase shifter with continuous trim
+
+The macro is a passive 6-bit phase shifter for 28 GHz on IHP SG13G2, made for the receive
+channel of a Ka-band imaging radar. Six switched stages give 64 states 5.625 deg apart. The
+180-degree stage ends the chain, and its SPDT carries a continuous trim: a 5-bit code sets a
+reverse bias on the junctions of the arm that is off, which moves the phase of every state by
+about 0.2 deg a code. Each die is trimmed once at 27 C and 1.2 V, and its 64 codes are kept in
+a table off chip and applied with the state.
+
+Every figure below names the run that made it and says whether it comes from the extracted
+core, the schematic or the model. "Extracted core" means the 180-degree core (SPDT, trim bias
+and state5 driver) simulated from its Magic extraction, with the other blocks on their
+transistor schematics and the coils and balun as lumped Q-15 models.
+
+## Block diagram
+
+```
+rf_in ─ L5.6 ─ L11.2 ─ F22.5 ─ F45 ─ F90 ─┬─ balun ═ SPDT ─┬─ rf_out
+         │      │       │       │     │   rhigh          │   coil to vss
+ state0..4 (one switch driver per stage)     trim_bias ──┘
+                                             trim0..4, state5
+```
+
+L5.6 and L11.2 are switched-line stages (a series coil with a bypass switch). F22.5, F45 and
+F90 are switched-filter stages (a pi low-pass with bypass and shunt switches). The 180-degree
+stage is a lumped Marchand balun and an SPDT whose arms sit on DC islands between MIM blocks.
+The trim bias is an rppd string of 32 taps with a transmission-gate tree, which feeds the off
+arm's islands and holds the on arm at 0 V.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | RF | 50-ohm input, 0 V DC inside the macro |
+| rf_out | RF | 50-ohm output, 0 V DC inside the macro (through the common-node coil) |
+| state0 .. state5 | input, CMOS | phase state k = sum of state_i 2^i, relative phase -k x 5.625 deg |
+| trim0 .. trim4 | input, CMOS | trim code 0 to 31 of the 180-degree stage, from the code table |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | RF and DC ground |
+
+State 0 has every bit in its reference state. State k lags state 0 by k x 5.625 deg at 28 GHz
+once trimmed. state5 selects the 180-degree arm, and the trim code acts on whichever arm is off.
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Frequency | 28 GHz, with the band figures below for 26 to 30 GHz |
+| Trim condition | 27 C, 1.2 V |
+| RF input power | up to the P1dB below |
+
+Absolute maximum ratings are those of the kit's sg13_lv devices and MIM capacitors. The macro
+adds none of its own, and it was not simulated outside the operating range.
+
+## Electrical characteristics
+
+All rows at 28 GHz, from `signoff run signoff/phase_shifter.toml` at the five corners below,
+extracted core. The codes are picked at 27 C and 1.2 V on each corner's own process and
+passives, then held at the corner's supply and temperature.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| typical | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | -40 C | worst case |
+| fast | ff | 1.32 V | 85 C | best case |
+| cold_high_supply | ss | 1.32 V | -40 C | worst case |
+| hot_low_supply | ff | 1.08 V | 85 C | best case |
+
+| Parameter | Limit | typical | slow | fast | cold_high_supply | hot_low_supply | Least margin |
+|---|---|---|---|---|---|---|---|
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg | 2.11 deg |
+| Trim range, lesser of the two 180-degree states | 4 deg min | 6.21 deg | 5.39 deg | 6.96 deg | 6.36 deg | 5.74 deg | 1.39 deg |
+| Worst-state insertion loss | 25 dB max | 14.6 dB | 16.1 dB | 13.9 dB | 14.8 dB | 14.9 dB | 8.9 dB |
+| RMS amplitude error | 3.0 dB max | 0.90 dB | 1.13 dB | 0.72 dB | 1.00 dB | 0.73 dB | 1.87 dB |
+| S11, worst state (stretch) | -6 dB max | -5.26 dB | -5.07 dB | -5.24 dB | -5.47 dB | -5.12 dB | missed by 0.93 dB |
+| Largest trim step | 0.5 deg max (project goal) | 0.24 deg | 0.21 deg | 0.28 deg | 0.25 deg | 0.23 deg | 0.22 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0000 deg | 0.0001 deg | 0.4999 deg |
+
+| Parameter | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (1.90 to 2.32 deg) | slow | `signoff run`, 40 fixed seeds, extracted core |
+| Static supply current | 60 uA max | 48.2 uA | typical | `signoff run`, idd bench, extracted core |
+| Input P1dB (stretch) | +3 dBm min | +16.3 dBm | typical | `signoff run`, p1db bench, extracted core |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1292 ns (missed) | slow | `signoff run`, settling bench, extracted core |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 232 ns | hot_low_supply | `signoff run`, settling bench, extracted core |
+
+The trim string is designed for about 30 uA of the supply current at 1.2 V.
+
+The RMS phase error is the root mean square, over states 1 to 63, of each state's phase less
+that of state 0, against -k x 5.625 deg. The RMS amplitude error is the standard deviation of
+|S21| in dB over the 64 states.
+
+### Phase error and loss per state
+
+![Phase error per state after trim](datasheet_state_error.png)
+
+![Insertion loss per state after trim](datasheet_state_loss.png)
+
+Both from `make datasheet-runs` (the trim bench through `signoff sim` at the five corners, run
+folder `build/datasheet/trim`), extracted core. The figures equal those of the sign-off run to
+the last printed digit.
+
+### Trim
+
+![Phase of the 180-degree stage against its code](datasheet_trim_phase.png)
+
+The 180-degree stage alone between 50-ohm ports, each state's phase from its value at code 0,
+at each corner's own supply and temperature (`make trim-map`, run folder
+`build/trim_map/runs`, extracted core). The string is graded in segments of 2, 3 and 4 units,
+smallest at the low end where the junction is steepest, which gives the kinks at codes 8 and 23.
+
+### Band
+
+![RMS phase error from 26 to 30 GHz with the 28 GHz codes](datasheet_band.png)
+
+| RMS phase error after trim, 28 GHz codes | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| 26 GHz | 9.44 deg | 9.52 deg | 9.62 deg | 9.56 deg | 11.42 deg |
+| 27 GHz | 5.41 deg | 5.18 deg | 5.69 deg | 5.32 deg | 7.22 deg |
+| 28 GHz | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
+| 29 GHz | 6.27 deg | 7.95 deg | 5.39 deg | 9.33 deg | 4.33 deg |
+| 30 GHz | 12.44 deg | 14.43 deg | 10.69 deg | 16.89 deg | 9.23 deg |
+
+The chain is trimmed at 28 GHz, and with one code table it holds its phase accuracy over a
+narrow band only (trim bench, `build/datasheet/trim`, extracted core). Lumped low-pass bits lag
+faster than frequency, so even ideal bits of this topology give about 4.3 deg at 27 and 29 GHz
+with the 28 GHz codes.
+
+### Settling
+
+![Phase error after a state5 change](datasheet_settling.png)
+
+A change of state5 swaps the biased arm. The new off island charges to the tap through the
+transmission-gate tree and its 30 kohm feeds, and the newly on island discharges through its
+own feed. The settling time runs from the state5 edge to the last moment at which the
+180-degree stage's phase is more than 0.5 deg from its final value. It is the worse of the two
+directions and of codes 23 and 31, the slowest codes found at slow and at hot_low_supply.
+
+| Corner | Settling to 0.5 deg | Slowest code |
+|---|---|---|
+| slow | 1292 ns | 23 |
+| hot_low_supply | 232 ns | 31 |
+
+The figures are quasi-static: a transient of the stage's bias network alone, then the stage's
+S-parameters at 28 GHz at 35 instants with its islands and switch gates held at their voltages
+of that instant (settling bench, `make datasheet-runs`, run folder `build/datasheet/settling`,
+extracted core). One run with a 28 GHz tone through the stage at slow, 110 ns after the edge,
+read the phase within 0.08 deg of the quasi-static value (`make settling-tone`). In the first
+125 ns the phase swings through up to 21 deg, off the top of the picture. At slow the last
+0.8 deg settles slowly, because at code 23 the tap (about 0.6 V) leaves both devices of each
+tree gate close to off, so the 1 us target of the design is missed there. Allow 1.3 us after a
+state change at low supply and low temperature.
+
+## Application
+
+### Connection
+
+Both RF ports sit at 0 V DC inside the macro: rf_in through an rhigh of about 3 kohm at the
+balun input and rf_out through the common-node coil. The neighbouring blocks must couple
+through capacitors, because a DC level on either port would bias the switches. The idd bench
+holds the ports within 10 mV of 0 V with 10 pF coupling into 50 ohms.
+
+The state and trim pins are CMOS levels of vdd. A state change moves the 180-degree stage's
+bias islands, so the phase is valid only after the settling time above. The settling of a
+code change at a fixed state was not measured.
+
+### Code table
+
+The 64 codes of a die are kept off chip, one a state, as a CSV of `state,code` lines
+(`phasetrim::write_codes` and `read_codes`). The code is applied on trim0 .. trim4 together with
+the state. A per-state code is needed because the 180-degree trim acts on the whole chain, so it
+corrects the error of each state as a whole.
+
+### Production trim
+
+Each die is trimmed at 27 C and 1.2 V with the Tcl package `phasetrim` (`trim/`):
+
+1. Calibrate the network analyser to the macro's RF ports, de-embedding the package and board
+   or the probe pads.
+2. Measure the two-ports at 28 GHz (a band sweep is fine, and the reader takes 28 GHz out of
+   it), as Touchstone 2.0 files with `[Number of Frequencies]` and `[End]`. Either measure the
+   chain in all 64 states at all 32 codes (`chain_state<k>_code<c>.s2p`, 2048 files), or, on a
+   die with stage test structures, each stage alone in its two states and the 180-degree stage
+   at all 32 codes in both states (`stage<n>_bit<b>.s2p` and `stage6_select<s>_code<c>.s2p`, the
+   names the trim bench writes).
+3. Run `tclsh trim/trim_die.tcl chain FOLDER codes.csv` (or `stages`). It unwraps each state's
+   phase over the codes, tries every code of state 0 as the reference, takes for every other
+   state the code nearest its ideal phase, and keeps the set with the least RMS error. It
+   prints the RMS phase error, worst loss, amplitude error, worst S11 and the count of states at
+   code 0 or 31, and writes the code table.
+4. The reader refuses a file cut at any byte, a missing `[End]`, a count that disagrees with
+   `[Number of Frequencies]`, a missing 28 GHz point, non-increasing frequencies and any |S|
+   above 1. A refused file stops the trim, and the die must be measured again.
+
+On the trim bench's stage files at typical (`build/datasheet/trim`, extracted core) the script
+gives the bench's own 64 codes and its trim-point figure, 0.1785 deg RMS.
+
+### States out of reach of the trim
+
+The trim can only correct a state whose untrimmed error lies within its 32-code reach. At the
+slow and fast trim points the process moves the switched-capacitance bits by several degrees,
+and the untrimmed error of the 64 states spreads wider than the trim range there, so many
+states rest at code 0 or 31 and keep an error the trim cannot remove. The corner rows above
+already include it.
+
+| Trim point | Untrimmed spread at code 16 | Least in-chain trim range | States out of reach | Farthest out |
+|---|---|---|---|---|
+| typical (tt) | 8.20 deg | 6.04 deg | 4 (states 4, 14, 36, 46) | 0.98 deg |
+| ss, worst-case passives (slow, cold_high_supply) | 15.84 deg | 5.90 deg | 35 | 5.46 deg |
+| ff, best-case passives (fast, hot_low_supply) | 16.46 deg | 6.02 deg | 41 | 5.14 deg |
+
+From `make trim-map` (run folder `build/trim_map/runs`, extracted core), which writes the phase
+error and loss of every state at every code at each trim point and at each corner, with the
+model's map beside it. The full lists of states are in its summary (`build/trim_map/summary.md`),
+and the model stays within 0.003 deg of the transistors at every point of both maps.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| SPICE schematic, one subcircuit a block | `design/` | hand-written |
+| Layout of the 180-degree core | `build/layout/rf_core.gds` | `make layout` (`layout/rf_core.tcl`) |
+| Extracted core, fingers merged | `build/layout/rf_core.spice` | `make extract` |
+| Verilog-A model, one module a kind of stage | `model/*.va`, `model/phase_shifter_model.spice` | hand-written, compiled by OpenVAF |
+| Model cards, three trim points and four corners | `build/model/` | `make model` |
+| Touchstone stage files, 26 to 30 GHz | run folder of the trim bench | `make trim` (typical) or `make datasheet-runs` (five corners) |
+| Code table of the typical die | `build/trim/codes.csv` | `make trim` |
+| Trim map at five corners | `build/trim_map/` | `make trim-map` |
+
+The model is exact at 28 GHz only. At 26 and 30 GHz its 180-degree stage is about 31 deg off,
+which is the balun's group delay, so band figures must come from the transistor stage files.
+
+![rf_core as drawn](rf_core.png)
+
+The drawn core, 254 x 373 um (`make picture`).
