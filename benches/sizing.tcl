@@ -23,18 +23,7 @@ proc two_port_lines {stage slot sizes} {
     set lines {}
     foreach name $names {
         lassign [dict get $::instances $name] nodes rest
-        set mapped {}
-        foreach node $nodes {
-            if {$node eq $in_net} {
-                lappend mapped p${slot}_in
-            } elseif {$node eq $out_net} {
-                lappend mapped p${slot}_out
-            } elseif {$node eq "vss"} {
-                lappend mapped 0
-            } else {
-                lappend mapped $node
-            }
-        }
+        set mapped [phasetrim::stages::port_nodes $nodes $in_net $out_net p${slot}_in p${slot}_out]
         set tokens {}
         foreach token $rest {
             if {[regexp {^([a-z]+)=} $token -> parameter] && [dict exists $sizes $name.$parameter]} {

@@ -96,6 +96,21 @@ proc phasetrim::stages::chain_instances {path} {
     list $ports $instances
 }
 
+# Nodes of one instance with the stage's chain nets renamed to its own ports, vss to 0
+proc phasetrim::stages::port_nodes {nodes in_net out_net in_port out_port} {
+    lmap node $nodes {
+        if {$node eq $in_net} {
+            set in_port
+        } elseif {$node eq $out_net} {
+            set out_port
+        } elseif {$node eq "vss"} {
+            string cat 0
+        } else {
+            set node
+        }
+    }
+}
+
 # Stage netlist
 # Same instances in the same order as the chain, with each stage between its own
 # ports, so that a seeded sample draws the same die in both decks.
@@ -116,18 +131,7 @@ proc phasetrim::stages::stage_netlist {path} {
             Refuse "instance $name of phase_shifter belongs to no stage"
         }
         lassign [dict get $owner $name] stage in_net out_net
-        set mapped {}
-        foreach node $nodes {
-            if {$node eq $in_net} {
-                lappend mapped s${stage}_in
-            } elseif {$node eq $out_net} {
-                lappend mapped s${stage}_out
-            } elseif {$node eq "vss"} {
-                lappend mapped 0
-            } else {
-                lappend mapped $node
-            }
-        }
+        set mapped [port_nodes $nodes $in_net $out_net s${stage}_in s${stage}_out]
         lappend lines "$name [join $mapped] [join $rest]"
         lappend used $name
     }
