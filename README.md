@@ -124,7 +124,7 @@ narrow band only, as the table above shows. Against the schematic, the drawn cor
 2 dB of stage loss and a third of the trim range, mostly through 171 fF of coupling across each
 off series switch (`doc/design_notes.md`, Drawn core). The whole CI run (`.ci/run` on a clean
 clone with an empty HOME: the tcltest suite, layout, Magic DRC, extraction and both sign-off
-runs, with the settling bench) took 581 s, under 10 minutes, on 8 cores.
+runs, with the settling bench) took 629 s, under 11 minutes, on 8 cores.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.
