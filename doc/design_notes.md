@@ -690,10 +690,10 @@ frequencies, 15 s of CPU for the deck of stages 4 to 6, and under 2 s for the mo
 `make model` (five corners in parallel) took 2 minutes.
 
 With the settling bench added at slow and hot_low_supply, `.ci/run` on a clean clone with an
-empty HOME took 581 s on 8 cores (50 minutes of CPU), and 629 s on a second run after a
-refactor of the stage decks that left every deck the same, of which the spec check of
-signoff/phase_shifter.toml took 441 s and its two planted faults 58 s in the first run. Every figure of the
-sign-off run equals the previous landing's, as the README gives them. The settling bench takes
+empty HOME took 581 s on 8 cores (50 minutes of CPU). The spec check of
+signoff/phase_shifter.toml took 441 s of it and its two planted faults 58 s. A second run, after
+a refactor of the stage decks that left every deck the same, took 629 s. Every figure of both
+sign-off runs equals the previous landing's, as the README gives them. The settling bench takes
 about 40 s a corner with two ngspice runs at a time. Outside CI, `make trim-map` took 50 s on
 three cores, an evaluation of `make sizing` about 20 s, and `make datasheet-runs` about 2.5
 minutes.
