@@ -102,6 +102,13 @@ try {
         lappend untrimmed_mid [phasetrim::s21_phase_deg $cascaded($state,16)]
     }
 
+    # reach: least trim range over the states against the spread at code 16
+    set phase_rows {}
+    for {set state 0} {$state < 64} {incr state} { lappend phase_rows [dict get $phases $state] }
+    set errors [phasetrim::map_errors $phase_rows 16]
+    set least_range [phasetrim::least_trim_range $errors]
+    set spread [dict get [phasetrim::code_spread $errors 16] spread_deg]
+
     # cascade after trim at the trim point
     set trim_point_phase {}
     for {set state 0} {$state < 64} {incr state} {
@@ -199,6 +206,27 @@ try {
         lappend chain_step_drift [phasetrim::wrap [expr {$in_corner - $in_trim}]]
     }
 
+    # Step of each bit in the cascade at this trim point against the typical trim point,
+    # every other bit in its reference state and code 16
+    set trim_header_text [phasetrim::ngspice::read_text $trim_header]
+    set typical_text [phasetrim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
+    if {$typical_text eq $trim_header_text} {
+        set typical_matrices $trim_point_matrices
+    } else {
+        set typical_header [file join $dir typical_trim_header.spice]
+        phasetrim::ngspice::write_text $typical_header $typical_text
+        set typical_sweeps [phasetrim::stages::measure $dir typical_stages $typical_header $netlist_path \
+            $chain_path $trim_vdd $freqs {16}]
+        set typical_matrices [dict create]
+        for {set stage 1} {$stage <= 6} {incr stage} {
+            foreach bit {0 1} {
+                set key [expr {$stage == 6 ? "6,$bit,16" : "$stage,$bit"}]
+                dict set typical_matrices $stage,$bit [lindex [dict get $typical_sweeps $key] 0]
+            }
+        }
+    }
+    set step_moves [phasetrim::step_moves $typical_matrices $trim_point_matrices]
+
     # code table with phase error and loss
     set table "state,code,phase_error_deg,loss_db\n"
     set reference [lindex $chain_phase 0]
@@ -220,6 +248,9 @@ try {
     puts [format "rail_codes = %d" [phasetrim::rail_codes $codes]]
     puts [format "drift_rms_deg = %.4f" [phasetrim::drift_rms $trim_point_phase $chain_phase]]
     puts [format "state0_code = %d" [lindex $codes 0]]
+    puts [format "untrimmed_code16_spread_deg = %.4f" $spread]
+    puts [format "least_trim_range_deg = %.4f" $least_range]
+    puts [format "reach_margin_deg = %.4f" [expr {$least_range - $spread}]]
     foreach band_freq $band value $band_rms {
         if {$band_freq != $freq} {
             puts [format "rms_phase_error_%dghz_deg = %.4f" [expr {round($band_freq / 1e9)}] $value]
@@ -231,6 +262,16 @@ try {
         puts [format "step_drift_bit%d_deg = %.4f" $bit [lindex $step_drift $bit]]
         puts [format "chain_step_drift_bit%d_deg = %.4f" $bit [lindex $chain_step_drift $bit]]
     }
+    set worst_bit 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        puts [format "bit_step_move_bit%d_deg = %.4f" $bit [lindex $step_moves $bit]]
+        if {abs([lindex $step_moves $bit]) > abs([lindex $step_moves $worst_bit])} {
+            set worst_bit $bit
+        }
+    }
+    puts [format "bit_step_move_worst_deg = %.4f" [expr {abs([lindex $step_moves $worst_bit])}]]
+    puts [format "bit_step_move_worst_bit = %d" $worst_bit]
+    puts [format "bit45_step_move_deg = %.4f" [expr {abs([lindex $step_moves 3])}]]
     puts [format "tap_code16_mv = %.4f" [expr {$tap_chain * 1e3}]]
     puts [format "tap_identity_uv = %.4f" $tap_difference_uv]
     puts [format "cascade_phase_difference_deg = %.4f" $phase_difference]
