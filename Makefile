@@ -117,7 +117,7 @@ drift: $(EXTRACTED)
 	@cat build/drift/drift_table.md
 
 # Process against passives, outside CI
-CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply
+CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply,slow_coils_high,slow_coils_low,fast_coils_high,fast_coils_low
 
 crossings: $(EXTRACTED)
 	mkdir -p build

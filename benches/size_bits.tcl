@@ -19,11 +19,15 @@ set chain_path design/phase_shifter.spice
 # in that state. S11 is held at -6.4 dB. Loss and amplitude error are held at the design
 # targets of the budget, 14 dB at typical and 18 dB elsewhere (the slow target, the
 # budget names no other) and 1.0 dB. The amplitude error is one figure a corner, so it
-# counts as if all 64 states carried it (80 per dB).
+# counts as if all 64 states carried it (80 per dB). The reach margin at the three trim
+# points (least range between codes 0 and 31 less the spread at code 16) is held at
+# 1 deg, one residual a trim point at four per degree short.
 set objective {
     untrimmed typical
     spread {slow fast}
-    weights {untrimmed 1.0 spread 1.0 drift 1.0 s11 10.0 loss 10.0 amplitude 80.0}
+    reach {typical slow fast}
+    reach_min 1.0
+    weights {untrimmed 1.0 spread 1.0 drift 1.0 s11 10.0 loss 10.0 amplitude 80.0 reach 4.0}
     s11_max -6.4
     loss_max {typical 14.0 slow 18.0 fast 18.0 cold_high_supply 18.0 hot_low_supply 18.0}
     amplitude_max 1.0
@@ -87,13 +91,15 @@ proc read_run {path corner sizes} {
     return $data
 }
 
-# Stage matrices of one condition with one size perturbed, or none (base)
-proc matrices {data condition label} {
+# Stage matrices of one condition with one size perturbed, or none (base), the
+# 180-degree stage at code 16 or at an end of the string (code0, code31)
+proc matrices {data condition label {end ""}} {
     set changed [expr {$label eq "base" ? 0 : [phasetrim::sizing::stage_of $label]}]
     set result [dict create]
     for {set stage 1} {$stage <= 6} {incr stage} {
         foreach bit {0 1} {
             set key $condition,[expr {$stage == $changed ? $label : "base"}],$stage,$bit
+            if {$stage == 6 && $end ne ""} { set key $condition,$end,6,$bit }
             if {![dict exists $data $key]} { fail "no two-port $key" }
             dict set result $stage,$bit [dict get $data $key]
         }
@@ -107,7 +113,9 @@ proc conditions {runs label} {
         set data [dict get $runs $corner]
         dict set result $corner [dict create \
             corner [phasetrim::sizing::chain_states [matrices $data corner $label]] \
-            trim [phasetrim::sizing::chain_states [matrices $data trim $label]]]
+            trim [phasetrim::sizing::chain_states [matrices $data trim $label]] \
+            trim_low [phasetrim::sizing::chain_states [matrices $data trim $label code0]] \
+            trim_high [phasetrim::sizing::chain_states [matrices $data trim $label code31]]]
     }
     return $result
 }
@@ -178,6 +186,8 @@ proc figure_rows {first last} {
         s11_worst_db "S11, worst state (dB)"
         loss_worst_db "Loss, worst state (dB)"
         amplitude_rms_db "RMS amplitude error (dB)"
+        least_range_deg "Least trim range at the trim point, codes 0 to 31 (deg)"
+        reach_margin_deg "Reach margin at the trim point (deg)"
     } {
         foreach corner $::corners {
             lappend rows [list $label $corner [format %.2f [dict get $a $corner $key]] [format %.2f [dict get $b $corner $key]]]

@@ -36,8 +36,9 @@ proc two_port_lines {stage slot sizes} {
     return $lines
 }
 
-# One deck of up to three two-ports, each item {label stage sizes}, in both states at code 16
-proc run_deck {name header vdd items} {
+# One deck of up to three two-ports, each item {label stage sizes}, in both states at one code
+proc run_deck {name header vdd items {code ""}} {
+    if {$code eq ""} { set code $::code }
     set lines [list "* sizing two-ports: [join [lmap item $items {lindex $item 0}] {, }]" \
         ".include $header" ".include $::netlist_path"]
     set slot 0
@@ -54,7 +55,7 @@ proc run_deck {name header vdd items} {
     }
     lappend lines ".control" "set num_threads=1"
     foreach {run state} {bit0 0 bit1 63} {
-        lappend lines [phasetrim::stages::pin_alters $state $::code $vdd]
+        lappend lines [phasetrim::stages::pin_alters $state $code $vdd]
         lappend lines [phasetrim::stages::sweep $::freqs] "echo RUN $run"
         lappend lines {*}[phasetrim::stages::PrintFrequencies [llength $::freqs]]
         for {set slot 1} {$slot <= [llength $items]} {incr slot} {
@@ -148,6 +149,11 @@ try {
         set measured(trim) [measure trim $trim_header $trim_vdd $items]
     }
 
+    # 180-degree stage at the ends of the string, for the reach at the trim point
+    set ends [run_deck trim_ends_low $trim_header $trim_vdd [list [list code0 6 $sizes]] 0]
+    lappend ends {*}[run_deck trim_ends_high $trim_header $trim_vdd [list [list code31 6 $sizes]] 31]
+    lappend measured(trim) {*}$ends
+
     # numbers for the search
     set lines [list "# stage two-ports at 28 GHz, code 16, written by benches/sizing.tcl" \
         "corner $corner_name" "perturbation $phasetrim::sizing::perturbation"]
@@ -165,9 +171,18 @@ try {
 
     # figures of the unperturbed sizes
     set corner_states [phasetrim::sizing::chain_states [base_matrices $measured(corner)]]
-    set trim_states [phasetrim::sizing::chain_states [base_matrices $measured(trim)]]
-    set figures [dict get [phasetrim::sizing::figures [dict create $corner_name \
-        [dict create corner $corner_states trim $trim_states]]] $corner_name]
+    set trim_matrices [base_matrices $measured(trim)]
+    set trim_states [phasetrim::sizing::chain_states $trim_matrices]
+    set pair [dict create corner $corner_states trim $trim_states]
+    foreach {key label} {trim_low code0 trim_high code31} {
+        set matrices $trim_matrices
+        foreach entry $ends {
+            lassign $entry entry_label stage bit s
+            if {$entry_label eq $label} { dict set matrices 6,$bit $s }
+        }
+        dict set pair $key [phasetrim::sizing::chain_states $matrices]
+    }
+    set figures [dict get [phasetrim::sizing::figures [dict create $corner_name $pair]] $corner_name]
     puts [format "untrimmed_code16_rms_deg = %.4f" [dict get $figures untrimmed_rms_deg]]
     puts [format "untrimmed_code16_peak_deg = %.4f" [dict get $figures untrimmed_peak_deg]]
     puts [format "untrimmed_code16_spread_deg = %.4f" [dict get $figures spread_deg]]
@@ -175,6 +190,8 @@ try {
     puts [format "s11_worst_db = %.4f" [dict get $figures s11_worst_db]]
     puts [format "insertion_loss_worst_db = %.4f" [dict get $figures loss_worst_db]]
     puts [format "rms_amplitude_error_db = %.4f" [dict get $figures amplitude_rms_db]]
+    puts [format "least_trim_range_deg = %.4f" [dict get $figures least_range_deg]]
+    puts [format "reach_margin_deg = %.4f" [dict get $figures reach_margin_deg]]
 } trap PHASETRIM message {
     fail $message
 }

@@ -222,6 +222,53 @@ test sizing-4.6 {figures of the drifted corner} -body {
     }
 } -result [list 0.0000 [format %.4f [expr {sqrt(32.0 / 63.0)}]] 5.4909 0.0000]
 
+# Reach at a trim point
+# The 180-degree stage moves by -3 deg at code 0 and +3 deg at code 31, so every state
+# has 6 deg of range.
+proc ShiftedMatrices {extra_deg shift_deg} {
+    set matrices [IdealMatrices $extra_deg]
+    dict set matrices 6,0 [Stage [expr {10.0 + $shift_deg}]]
+    dict set matrices 6,1 [Stage [expr {-170.0 + $shift_deg}]]
+    return $matrices
+}
+
+proc ReachPair {extra_deg} {
+    dict create corner [phasetrim::sizing::chain_states [IdealMatrices $extra_deg]] \
+        trim [phasetrim::sizing::chain_states [IdealMatrices $extra_deg]] \
+        trim_low [phasetrim::sizing::chain_states [ShiftedMatrices $extra_deg -3.0]] \
+        trim_high [phasetrim::sizing::chain_states [ShiftedMatrices $extra_deg 3.0]]
+}
+
+test sizing-6.1 {reach of exact stages is the whole range} -body {
+    set reach [phasetrim::sizing::reach [ReachPair 0.0]]
+    lmap key {least_range_deg spread_deg margin_deg} { format %.4f [dict get $reach $key] }
+} -result {6.0000 0.0000 6.0000}
+
+test sizing-6.2 {a 1 deg lag in half the states takes 1 deg of margin} -body {
+    format %.4f [dict get [phasetrim::sizing::reach [ReachPair 1.0]] margin_deg]
+} -result 5.0000
+
+test sizing-6.3 {a lead takes margin as a lag does} -body {
+    format %.4f [dict get [phasetrim::sizing::reach [ReachPair -2.0]] margin_deg]
+} -result 4.0000
+
+test sizing-6.4 {reach term is one-sided at its weight} -body {
+    set with_reach [dict merge $objective {reach {typical slow} reach_min 5.5}]
+    dict set with_reach weights reach 4.0
+    set pairs [dict create typical [ReachPair 0.0] slow [ReachPair 1.0]]
+    set groups [dict get [phasetrim::sizing::residuals $pairs $with_reach] groups]
+    list [format %.4f [dict get $groups reach_typical]] [format %.4f [dict get $groups reach_slow]]
+} -result {0.0000 4.0000}
+
+test sizing-6.5 {a trim point without its end codes is refused} -body {
+    Refusal { phasetrim::sizing::reach [dict remove [ReachPair 0.0] trim_high] }
+} -result {PHASETRIM SIZING}
+
+test sizing-6.6 {figures carry the reach where the end codes are given} -body {
+    set figures [phasetrim::sizing::figures [dict create slow [ReachPair 1.0]]]
+    list [format %.4f [dict get $figures slow least_range_deg]] [format %.4f [dict get $figures slow reach_margin_deg]]
+} -result {6.0000 5.0000}
+
 # Size files
 test sizing-5.1 {size file read in the search's order} -body {
     set sizes [phasetrim::sizing::read_sizes [file join $cases sizing_good.txt]]

@@ -199,11 +199,30 @@ proc phasetrim::sizing::Add {group value} {
     dict set groups $group [expr {$sum + $value * $value}]
 }
 
+# Reach at a trim point: the least range over the states between codes 0 and 31, less
+# the spread of the untrimmed error at code 16 (state 0 at zero). pair holds trim,
+# trim_low and trim_high, the chain states at the three codes.
+proc phasetrim::sizing::reach {pair} {
+    foreach key {trim trim_low trim_high} {
+        if {![dict exists $pair $key]} {
+            Refuse "trim point has no chain states '$key' for its reach"
+        }
+    }
+    set ranges [lmap low [dict get $pair trim_low phase] high [dict get $pair trim_high phase] {
+        expr {abs([::phasetrim::Wrap [expr {$high - $low}]])}
+    }]
+    set errors [state_errors [dict get $pair trim]]
+    set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
+    set least [tcl::mathfunc::min {*}$ranges]
+    dict create least_range_deg $least spread_deg $spread margin_deg [expr {$least - $spread}]
+}
+
 # Residuals of the objective
 # conditions maps each corner to {corner STATES trim STATES}, the chain states at the
 # corner and at its trim point. objective holds untrimmed (a corner), spread (corners
 # whose trim points are judged), weights, s11_max, loss_max (by corner) and
-# amplitude_max. Returns the residual values and the sum of squares of each group.
+# amplitude_max, and may hold reach (corners whose reach margin is judged) with
+# reach_min. Returns the residual values and the sum of squares of each group.
 proc phasetrim::sizing::residuals {conditions objective} {
     set weights [dict get $objective weights]
     set values {}
@@ -223,6 +242,15 @@ proc phasetrim::sizing::residuals {conditions objective} {
         set mean [Mean $errors]
         foreach error $errors {
             Add spread_$corner [expr {$weight * ($error - $mean)}]
+        }
+    }
+
+    # reach margin at the judged trim points, one-sided
+    if {[dict exists $objective reach]} {
+        set weight [dict get $weights reach]
+        foreach corner [dict get $objective reach] {
+            set margin [dict get [reach [dict get $conditions $corner]] margin_deg]
+            Add reach_$corner [expr {$weight * [one_sided $margin [dict get $objective reach_min] min]}]
         }
     }
 
@@ -267,6 +295,11 @@ proc phasetrim::sizing::figures {conditions} {
             s11_worst_db [::phasetrim::worst_s11_db [dict get $corner_states s11_db]] \
             loss_worst_db [::phasetrim::worst_loss_db [dict get $corner_states s21_db]] \
             amplitude_rms_db [::phasetrim::rms_amplitude_error_db [dict get $corner_states s21_db]]]
+        if {[dict exists $pair trim_low]} {
+            set reach [reach $pair]
+            dict set result $corner least_range_deg [dict get $reach least_range_deg]
+            dict set result $corner reach_margin_deg [dict get $reach margin_deg]
+        }
     }
     return $result
 }
