@@ -20,8 +20,9 @@ EXTRACTED := build/layout/rf_core.spice
 trim: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --corner typical --samples 0
 	mkdir -p build/trim
-	cp $(TRIM_RUN)/codes.csv $(TRIM_RUN)/trim_table.csv build/trim/
+	cp $(TRIM_RUN)/codes.csv $(TRIM_RUN)/codes_channels.csv $(TRIM_RUN)/trim_table.csv build/trim/
 	@echo "code table: build/trim/codes.csv"
+	@echo "code table a channel, 26 to 30 GHz: build/trim/codes_channels.csv"
 	@echo "state, code, phase error and loss: build/trim/trim_table.csv"
 	@column -s, -t < build/trim/trim_table.csv
 

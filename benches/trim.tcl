@@ -10,10 +10,15 @@ set trim_vdd 1.2
 set freq 28e9
 set freqs [list $freq]
 
-# The trim-point stages and the corner chain are swept over the band, and picked
-# and judged at 28 GHz; the other points give the band figures with the same codes.
-set band {26e9 27e9 28e9 29e9 30e9}
+# The trim-point stages are swept over the band in 0.5 GHz steps, and a code table is
+# picked at every point, one a channel. The 28 GHz table is the product's. The corner
+# chain runs with it over the band in 1 GHz steps, and the channels of those steps run
+# once more with their own codes.
+set band {26e9 26.5e9 27e9 27.5e9 28e9 28.5e9 29e9 29.5e9 30e9}
 set band_index [lsearch -exact $band $freq]
+set corner_band {26e9 27e9 28e9 29e9 30e9}
+set corner_index [lsearch -exact $corner_band $freq]
+set channel_figures {26e9 27e9 29e9 30e9}
 set chain_path [file join $root design/phase_shifter.spice]
 
 interp alias {} fail {} phasetrim::bench::fail trim
@@ -24,10 +29,10 @@ proc magnitude_db {value} {
     return [phasetrim::db [expr {hypot($re, $im)}]]
 }
 
-# S matrix of one stage at 28 GHz, read back out of its band file
-proc stage_two_port {sweeps key path comment} {
+# S matrices of one stage over the band, read back out of its band file
+proc stage_band {sweeps key path comment} {
     phasetrim::touchstone::write $path $::band [dict get $sweeps $key] $comment
-    return [lindex [phasetrim::touchstone::read $path [list $::freq]] 0]
+    phasetrim::touchstone::read $path $::band
 }
 
 # Cascade of the six stages in one state, from a dict of stage,bit matrices
@@ -51,7 +56,7 @@ proc cascade_state {state code} {
 
 # Main
 set dir [env_value SIGNOFF_DIR]
-set netlist_path [env_value SIGNOFF_NETLIST]
+set netlist_path [phasetrim::bench::netlist trim $dir]
 set corner_header [env_value SIGNOFF_HEADER]
 set corner_vdd [env_value SIGNOFF_VDD]
 
@@ -69,14 +74,17 @@ try {
     for {set code 0} {$code < 32} {incr code} { lappend all_codes $code }
     set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
         $trim_vdd $band $all_codes $tap_net]
+    set band_sweeps [dict create]
     foreach bit {0 1} {
         for {set stage 1} {$stage <= 5} {incr stage} {
-            set stage_s($stage,$bit) [stage_two_port $trim_sweeps $stage,$bit \
+            dict set band_sweeps $stage,$bit [stage_band $trim_sweeps $stage,$bit \
                 [file join $dir stage${stage}_bit$bit.s2p] "stage $stage, bit $bit, 27 C, 1.2 V"]
+            set stage_s($stage,$bit) [lindex [dict get $band_sweeps $stage,$bit] $band_index]
         }
         foreach code $all_codes {
-            set stage_s(6,$bit,$code) [stage_two_port $trim_sweeps 6,$bit,$code \
+            dict set band_sweeps 6,$bit,$code [stage_band $trim_sweeps 6,$bit,$code \
                 [file join $dir stage6_select${bit}_code$code.s2p] "stage 6, select $bit, code $code, 27 C, 1.2 V"]
+            set stage_s(6,$bit,$code) [lindex [dict get $band_sweeps 6,$bit,$code] $band_index]
         }
     }
 
@@ -93,6 +101,30 @@ try {
     set pick [phasetrim::pick $phases]
     set codes [dict get $pick codes]
     phasetrim::write_codes [file join $dir codes.csv] $codes
+
+    # code table a channel, each from the cascade at its own point of the band
+    set channel_tables [dict create]
+    set index 0
+    foreach band_freq $band {
+        set table [dict get [phasetrim::cascade_table [phasetrim::at_point $band_sweeps $index]] phases]
+        set rows [dict create]
+        set state 0
+        foreach row $table {
+            dict set rows $state [phasetrim::unwrap $row]
+            incr state
+        }
+        dict set channel_tables $band_freq $rows
+        incr index
+    }
+    set channel_picks [phasetrim::channel_pick $channel_tables $band]
+    set channel_codes [dict create]
+    dict for {channel channel_pick} $channel_picks {
+        dict set channel_codes $channel [dict get $channel_pick codes]
+    }
+    phasetrim::write_channel_codes [file join $dir codes_channels.csv] $band $channel_codes
+    if {[dict get $channel_codes $freq] ne $codes} {
+        fail "the 28 GHz column of the channel table differs from the 28 GHz code table"
+    }
 
     # untrimmed: every state at the code picked for state 0, and every state at mid code
     set untrimmed {}
@@ -140,12 +172,12 @@ try {
     set points {}
     for {set state 0} {$state < 64} {incr state} { lappend points [list $state [lindex $codes $state]] }
     set corner_runs [phasetrim::stages::chain_deck $dir corner $corner_header $netlist_path $chain_path \
-        $corner_vdd $points $band]
+        $corner_vdd $points $corner_band]
     set chain_phase {}
     set chain_s21_db {}
     set chain_s11_db {}
     for {set state 0} {$state < 64} {incr state} {
-        set s [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $band_index [llength $band]]
+        set s [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $corner_index [llength $corner_band]]
         lappend chain_phase [phasetrim::s21_phase_deg $s]
         lappend chain_s21_db [magnitude_db [lindex $s 1]]
         lappend chain_s11_db [magnitude_db [lindex $s 0]]
@@ -154,14 +186,33 @@ try {
 
     # band, codes of 28 GHz held
     set band_rms {}
-    foreach band_freq $band {
-        set index [lsearch -exact $band $band_freq]
+    foreach band_freq $corner_band {
+        set index [lsearch -exact $corner_band $band_freq]
         set phases {}
         for {set state 0} {$state < 64} {incr state} {
             lappend phases [phasetrim::s21_phase_deg \
-                [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $index [llength $band]]]
+                [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $index [llength $corner_band]]]
         }
         lappend band_rms [phasetrim::rms_phase_error $phases]
+    }
+
+    # each channel's own codes at its frequency
+    set channel_rms [dict create]
+    foreach channel $channel_figures {
+        set channel_points {}
+        set state 0
+        foreach code [dict get $channel_codes $channel] {
+            lappend channel_points [list $state $code]
+            incr state
+        }
+        set name channel_[format %.1f [expr {$channel / 1e9}]]ghz
+        set channel_runs [phasetrim::stages::chain_deck $dir [string map {. _} $name] $corner_header \
+            $netlist_path $chain_path $corner_vdd $channel_points [list $channel]]
+        set phases {}
+        for {set state 0} {$state < 64} {incr state} {
+            lappend phases [phasetrim::s21_phase_deg [phasetrim::ngspice::two_port $channel_runs p$state 1 2]]
+        }
+        dict set channel_rms $channel [phasetrim::rms_phase_error $phases]
     }
 
     # stage two-ports at the corner's own supply and temperature
@@ -251,9 +302,13 @@ try {
     puts [format "untrimmed_code16_spread_deg = %.4f" $spread]
     puts [format "least_trim_range_deg = %.4f" $least_range]
     puts [format "reach_margin_deg = %.4f" [expr {$least_range - $spread}]]
-    foreach band_freq $band value $band_rms {
-        if {$band_freq != $freq} {
-            puts [format "rms_phase_error_%dghz_deg = %.4f" [expr {round($band_freq / 1e9)}] $value]
+    foreach band_freq $corner_band value $band_rms {
+        if {$band_freq in $channel_figures} {
+            set ghz [expr {round($band_freq / 1e9)}]
+            puts [format "rms_phase_error_%dghz_deg = %.4f" $ghz $value]
+            puts [format "rms_phase_error_%dghz_channel_deg = %.4f" $ghz [dict get $channel_rms $band_freq]]
+            puts [format "trim_point_rms_%dghz_channel_deg = %.4f" $ghz \
+                [dict get $channel_picks $band_freq rms_deg]]
         }
     }
     for {set bit 0} {$bit < 6} {incr bit} {

@@ -25,7 +25,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         fail "environment variable $name is not set"
     }
 }
-set netlist [read_file $env(SIGNOFF_NETLIST)]
+set netlist_path [phasetrim::bench::netlist trim_range $env(SIGNOFF_DIR)]
+set netlist [read_file $netlist_path]
 
 # inner net names
 set names {}
@@ -44,7 +45,7 @@ foreach line [split [read_file [file join $root benches/trim_range.sp]] "\n"] {
         if {$cell in $listed_cells} {
             incr replaced
             if {$replaced == 1} {
-                lappend lines ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
+                lappend lines ".include $env(SIGNOFF_HEADER)" ".include $netlist_path"
             }
             continue
         }

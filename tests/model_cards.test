@@ -295,4 +295,151 @@ test model_cards-3.18 {missing file} -body {
     ReadFault [file join $folder absent.spice]
 } -match glob -result {refused: cannot be opened (*}
 
+# Values the fitter never writes
+# Case text with the first value of a parameter replaced
+proc Replaced {args} {
+    set text $::case_text
+    foreach {parameter value} $args {
+        if {![regsub " $parameter=\\S+" $text " $parameter=$value" text]} {
+            error "no parameter $parameter in the case"
+        }
+    }
+    return $text
+}
+
+proc CubicFault {name args} {
+    TextFault $name [Replaced {*}$args]
+}
+
+test model_cards-4.1 {negative elements of a two-state card} -body {
+    list [TextFault negative_r.spice [Replaced r_thru_s0 -5.803]] \
+        [TextFault negative_c.spice [Replaced c_out_s1 -2.787e-14]] \
+        [ReadFault [file join $here cases cards_negative_inductance.spice]]
+} -result {{refused: line 5: card stage1: r_thru_s0 is -5.803, below zero} {refused: line 8: card stage1: c_out_s1 is -2.787e-14, below zero} {refused: line 7: card stage1: l_thru_s1 is -8.156e-11, below zero}}
+
+test model_cards-4.2 {zero elements of a two-state card are read} -body {
+    set path [WriteText zero_elements.spice [Replaced r_thru_s0 0 c_in_s0 0 l_thru_s1 0.0]]
+    dict get [lindex [dict get [phasetrim::model::read_cards $path $modules] stage1] 1] r_thru_s0
+} -result 0
+
+test model_cards-4.3 {transformer ratios other than 1 and -1} -body {
+    set faults {}
+    foreach value {0 2 -2 0.5 -1.0001} {
+        lappend faults [TextFault ratio.spice [Replaced n_s1 $value]]
+    }
+    lappend faults [TextFault ratio6.spice [Edited {^\+ n_s0=1 n_s1=-1 knot1} {{+ n_s0=-3 n_s1=-1 knot1=8 knot2=23}}]]
+} -result {{refused: line 4: card stage1: transformer ratio n_s1 is 0, not 1 or -1} {refused: line 4: card stage1: transformer ratio n_s1 is 2, not 1 or -1} {refused: line 4: card stage1: transformer ratio n_s1 is -2, not 1 or -1} {refused: line 4: card stage1: transformer ratio n_s1 is 0.5, not 1 or -1} {refused: line 4: card stage1: transformer ratio n_s1 is -1.0001, not 1 or -1} {refused: line 39: card stage6: transformer ratio n_s0 is -3, not 1 or -1}}
+
+test model_cards-4.4 {ratios written as 1 and -1 in other forms are read} -body {
+    set path [WriteText ratio_forms.spice [Replaced n_s0 +1 n_s1 -1.0]]
+    dict keys [phasetrim::model::read_cards $path $modules]
+} -result {stage1 stage2 stage3 stage4 stage5 stage6}
+
+test model_cards-4.5 {knots that are not integers from 1 to 30} -body {
+    set faults {}
+    foreach {knot1 knot2} {8.5 23 0 23 -8 23 8 31 8 23.01} {
+        lappend faults [CubicFault knots.spice knot1 $knot1 knot2 $knot2]
+    }
+    set faults
+} -result {{refused: line 39: card stage6: knot1 '8.5' is not an integer from 1 to 30} {refused: line 39: card stage6: knot1 '0' is not an integer from 1 to 30} {refused: line 39: card stage6: knot1 '-8' is not an integer from 1 to 30} {refused: line 39: card stage6: knot2 '31' is not an integer from 1 to 30} {refused: line 39: card stage6: knot2 '23.01' is not an integer from 1 to 30}}
+
+test model_cards-4.6 {knots out of order or equal} -body {
+    list [CubicFault swapped.spice knot1 23 knot2 8] [CubicFault equal.spice knot1 12 knot2 12]
+} -result {{refused: line 39: card stage6: knot2 8 is not above knot1 23} {refused: line 39: card stage6: knot2 12 is not above knot1 12}}
+
+test model_cards-4.7 {knots at 1 and 30 are read} -body {
+    set path [WriteText knot_ends.spice [Replaced knot1 1 knot2 30]]
+    dict keys [phasetrim::model::read_cards $path $modules]
+} -result {stage1 stage2 stage3 stage4 stage5 stage6}
+
+# 55.79 - 7.4 x is 3.99 at x = 7 and -3.41 at x = 8, so it holds on codes 0
+# to 7 and fails at code 8 once the first segment runs that far.
+test model_cards-4.8 {a cubic is checked up to its own knot and no further} -body {
+    set path [WriteText knot8.spice [Replaced r_thru_s0_g1_p1 -7.4 r_thru_s0_g1_p2 0]]
+    list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
+        [CubicFault knot9.spice r_thru_s0_g1_p1 -7.4 r_thru_s0_g1_p2 0 knot1 9]
+} -result {1 {refused: line 49: card stage6: r_thru_s0 is -3.41 at code 8 (segment 1), below zero}}
+
+# 7.6e-14 - 3.2e-14 x + 3.2e-15 x^2 is below zero at x = 4, 5 and 6 only
+test model_cards-4.9 {a capacitance below zero inside its segment, with both ends positive} -body {
+    CubicFault dip.spice c_in_s0_g2_p0 7.6e-14 c_in_s0_g2_p1 -3.2e-14 c_in_s0_g2_p2 3.2e-15
+} -result {refused: line 47: card stage6: c_in_s0 is -8e-16 at code 12 (segment 2), below zero}
+
+# 1.165e-10 - 1.5e-11 x is 1.15e-11 at x = 7 and -3.5e-12 at x = 8 (code 31)
+test model_cards-4.10 {an inductance below zero at the last code only} -body {
+    CubicFault last_code.spice l_out_s1_g3_p1 -1.5e-11
+} -result {refused: line 90: card stage6: l_out_s1 is -3.5e-12 at code 31 (segment 3), below zero}
+
+# c_out_s0 is largest at code 8, 1.1e-15. The fitter keeps a rounding dip down
+# to 1e-6 of that where the exact value is zero.
+test model_cards-4.11 {rounding below zero of a capacitance is read, three times more is not} -body {
+    set path [WriteText rounding.spice [Replaced c_out_s0_g3_p0 -1.1e-21]]
+    list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
+        [CubicFault rounding3.spice c_out_s0_g3_p0 -3.3e-21] \
+        [CubicFault rounding3_first.spice c_out_s0_g1_p0 -3.3e-21]
+} -result {1 {refused: line 66: card stage6: c_out_s0 is -3.3e-21 at code 23 (segment 3), below zero} {refused: line 64: card stage6: c_out_s0 is -3.3e-21 at code 0 (segment 1), below zero}}
+
+test model_cards-4.12 {a resistance gets no rounding below zero} -body {
+    CubicFault resistance.spice r_thru_s1_g3_p0 -1e-9 r_thru_s1_g3_p1 0
+} -result {refused: line 78: card stage6: r_thru_s1 is -1e-09 at code 23 (segment 3), below zero}
+
+# 1.2e-15 - 1e-16 x is zero at x = 12, within rounding, and below at x = 13
+test model_cards-4.13 {an element of a card that ends the file is checked too} -body {
+    set lines [split [Replaced c_out_s1_g2_p1 -1e-16] \n]
+    TextFault last_card.spice [join [lrange $lines [lsearch $lines {.model stage6 *}] end] \n]
+} -result {refused: line 55: card stage6: c_out_s1 is -1e-16 at code 21 (segment 2), below zero}
+
+# Cards the fitter writes
+proc GradedVolts {code} {
+    if {$code <= 8} {
+        set units [expr {1.3 * $code}]
+    } elseif {$code <= 23} {
+        set units [expr {10.4 + 1.0 * ($code - 8)}]
+    } else {
+        set units [expr {25.4 + 1.4 * ($code - 23)}]
+    }
+    expr {1.2 * $units / 36.6}
+}
+
+proc FitCase {name} {
+    lindex [phasetrim::touchstone::read [file join $::here cases model_fit_$name.s2p] {28e9}] 0
+}
+
+# The committed fit cases, with the 180-degree input capacitor following the
+# graded string as a junction does
+proc FitMatrices {} {
+    set matrices [dict create]
+    foreach bit {0 1} name {stage1_bit0 stage4_bit1} {
+        set s [FitCase $name]
+        for {set stage 1} {$stage <= 5} {incr stage} {
+            dict set matrices $stage,$bit $s
+        }
+    }
+    foreach state {0 1} name {stage6_select0_code16 stage6_select1_code16} {
+        lassign [phasetrim::model::exact_fit [FitCase $name]] n branches
+        for {set code 0} {$code < 32} {incr code} {
+            lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts $code] / 0.7)}]
+            dict set matrices 6,$state,$code [phasetrim::model::network_s $n $branches 28e9]
+        }
+    }
+    return $matrices
+}
+
+test model_cards-5.1 {cards fitted to the committed fit cases read back unchanged} -body {
+    set cards [dict get [phasetrim::model::fit_cards [FitMatrices]] cards]
+    set path [file join $folder fitted.spice]
+    phasetrim::model::write_cards $path "fitted" $cards
+    set back [phasetrim::model::read_cards $path $modules]
+    set changed {}
+    dict for {name card} $cards {
+        lassign $card module parameters
+        dict for {parameter value} $parameters {
+            if {[dict get [lindex [dict get $back $name] 1] $parameter] != [format %.12g $value]} {
+                lappend changed "$name $parameter"
+            }
+        }
+    }
+    list [dict keys $back] [dict get [lindex [dict get $back stage6] 1] n_s1] $changed
+} -result {{stage1 stage2 stage3 stage4 stage5 stage6} -1 {}}
+
 cleanupTests

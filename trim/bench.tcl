@@ -24,3 +24,50 @@ proc phasetrim::codes {} {
     }
     return $codes
 }
+
+# Every inductor of a netlist scaled, for the coil tolerance of the crossings run
+# Mutual couplings keep their k, so a transformer scales with its windings.
+proc phasetrim::scale_inductors {text scale} {
+    CheckNumbers "inductance scale" [list $scale] 1
+    if {$scale <= 0.0} {
+        throw {PHASETRIM VALUE} "inductance scale $scale is not above zero"
+    }
+    set lines {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [regexp -nocase {^\s*l} [lindex $lines end]]} {
+            throw {PHASETRIM VALUE} "inductor '[lindex $lines end]' continues on the next line"
+        }
+        if {[regexp -nocase {^(\s*l\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head value tail]} {
+            if {[regexp {^\{(.*)\}$} $value -> inner]} {
+                set value $inner
+            } elseif {[string first = $value] >= 0 || [string index $value 0] eq "\{"} {
+                throw {PHASETRIM VALUE} "inductor '$line' has no value to scale"
+            }
+            set line "$head{($value)*$scale}$tail"
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        throw {PHASETRIM VALUE} "netlist holds no inductor to scale"
+    }
+    join $lines \n
+}
+
+# Netlist of a command bench, its inductors scaled where the corner sets coil_scale
+proc phasetrim::bench::netlist {bench dir} {
+    set path [env_value $bench SIGNOFF_NETLIST]
+    if {![info exists ::env(SIGNOFF_COIL_SCALE)]} {
+        return $path
+    }
+    set scaled [file join $dir cells_coil_scale.spice]
+    if {[catch {
+        ::phasetrim::ngspice::write_text $scaled \
+            [::phasetrim::scale_inductors [::phasetrim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
+    } message]} {
+        fail $bench $message
+    }
+    puts [format "coil_scale = %.4f" $::env(SIGNOFF_COIL_SCALE)]
+    return $scaled
+}

@@ -160,6 +160,91 @@ proc phasetrim::model::CheckCardComplete {path card modules} {
     }
 }
 
+# Values the fitter never writes
+# What is refused was read from model_fit.tcl. branch_elements gives every
+# resistance as 1/g or g/|y|^2 with g > 0, and an inductance or capacitance of
+# exactly 0 where the branch has none, so 0 is written and a negative value is
+# not. The 1e6 resistances are only the modules' defaults for an open shunt
+# branch, and a card never runs on them because it must set every parameter.
+# The ratio is 1 or -1 and the knots are the integers of its knots variable.
+proc phasetrim::model::CheckCardValues {path card} {
+    lassign $card name module parameters number lines
+
+    dict for {parameter value} $parameters {
+        if {[string match n_* $parameter] && $value != 1 && $value != -1} {
+            Refuse $path "line [dict get $lines $parameter]: card $name:\
+                transformer ratio $parameter is $value, not 1 or -1"
+        }
+        if {[regexp {^[rlc]_[a-z]+_s[0-9]+$} $parameter] && $value < 0.0} {
+            Refuse $path "line [dict get $lines $parameter]: card $name:\
+                $parameter is $value, below zero"
+        }
+    }
+
+    if {![dict exists $parameters knot1]} {
+        return
+    }
+    CheckKnots $path $name $parameters $lines
+    CheckCubics $path $name $parameters $lines
+}
+
+proc phasetrim::model::CheckKnots {path name parameters lines} {
+    variable code_count
+    set last [expr {$code_count - 2}]
+    foreach knot {knot1 knot2} {
+        set value [dict get $parameters $knot]
+        if {$value != floor($value) || $value < 1 || $value > $last} {
+            Refuse $path "line [dict get $lines $knot]: card $name:\
+                $knot '$value' is not an integer from 1 to $last"
+        }
+    }
+    if {[dict get $parameters knot1] >= [dict get $parameters knot2]} {
+        Refuse $path "line [dict get $lines knot2]: card $name: knot2\
+            [dict get $parameters knot2] is not above knot1 [dict get $parameters knot1]"
+    }
+}
+
+# Each element must hold at every code of every segment, evaluated as the
+# module does. The fitter lets an inductance or capacitance dip below zero by
+# up to zero_fraction of the element's largest value, where the exact value is
+# zero. The reader sees only the cubics, so it allows twice that fraction of the
+# largest cubic value, to cover the fit's own error. A resistance is never zero
+# in the fit, so the fitter keeps none below zero and neither does the reader.
+proc phasetrim::model::CheckCubics {path name parameters lines} {
+    variable code_count
+    variable zero_fraction
+    set knot1 [dict get $parameters knot1]
+    set knot2 [dict get $parameters knot2]
+
+    dict for {parameter -} $parameters {
+        if {![regexp {^(([rlc])_[a-z]+_s[0-9]+)_g1_p0$} $parameter -> stem element]} {
+            continue
+        }
+        set values {}
+        for {set code 0} {$code < $code_count} {incr code} {
+            lassign [segment $code $knot1 $knot2] segment x
+            set value 0.0
+            foreach power {3 2 1 0} {
+                set value [expr {$value * $x + [dict get $parameters ${stem}_g${segment}_p$power]}]
+            }
+            lappend values [list $code $segment $value]
+        }
+
+        set floor 0.0
+        if {$element ne "r"} {
+            set largest [tcl::mathfunc::max {*}[lmap entry $values {expr {abs([lindex $entry 2])}}]]
+            set floor [expr {-2.0 * $zero_fraction * $largest}]
+        }
+        foreach entry $values {
+            lassign $entry code segment value
+            if {$value < $floor} {
+                Refuse $path [format "line %d: card %s: %s is %.4g at code %d (segment %d), below zero" \
+                    [dict get $lines ${stem}_g${segment}_p0] $name $stem $value $code $segment]
+            }
+        }
+    }
+}
+
 # Returns the dict card_name -> {module parameters}
 proc phasetrim::model::read_cards {path modules} {
     variable end_line
@@ -207,6 +292,7 @@ proc phasetrim::model::read_cards {path modules} {
             }
             if {$card ne ""} {
                 CheckCardComplete $path $card $modules
+                CheckCardValues $path $card
                 lassign $card name module parameters
                 dict set cards $name [list $module $parameters]
             }
@@ -221,7 +307,7 @@ proc phasetrim::model::read_cards {path modules} {
             if {![dict exists $modules $module]} {
                 Refuse $path "line $number: card $name is of unknown module '$module'"
             }
-            set card [list $name $module [dict create] $number]
+            set card [list $name $module [dict create] $number [dict create]]
             set fields [lrange $tokens 3 end]
         } elseif {[string index $line 0] eq "+"} {
             if {$card eq ""} {
@@ -232,7 +318,7 @@ proc phasetrim::model::read_cards {path modules} {
             Refuse $path "line $number: malformed line '$line'"
         }
 
-        lassign $card name module parameters
+        lassign $card name module parameters - lines
         set known [dict get $modules $module]
         foreach field $fields {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $field -> parameter value]} {
@@ -248,8 +334,10 @@ proc phasetrim::model::read_cards {path modules} {
                 Refuse $path "line $number: card $name: $parameter '$value' is not a number"
             }
             dict set parameters $parameter $value
+            dict set lines $parameter $number
         }
         lset card 2 $parameters
+        lset card 4 $lines
     }
 
     if {!$ended} {
@@ -259,6 +347,7 @@ proc phasetrim::model::read_cards {path modules} {
         Refuse $path "holds no card"
     }
     CheckCardComplete $path $card $modules
+    CheckCardValues $path $card
     lassign $card name module parameters
     dict set cards $name [list $module $parameters]
     return $cards
