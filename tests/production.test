@@ -122,6 +122,32 @@ test production-2.1 {trim_die.tcl writes the code table and prints its figures} 
     list [regexp {rms_phase_error_deg = 0\.000[0-9]\n} $output] [expr {[phasetrim::read_codes $codes_path] eq [ExpectedCodes]}]
 } -result {1 1}
 
+# Code table a channel
+proc ExpectedCodes27 {} {
+    set codes {}
+    for {set state 0} {$state < 64} {incr state} {
+        lappend codes [expr {2 - 2 * ($state & 1) + 25 * (($state >> 4) & 1) + 4 * (($state >> 5) & 1)}]
+    }
+    return $codes
+}
+
+test production-4.1 {each channel gets the codes of its own frequency, in either order} -body {
+    set up [phasetrim::production::trim_channels stages $stage_dir {27e9 28e9}]
+    set down [phasetrim::production::trim_channels chain $chain_dir {28e9 27e9}]
+    list [expr {[dict get $up 27e9 codes] eq [ExpectedCodes27]}] [expr {[dict get $up 28e9 codes] eq [ExpectedCodes]}] \
+        [expr {[dict get $down 27e9 codes] eq [ExpectedCodes27]}] [expr {[dict get $down 28e9 codes] eq [ExpectedCodes]}]
+} -result {1 1 1 1}
+
+test production-4.2 {a channel the files do not hold is refused} -body {
+    phasetrim::production::trim_channels stages $stage_dir {27e9 29.5e9}
+} -returnCodes error -match glob -result {*holds no frequency 29500000000 Hz*}
+
+test production-4.3 {trim_die.tcl refuses the channel band on files of three frequencies} -body {
+    catch {exec [info nameofexecutable] [file join [file dirname [file dirname [file normalize [info script]]]] trim/trim_die.tcl] \
+        stages $stage_dir [file join [temporaryDirectory] production_channels.csv] channels} message
+    string match {*trim_die: *holds no frequency 26000000000 Hz*} $message
+} -result 1
+
 # Refusals
 test production-3.1 {a missing stage file is refused} -setup {
     set dir [file join [temporaryDirectory] production_missing]
@@ -165,7 +191,7 @@ test production-3.6 {trim_die.tcl exits non-zero on a refused file set} -body {
     string match {*trim_die: *chain_state0_code0.s2p is missing*} $message
 } -result 1
 
-foreach name {production_stages production_chain production_missing production_cut production_codes.csv production_none.csv} {
+foreach name {production_stages production_chain production_missing production_cut production_codes.csv production_none.csv production_channels.csv} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

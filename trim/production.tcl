@@ -82,3 +82,16 @@ proc phasetrim::production::trim {kind dir freq} {
         rms_amplitude_error_db [::phasetrim::rms_amplitude_error_db $s21_db] \
         s11_worst_db [::phasetrim::worst_s11_db $s11_db]
 }
+
+# Code table of every channel, each picked on its own frequency of the files
+# Returns a dict channel -> {codes ... rms_phase_error_deg ...}.
+proc phasetrim::production::trim_channels {kind dir channels} {
+    ::phasetrim::CheckChannels $channels
+    set sweep [dict create]
+    foreach channel $channels {
+        dict set sweep $channel [dict get [table $kind $dir $channel] phases]
+    }
+    dict map {channel pick} [::phasetrim::channel_pick $sweep $channels] {
+        dict create codes [dict get $pick codes] rms_phase_error_deg [dict get $pick rms_deg]
+    }
+}
