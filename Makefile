@@ -140,6 +140,16 @@ trim-map: $(EXTRACTED)
 sizing: $(EXTRACTED)
 	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)
 
+# Sizes of the 45-degree bit on the stage cascade of the tt, ss and ff trim points, outside CI.
+# sim exits non-zero where a stretch row is missed, so its status is dropped and
+# size_bit45.tcl refuses a run folder without its stage files.
+.PHONY: size-bit45
+size-bit45: $(EXTRACTED)
+	rm -rf build/size_bit45
+	-$(SIGNOFF) sim signoff/phase_shifter.toml trim --samples 0 --corner typical,slow,fast -j 2 \
+		--out build/size_bit45/runs > build/size_bit45.log 2>&1
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) benches/size_bit45.tcl build/size_bit45/runs/spec/trim build/size_bit45/candidates
+
 # Runs behind the datasheet's curves, outside CI: the trim bench at the five corners and the
 # settling bench at its two, both on the extracted core
 .PHONY: datasheet-runs

@@ -1,0 +1,262 @@
+#!/usr/bin/env tclsh
+# Sizes of the 45-degree bit (xs4) off the MIM, on the stage cascade at the tt, ss and ff trim points
+
+set root [pwd]
+lappend auto_path [file join $root trim]
+package require phasetrim
+
+set freq 28e9
+set trim_vdd 1.2
+set slots_per_deck 3
+set chain_path [file join $root design/phase_shifter.spice]
+
+# Bypass on in the reference state, small MIM switched in for the delay state
+set bypass_widths {20 40 80}
+set mim_sides {5 6 7 8}
+set shunt_widths {8 14 20}
+set start_coils {120 180}
+set secant_rounds 3
+
+set move_limit 2.0
+set step_tolerance 1.0
+
+# Trim points and the corner runs they are taken from
+set trim_points {tt typical ss slow ff fast}
+
+proc usage {} {
+    puts stderr "usage: tclsh benches/size_bit45.tcl RUNS OUT"
+    puts stderr "RUNS holds the trim bench's run folders typical, slow and fast"
+    exit 2
+}
+
+proc instance_text {sizes} {
+    dict with sizes {
+        format "lval=%.4gp cw=%.4gu wbyp=%.4gu wsh=%.4gu" $lval $cw $wbyp $wsh
+    }
+}
+
+# One deck of up to three candidates between their own ports, both states at 28 GHz
+proc run_deck {name point items} {
+    set lines [list "* 45-degree bit candidates at the $point trim point" \
+        ".include [dict get $::headers $point]" ".include [dict get $::netlists $point]"]
+    set slot 0
+    foreach sizes $items {
+        incr slot
+        lappend lines "xs4_$slot p${slot}_in p${slot}_out bit vdd 0 filter_stage [instance_text $sizes]"
+    }
+    lappend lines "vsup vdd 0 dc $::trim_vdd" "vbit bit 0 dc 0"
+    for {set slot 1} {$slot <= [llength $items]} {incr slot} {
+        set a [expr {2 * $slot - 1}]
+        set b [expr {2 * $slot}]
+        lappend lines "vp$a p${slot}_in 0 dc 0 ac 1 portnum $a z0 50"
+        lappend lines "vp$b p${slot}_out 0 dc 0 ac 1 portnum $b z0 50"
+    }
+    lappend lines ".control" {*}[lmap path $::osdi_paths {string cat "pre_osdi " $path}] "set num_threads=1"
+    foreach {run level} [list bit0 0 bit1 $::trim_vdd] {
+        lappend lines "alter vbit dc = $level" [phasetrim::stages::sweep [list $::freq]] "echo RUN $run"
+        lappend lines {*}[phasetrim::stages::PrintFrequencies 1]
+        for {set slot 1} {$slot <= [llength $items]} {incr slot} {
+            lappend lines {*}[phasetrim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] 1]
+        }
+    }
+    lappend lines ".endc" ".end"
+    set runs [phasetrim::stages::RunDeck [file join $::out $name.sp] $lines {bit0 bit1} [list $::freq]]
+    set result {}
+    for {set slot 1} {$slot <= [llength $items]} {incr slot} {
+        set a [expr {2 * $slot - 1}]
+        set b [expr {2 * $slot}]
+        lappend result [list [phasetrim::ngspice::two_port $runs bit0 $a $b] \
+            [phasetrim::ngspice::two_port $runs bit1 $a $b]]
+    }
+    return $result
+}
+
+# Reference and delay matrices of every candidate at one trim point
+proc measure {label point candidates} {
+    set result {}
+    set deck 0
+    for {set first 0} {$first < [llength $candidates]} {incr first $::slots_per_deck} {
+        incr deck
+        lappend result {*}[run_deck ${label}_${point}_$deck $point \
+            [lrange $candidates $first [expr {$first + $::slots_per_deck - 1}]]]
+    }
+    return $result
+}
+
+proc bit45_step {point pair} {
+    set matrices [phasetrim::bit45::with_stage4 [dict get $::matrices $point] {*}$pair]
+    lindex [phasetrim::chain_steps [phasetrim::bit45::at_code $matrices 16]] 3
+}
+
+proc landed_sizes {} {
+    lassign [phasetrim::stages::chain_instances $::chain_path] ports instances
+    foreach instance $instances {
+        lassign $instance name nodes rest
+        if {$name ne "xs4"} continue
+        set sizes [dict create]
+        foreach token [lrange $rest 1 end] {
+            if {[regexp {^(lval|cw|wbyp|wsh)=([-+0-9.eE]+)[pu]$} $token -> parameter value]} {
+                dict set sizes $parameter $value
+            }
+        }
+        if {[dict size $sizes] != 4} {
+            phasetrim::bit45::Refuse "xs4 in $::chain_path lacks one of lval, cw, wbyp and wsh"
+        }
+        return $sizes
+    }
+    phasetrim::bit45::Refuse "no xs4 in $::chain_path"
+}
+
+# Main
+if {[llength $argv] != 2} usage
+lassign $argv runs out
+file mkdir $out
+set out [file normalize $out]
+
+try {
+    # The kit's compact models, loaded as the sign-off command's own .spiceinit does
+    if {![info exists env(PDK_ROOT)]} {
+        phasetrim::bit45::Refuse "PDK_ROOT is not set"
+    }
+    set osdi_paths {}
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice/osdi $name.osdi]
+        if {![file readable $path]} {
+            phasetrim::bit45::Refuse "$path is missing"
+        }
+        lappend osdi_paths $path
+    }
+
+    set headers [dict create]
+    set netlists [dict create]
+    set matrices [dict create]
+    foreach {point corner} $trim_points {
+        set dir [file join $runs $corner]
+        dict set headers $point [file normalize [file join $dir trim_header.spice]]
+        dict set netlists $point [file normalize [file join $dir cells.spice]]
+        foreach path [list [dict get $headers $point] [dict get $netlists $point]] {
+            if {![file readable $path]} {
+                phasetrim::bit45::Refuse "$path is missing, run the trim bench at $corner first"
+            }
+        }
+        dict set matrices $point [phasetrim::bit45::read_trim_point $dir $freq]
+    }
+
+    # These decks must give the trim bench's own stage 4
+    set landed [landed_sizes]
+    foreach {point corner} $trim_points {
+        lassign [lindex [measure landed $point [list $landed]] 0] reference delay
+        foreach bit {0 1} simulated [list $reference $delay] {
+            set bench [dict get $matrices $point 4,$bit]
+            set phase [expr {abs([phasetrim::wrap [expr {[phasetrim::s21_phase_deg $simulated]
+                - [phasetrim::s21_phase_deg $bench]}]])}]
+            set db [expr {abs([phasetrim::bit45::MagnitudeDb [lindex $simulated 1]]
+                - [phasetrim::bit45::MagnitudeDb [lindex $bench 1]])}]
+            if {$phase > 0.01 || $db > 0.01} {
+                phasetrim::bit45::Refuse [format "landed xs4 at %s, bit %d: %.4f deg and %.4f dB from the trim bench" \
+                    $point $bit $phase $db]
+            }
+        }
+    }
+    set baseline [dict create]
+    foreach {point corner} $trim_points {
+        dict set baseline $point [phasetrim::bit45::figures [dict get $matrices tt] [dict get $matrices $point]]
+    }
+    set s11_limit [expr {0.5 + max([dict get $baseline tt s11_worst_db], [dict get $baseline ss s11_worst_db],
+        [dict get $baseline ff s11_worst_db])}]
+
+    # Coil of each candidate by secant on its step in the cascade at tt
+    set shapes {}
+    foreach wbyp $bypass_widths {
+        foreach cw $mim_sides {
+            foreach wsh $shunt_widths {
+                lappend shapes [dict create cw $cw wbyp $wbyp wsh $wsh]
+            }
+        }
+    }
+    set history [lmap shape $shapes {list}]
+    foreach lval $start_coils {
+        set candidates [lmap shape $shapes {dict replace $shape lval $lval}]
+        set index 0
+        foreach pair [measure start$lval tt $candidates] {
+            lset history $index end+1 [list $lval [bit45_step tt $pair]]
+            incr index
+        }
+    }
+    for {set round 1} {$round <= $secant_rounds} {incr round} {
+        set candidates {}
+        foreach shape $shapes points $history {
+            lassign [lindex $points end-1] l1 s1
+            lassign [lindex $points end] l2 s2
+            if {$s2 == $s1} {
+                set lval $l2
+            } else {
+                set lval [expr {$l2 + (-45.0 - $s2) * ($l2 - $l1) / ($s2 - $s1)}]
+            }
+            set lval [expr {min(max($lval, 50.0), 600.0)}]
+            lappend candidates [dict replace $shape lval [format %.4g $lval]]
+        }
+        set index 0
+        foreach pair [measure secant$round tt $candidates] {
+            lset history $index end+1 [list [dict get [lindex $candidates $index] lval] [bit45_step tt $pair]]
+            incr index
+        }
+    }
+
+    # Figures of the final coils at the three trim points
+    set pairs [dict create]
+    foreach {point corner} $trim_points {
+        dict set pairs $point [measure final $point $candidates]
+    }
+    set judged {}
+    set index 0
+    foreach sizes $candidates {
+        set candidate [dict create sizes $sizes]
+        dict set candidate alone [phasetrim::bit45::alone {*}[lindex [dict get $pairs tt] $index]]
+        foreach {point corner} $trim_points {
+            set stage4 [lindex [dict get $pairs $point] $index]
+            set point_matrices [phasetrim::bit45::with_stage4 [dict get $matrices $point] {*}$stage4]
+            set typical_matrices [phasetrim::bit45::with_stage4 [dict get $matrices tt] {*}[lindex [dict get $pairs tt] $index]]
+            dict set candidate $point [phasetrim::bit45::figures $typical_matrices $point_matrices]
+        }
+        lappend judged $candidate
+        incr index
+    }
+
+    # Table of every candidate, then the pick
+    set table [list "| lval | cw | wbyp | wsh | step alone | S11 alone ref / delay | loss alone ref / delay\
+        | step in cascade tt | move ss / ff | process spread ss / ff | reach margin tt / ss / ff | untrimmed RMS tt\
+        | cascade S11 worst | cascade loss worst |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    set rows [list [list $landed \
+        [phasetrim::bit45::alone [dict get $matrices tt 4,0] [dict get $matrices tt 4,1]] $baseline]]
+    foreach candidate $judged {
+        lappend rows [list [dict get $candidate sizes] [dict get $candidate alone] \
+            [dict filter $candidate key tt ss ff]]
+    }
+    foreach row $rows {
+        lassign $row sizes alone figures
+        set alone_text [format "%.2f | %.1f / %.1f dB | %.2f / %.2f dB |" [dict get $alone step_deg] \
+            [dict get $alone s11_reference_db] [dict get $alone s11_delay_db] \
+            [dict get $alone loss_reference_db] [dict get $alone loss_delay_db]]
+        set s11 [tcl::mathfunc::max {*}[lmap point {tt ss ff} {dict get $figures $point s11_worst_db}]]
+        set loss [tcl::mathfunc::max {*}[lmap point {tt ss ff} {dict get $figures $point loss_worst_db}]]
+        lappend table [format "| %sp | %su | %su | %su | %s %.2f | %+.2f / %+.2f | %.2f / %.2f | %.2f / %.2f / %.2f | %.2f | %.2f dB | %.2f dB |" \
+            [dict get $sizes lval] [dict get $sizes cw] [dict get $sizes wbyp] [dict get $sizes wsh] $alone_text \
+            [lindex [dict get $figures tt steps] 3] \
+            [lindex [dict get $figures ss moves] 3] [lindex [dict get $figures ff moves] 3] \
+            [dict get $figures ss process_spread_deg] [dict get $figures ff process_spread_deg] \
+            [dict get $figures tt reach_margin_deg] [dict get $figures ss reach_margin_deg] \
+            [dict get $figures ff reach_margin_deg] [dict get $figures tt untrimmed_rms_deg] $s11 $loss]
+    }
+    phasetrim::ngspice::write_text [file join $out candidates.md] "[join $table \n]\n"
+    puts [join $table \n]
+
+    set best [phasetrim::bit45::pick $judged $move_limit $step_tolerance $s11_limit]
+    puts ""
+    puts [format "pick (move at most %.1f deg, step within %.1f deg, cascade S11 at most %.2f dB): xs4 %s" \
+        $move_limit $step_tolerance $s11_limit [instance_text [dict get $best sizes]]]
+} trap PHASETRIM message {
+    puts stderr "size_bit45: $message"
+    exit 1
+}
