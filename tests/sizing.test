@@ -118,7 +118,7 @@ test sizing-2.5 {forward-difference Jacobian, one column a size} -body {
     set jacobian [phasetrim::sizing::jacobian $base $perturbed 0.02]
     list [llength $jacobian] [llength [lindex $jacobian 0]] \
         [format %.6f [lindex $jacobian 0 2]] [format %.6f [lindex $jacobian 1 2]]
-} -result {2 14 3.000000 -6.000000}
+} -result {2 15 3.000000 -6.000000}
 
 # One-sided terms
 test sizing-3.1 {max term is zero below its limit} -body {

@@ -3,13 +3,13 @@
 package require math::linearalgebra
 
 namespace eval phasetrim::sizing {
-    # Sizes the search moves, in this order. The one- and two-finger bypasses of xs3 and
-    # xs4 are left out, so that those bits keep switching their shunt capacitance alone.
+    # Sizes the search moves, in this order. The one-finger bypass of xs3 is left out, so
+    # that bit keeps switching its shunt capacitance alone.
     variable names {
         xs1.lval xs1.wsw
         xs2.lval xs2.wsw
         xs3.lval xs3.cw xs3.wsh
-        xs4.lval xs4.cw xs4.wsh
+        xs4.lval xs4.cw xs4.wbyp xs4.wsh
         xs5.lval xs5.cw xs5.wbyp xs5.wsh
     }
 
