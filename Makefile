@@ -135,7 +135,8 @@ trim-map: $(EXTRACTED)
 	@cat build/trim_map/summary.md
 
 # Joint sizing of the five phase bits from the chain's sizes, outside CI.
-# SIZING_ARGS can name another start (-start FILE) and folder (-out FOLDER).
+# SIZING_ARGS can name another start (-start FILE), folder (-out FOLDER) and evaluation
+# count (-evaluations COUNT, 12 by default).
 .PHONY: sizing
 sizing: $(EXTRACTED)
 	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)

@@ -215,7 +215,11 @@ foreach {option value} $argv {
     switch -- $option {
         -start { set start_path $value }
         -out { set out $value }
-        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER?" }
+        -evaluations {
+            if {![string is integer -strict $value] || $value < 1} { fail "-evaluations '$value' is not a count" }
+            dict set search max_evaluations $value
+        }
+        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT?" }
     }
 }
 if {![info exists env(SIGNOFF)] || $env(SIGNOFF) eq ""} {
