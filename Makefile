@@ -136,7 +136,8 @@ trim-map: $(EXTRACTED)
 
 # Joint sizing of the five phase bits from the chain's sizes, outside CI.
 # SIZING_ARGS can name another start (-start FILE), folder (-out FOLDER) and evaluation
-# count (-evaluations COUNT, 12 by default).
+# count (-evaluations COUNT, 12 by default), and the largest step in the logarithm of a
+# size (-max_step LOG, 0.1 by default).
 .PHONY: sizing
 sizing: $(EXTRACTED)
 	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)

@@ -219,7 +219,11 @@ foreach {option value} $argv {
             if {![string is integer -strict $value] || $value < 1} { fail "-evaluations '$value' is not a count" }
             dict set search max_evaluations $value
         }
-        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT?" }
+        -max_step {
+            if {![string is double -strict $value] || $value <= 0.0} { fail "-max_step '$value' is not a step" }
+            dict set search max_step $value
+        }
+        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT? ?-max_step LOG?" }
     }
 }
 if {![info exists env(SIGNOFF)] || $env(SIGNOFF) eq ""} {
