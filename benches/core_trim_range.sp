@@ -6,8 +6,8 @@ Trim range of the 180-degree stage alone, balun and common-node coil around the 
 * stage as in the chain (design/phase_shifter.spice, tests/core_bench.test holds them equal)
 xrin n5 0 0 rhigh w=1u l=2u
 xbal n5 bal_plus bal_minus 0 marchand_balun
-xcore bal_plus bal_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 vdd 0 rf_core
-xlcom rf_out 0 coil ind=45p
+xcore bal_plus bal_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 rf_core
+xlcom rf_out 0 coil ind=48p
 vsupply vdd 0 {vdd}
 
 * ports
@@ -21,6 +21,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
+vtrim5 trim5 0 0
 
 .control
 set num_threads=1
@@ -28,35 +29,44 @@ op
 let supply = v(vdd)
 set vsup = "$&supply"
 
+* each window of the range bank on its own, bank in (trim5 high) and bank out
 foreach state 0 1
   alter vstate5 dc = $state*$vsup
   set state_sfx = "_state$state"
-  foreach code 0 31
-    let b = $code/31
-    alter vtrim0 dc = b*$vsup
-    alter vtrim1 dc = b*$vsup
-    alter vtrim2 dc = b*$vsup
-    alter vtrim3 dc = b*$vsup
-    alter vtrim4 dc = b*$vsup
-    sp lin 1 28e9 28e9
-    let phase = 57.2957795*ph(s_2_1)
-    let loss = -db(s_2_1)
-    set code_sfx = "_code$code"
-    echo "loss_db$code_sfx$state_sfx = $&loss"
-    if $code eq 0
-      set first = "$&phase"
+  set state_lesser = 1000
+  foreach bank 1 0
+    alter vtrim5 dc = $bank*$vsup
+    set bank_sfx = "_bank$bank"
+    foreach code 0 31
+      let b = $code/31
+      alter vtrim0 dc = b*$vsup
+      alter vtrim1 dc = b*$vsup
+      alter vtrim2 dc = b*$vsup
+      alter vtrim3 dc = b*$vsup
+      alter vtrim4 dc = b*$vsup
+      sp lin 1 28e9 28e9
+      let phase = 57.2957795*ph(s_2_1)
+      let loss = -db(s_2_1)
+      set code_sfx = "_code$code"
+      echo "loss_db$bank_sfx$code_sfx$state_sfx = $&loss"
+      if $code eq 0
+        set first = "$&phase"
+      end
     end
+    let range = phase - ($first)
+    let range = mag(range - 360*floor((range + 180)/360))
+    echo "trim_range$bank_sfx$state_sfx = $&range"
+*   the lesser of a and b is (a + b - |a - b|)/2, as the control language has no min
+    let least = ($state_lesser + range - mag(($state_lesser) - range))/2
+    set state_lesser = "$&least"
   end
-  let range = phase - ($first)
-  let range = mag(range - 360*floor((range + 180)/360))
   if $state eq 0
-    set range_plus = "$&range"
+    set range_plus = "$state_lesser"
   else
-    set range_minus = "$&range"
+    set range_minus = "$state_lesser"
   end
 end
 
-* the lesser of a and b is (a + b - |a - b|)/2, as the control language has no min
 let lesser = (($range_plus) + ($range_minus) - mag(($range_plus) - ($range_minus)))/2
 echo "trim_range_plus_deg = $range_plus"
 echo "trim_range_minus_deg = $range_minus"

@@ -5,7 +5,7 @@ Static supply current over states and trim codes
 .include design/rf_core.spice
 .include design/phase_shifter.spice
 
-x1 rf_in rf_out state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 vdd 0 phase_shifter
+x1 rf_in rf_out state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 phase_shifter
 vsup vdd 0 {vdd}
 
 * neighbours coupled through capacitors into 50 ohms
@@ -14,7 +14,8 @@ rsource source 0 50
 cout rf_out load 10p
 rload load 0 50
 
-* eight 200 ns windows, (state, code): (0,0) (63,31) (21,21) (42,10) (32,16) (31,15) (0,31) (63,0)
+* eight 200 ns windows, (state, code): (0,32) (63,31) (21,53) (42,10) (32,48) (31,15) (0,63) (63,0),
+* the range bank in (trim5 high) in every other window
 vstate0 state0 0 pwl(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd})
 vstate1 state1 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd})
 vstate2 state2 0 pwl(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd})
@@ -26,6 +27,7 @@ vtrim1 trim1 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vd
 vtrim2 trim2 0 pwl(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0 1000n 0 1000.1n {vdd} 1400n {vdd} 1400.1n 0)
 vtrim3 trim3 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n {vdd} 1400n {vdd} 1400.1n 0)
 vtrim4 trim4 0 pwl(0 0 200n 0 200.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd} 1000n {vdd} 1000.1n 0 1200n 0 1200.1n {vdd} 1400n {vdd} 1400.1n 0)
+vtrim5 trim5 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0 1000n 0 1000.1n {vdd} 1200n {vdd} 1200.1n 0 1400n 0 1400.1n {vdd})
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ set model_chain_path [file join $root model/phase_shifter_model.spice]
 set module_names {line_stage_model filter_stage_model stage180_model}
 set residual_limit_deg 0.02
 set identity_limit_deg 0.01
-set pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4}
+set pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}
 
 interp alias {} fail {} phasetrim::bench::fail model
 interp alias {} env_value {} phasetrim::bench::env_value model
@@ -67,7 +67,7 @@ proc model_stages {name cards_path stages runs vdd} {
         set b [expr {2 * $index + 2}]
         set bit state[expr {$stage - 1}]
         if {$stage == 6} {
-            lappend lines "ns6 s6_in s6_out state5 trim0 trim1 trim2 trim3 trim4 vdd 0 stage6"
+            lappend lines "ns6 s6_in s6_out state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 stage6"
         } else {
             lappend lines "ns$stage s${stage}_in s${stage}_out $bit vdd 0 stage$stage"
         }

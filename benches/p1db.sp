@@ -5,7 +5,7 @@ Input 1 dB compression at 28 GHz
 .include design/rf_core.spice
 .include design/phase_shifter.spice
 
-x1 rf_in rf_out state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 vdd 0 phase_shifter
+x1 rf_in rf_out state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 phase_shifter
 vsup vdd 0 {vdd}
 
 * tone from a 50-ohm source, output into 50 ohms, both capacitor-coupled
@@ -27,6 +27,7 @@ vtrim1 trim1 0 dc 0
 vtrim2 trim2 0 dc 0
 vtrim3 trim3 0 dc 0
 vtrim4 trim4 0 dc {vdd}
+vtrim5 trim5 0 dc 0
 
 .control
 set num_threads=1

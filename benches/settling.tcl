@@ -8,7 +8,8 @@ package require phasetrim
 set freq 28e9
 set chain_path [file join $root design/phase_shifter.spice]
 
-# Codes of the slowest settling, from a scan of codes between 8 and 31 at both corners
+# String codes of the slowest settling with the range bank out (codes 55 and 63), from a
+# scan of string codes between 8 and 31 at both corners
 # on the extracted core. Code 23 (about 0.6 V on the off island) is slowest at slow,
 # because both devices of each tap tree gate are then close to off. Code 31 (the
 # largest swing, 0.95 V at 1.08 V) is slowest at hot_low_supply.
@@ -69,6 +70,7 @@ proc pin_lines {code state5_source} {
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vtrim$bit trim$bit 0 dc [expr {(($code >> $bit) & 1) ? $::vdd : 0}]"
     }
+    lappend lines "vtrim5 trim5 0 dc 0"
     return $lines
 }
 

@@ -85,7 +85,7 @@ proc measure {label point candidates} {
 
 proc bit45_step {point pair} {
     set matrices [phasetrim::bit45::with_stage4 [dict get $::matrices $point] {*}$pair]
-    lindex [phasetrim::chain_steps [phasetrim::bit45::at_code $matrices 16]] 3
+    lindex [phasetrim::chain_steps [phasetrim::bit45::at_code $matrices $::phasetrim::mid_code]] 3
 }
 
 proc landed_sizes {} {

@@ -13,21 +13,26 @@ set chain_path design/phase_shifter.spice
 # Objective
 # Phase terms count one per degree of each state: the untrimmed error at the typical
 # trim point, its spread about the mean at the slow and fast trim points, and the drift
-# of every state from each trim point to its corner, all at code 16. The dB terms are
+# of every state from each trim point to its corner, all at the middle code. The dB terms are
 # one-sided for every state, so the worst state is inside its line once all of them
 # are, at ten per dB: a tenth of a dB past the line costs as much as a degree of error
 # in that state. S11 is held at -6.4 dB. Loss and amplitude error are held at the design
 # targets of the budget, 14 dB at typical and 18 dB elsewhere (the slow target, the
 # budget names no other) and 1.0 dB. The amplitude error is one figure a corner, so it
 # counts as if all 64 states carried it (80 per dB). The reach margin at the three trim
-# points (least range between codes 0 and 31 less the spread at code 16) is held at
-# 1 deg, one residual a trim point at four per degree short.
+# points (least range between codes 0 and 63 less the spread at the middle code) is held at
+# 1 deg, one residual a trim point at four per degree short. The 45-degree bit's move in the
+# cascade from the typical to the slow and fast trim points is held at 1.8 deg, and every
+# corner's drift RMS at 1.8 deg, at twenty and forty per degree past the line, a little
+# inside the design targets of 2 deg.
 set objective {
     untrimmed typical
     spread {slow fast}
     reach {typical slow fast}
     reach_min 1.0
-    weights {untrimmed 1.0 spread 1.0 drift 1.0 s11 10.0 loss 10.0 amplitude 80.0 reach 4.0}
+    move_max 1.8
+    drift_max 1.8
+    weights {untrimmed 1.0 spread 1.0 drift 1.0 s11 10.0 loss 10.0 amplitude 80.0 reach 4.0 move 20.0 drift_rms 40.0}
     s11_max -6.4
     loss_max {typical 14.0 slow 18.0 fast 18.0 cold_high_supply 18.0 hot_low_supply 18.0}
     amplitude_max 1.0
@@ -92,7 +97,7 @@ proc read_run {path corner sizes} {
 }
 
 # Stage matrices of one condition with one size perturbed, or none (base), the
-# 180-degree stage at code 16 or at an end of the string (code0, code31)
+# 180-degree stage at the middle code or at an end of its codes (code_low, code_high)
 proc matrices {data condition label {end ""}} {
     set changed [expr {$label eq "base" ? 0 : [phasetrim::sizing::stage_of $label]}]
     set result [dict create]
@@ -114,8 +119,8 @@ proc conditions {runs label} {
         dict set result $corner [dict create \
             corner [phasetrim::sizing::chain_states [matrices $data corner $label]] \
             trim [phasetrim::sizing::chain_states [matrices $data trim $label]] \
-            trim_low [phasetrim::sizing::chain_states [matrices $data trim $label code0]] \
-            trim_high [phasetrim::sizing::chain_states [matrices $data trim $label code31]]]
+            trim_low [phasetrim::sizing::chain_states [matrices $data trim $label code_low]] \
+            trim_high [phasetrim::sizing::chain_states [matrices $data trim $label code_high]]]
     }
     return $result
 }
@@ -186,7 +191,7 @@ proc figure_rows {first last} {
         s11_worst_db "S11, worst state (dB)"
         loss_worst_db "Loss, worst state (dB)"
         amplitude_rms_db "RMS amplitude error (dB)"
-        least_range_deg "Least trim range at the trim point, codes 0 to 31 (deg)"
+        least_range_deg "Least trim range at the trim point, codes 0 to 63 (deg)"
         reach_margin_deg "Reach margin at the trim point (deg)"
     } {
         foreach corner $::corners {

@@ -149,13 +149,14 @@ try {
         set measured(trim) [measure trim $trim_header $trim_vdd $items]
     }
 
-    # 180-degree stage at the ends of the string, for the reach at the trim point
-    set ends [run_deck trim_ends_low $trim_header $trim_vdd [list [list code0 6 $sizes]] 0]
-    lappend ends {*}[run_deck trim_ends_high $trim_header $trim_vdd [list [list code31 6 $sizes]] 31]
+    # 180-degree stage at the ends of its codes, for the reach at the trim point
+    set last_code [expr {$phasetrim::code_count - 1}]
+    set ends [run_deck trim_ends_low $trim_header $trim_vdd [list [list code_low 6 $sizes]] 0]
+    lappend ends {*}[run_deck trim_ends_high $trim_header $trim_vdd [list [list code_high 6 $sizes]] $last_code]
     lappend measured(trim) {*}$ends
 
     # numbers for the search
-    set lines [list "# stage two-ports at 28 GHz, code 16, written by benches/sizing.tcl" \
+    set lines [list "# stage two-ports at 28 GHz, code $code, written by benches/sizing.tcl" \
         "corner $corner_name" "perturbation $phasetrim::sizing::perturbation"]
     foreach name $phasetrim::sizing::names {
         lappend lines [format "size %s %.9g" $name [dict get $sizes $name]]
@@ -174,7 +175,7 @@ try {
     set trim_matrices [base_matrices $measured(trim)]
     set trim_states [phasetrim::sizing::chain_states $trim_matrices]
     set pair [dict create corner $corner_states trim $trim_states]
-    foreach {key label} {trim_low code0 trim_high code31} {
+    foreach {key label} {trim_low code_low trim_high code_high} {
         set matrices $trim_matrices
         foreach entry $ends {
             lassign $entry entry_label stage bit s

@@ -70,8 +70,8 @@ try {
         [phasetrim::stages::header_at [phasetrim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
 
     # stage two-ports at the trim point
-    set all_codes {}
-    for {set code 0} {$code < 32} {incr code} { lappend all_codes $code }
+    set all_codes [phasetrim::codes]
+    set mid_code $phasetrim::mid_code
     set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
         $trim_vdd $band $all_codes $tap_net]
     set band_sweeps [dict create]
@@ -88,11 +88,11 @@ try {
         }
     }
 
-    # cascade of the 64 states over the 32 codes
+    # cascade of the 64 states over the 64 codes
     set phases [dict create]
     for {set state 0} {$state < 64} {incr state} {
         set row {}
-        for {set code 0} {$code < 32} {incr code} {
+        foreach code $all_codes {
             set cascaded($state,$code) [cascade_state $state $code]
             lappend row [phasetrim::s21_phase_deg $cascaded($state,$code)]
         }
@@ -126,20 +126,20 @@ try {
         fail "the 28 GHz column of the channel table differs from the 28 GHz code table"
     }
 
-    # untrimmed: every state at the code picked for state 0, and every state at mid code
+    # untrimmed: every state at the code picked for state 0, and every state at the middle code
     set untrimmed {}
     set untrimmed_mid {}
     for {set state 0} {$state < 64} {incr state} {
         lappend untrimmed [phasetrim::s21_phase_deg $cascaded($state,[lindex $codes 0])]
-        lappend untrimmed_mid [phasetrim::s21_phase_deg $cascaded($state,16)]
+        lappend untrimmed_mid [phasetrim::s21_phase_deg $cascaded($state,$mid_code)]
     }
 
-    # reach: least trim range over the states against the spread at code 16
+    # reach: least trim range over the states, both windows, against the spread at the middle code
     set phase_rows {}
     for {set state 0} {$state < 64} {incr state} { lappend phase_rows [dict get $phases $state] }
-    set errors [phasetrim::map_errors $phase_rows 16]
+    set errors [phasetrim::map_errors $phase_rows $mid_code]
     set least_range [phasetrim::least_trim_range $errors]
-    set spread [dict get [phasetrim::code_spread $errors 16] spread_deg]
+    set spread [dict get [phasetrim::code_spread $errors $mid_code] spread_deg]
 
     # cascade after trim at the trim point
     set trim_point_phase {}
@@ -217,22 +217,22 @@ try {
 
     # stage two-ports at the corner's own supply and temperature
     set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
-        $corner_vdd $freqs {16}]
+        $corner_vdd $freqs [list $mid_code]]
     foreach bit {0 1} {
         for {set stage 1} {$stage <= 5} {incr stage} {
             set corner_s($stage,$bit) [lindex [dict get $corner_sweeps $stage,$bit] 0]
         }
-        set corner_s(6,$bit) [lindex [dict get $corner_sweeps 6,$bit,16] 0]
+        set corner_s(6,$bit) [lindex [dict get $corner_sweeps 6,$bit,$mid_code] 0]
     }
 
     # Step of each bit from the trim point to the corner, alone between 50 ohms and
-    # in the cascade with every other bit in its reference state and code 16
+    # in the cascade with every other bit in its reference state and the middle code
     set trim_point_matrices [dict create]
     set corner_matrices [dict create]
     for {set stage 1} {$stage <= 6} {incr stage} {
         foreach bit {0 1} {
             if {$stage == 6} {
-                dict set trim_point_matrices 6,$bit $stage_s(6,$bit,16)
+                dict set trim_point_matrices 6,$bit $stage_s(6,$bit,$mid_code)
             } else {
                 dict set trim_point_matrices $stage,$bit $stage_s($stage,$bit)
             }
@@ -258,7 +258,7 @@ try {
     }
 
     # Step of each bit in the cascade at this trim point against the typical trim point,
-    # every other bit in its reference state and code 16
+    # every other bit in its reference state and the middle code
     set trim_header_text [phasetrim::ngspice::read_text $trim_header]
     set typical_text [phasetrim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
     if {$typical_text eq $trim_header_text} {
@@ -267,11 +267,11 @@ try {
         set typical_header [file join $dir typical_trim_header.spice]
         phasetrim::ngspice::write_text $typical_header $typical_text
         set typical_sweeps [phasetrim::stages::measure $dir typical_stages $typical_header $netlist_path \
-            $chain_path $trim_vdd $freqs {16}]
+            $chain_path $trim_vdd $freqs [list $mid_code]]
         set typical_matrices [dict create]
         for {set stage 1} {$stage <= 6} {incr stage} {
             foreach bit {0 1} {
-                set key [expr {$stage == 6 ? "6,$bit,16" : "$stage,$bit"}]
+                set key [expr {$stage == 6 ? "6,$bit,$mid_code" : "$stage,$bit"}]
                 dict set typical_matrices $stage,$bit [lindex [dict get $typical_sweeps $key] 0]
             }
         }
@@ -293,6 +293,7 @@ try {
     puts [format "s11_worst_db = %.4f" [phasetrim::worst_s11_db $chain_s11_db]]
     puts [format "rms_within_limit = %d" [expr {$rms <= 5.0}]]
     puts [format "untrimmed_rms_phase_error_deg = %.4f" [phasetrim::rms_phase_error $untrimmed]]
+    # code16 in these names is the string's code 16 with the bank out (code 48)
     puts [format "untrimmed_code16_rms_deg = %.4f" [phasetrim::rms_phase_error $untrimmed_mid]]
     puts [format "untrimmed_code16_peak_deg = %.4f" [phasetrim::peak_phase_error $untrimmed_mid]]
     puts [format "trim_point_rms_deg = %.4f" [dict get $pick rms_deg]]
@@ -333,7 +334,7 @@ try {
     puts [format "cascade_db_difference_db = %.4f" $db_difference]
 
     if {$tap_difference_uv > 1.0} {
-        fail [format "tap voltage at code 16 differs by %.3f uV between the stage and chain decks" $tap_difference_uv]
+        fail [format "tap voltage at the middle code differs by %.3f uV between the stage and chain decks" $tap_difference_uv]
     }
     if {$phase_difference > 0.1 || $db_difference > 0.05} {
         fail [format "cascade and chain differ by %.4f deg and %.4f dB" $phase_difference $db_difference]

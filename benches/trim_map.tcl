@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Trim map: 64 states by 32 codes at the trim point and at the corner, transistor stages and model cards
+# Trim map: 64 states by 64 codes at the trim point and at the corner, transistor stages and model cards
 
 set root [pwd]
 lappend auto_path [file join $root trim]
@@ -8,7 +8,7 @@ package require phasetrim
 set trim_temp 27
 set trim_vdd 1.2
 set freq 28e9
-set spread_code 16
+set spread_code $phasetrim::mid_code
 set model_limit_deg 0.5
 set chain_path [file join $root design/phase_shifter.spice]
 set module_names {line_stage_model filter_stage_model stage180_model}
@@ -16,7 +16,7 @@ set module_names {line_stage_model filter_stage_model stage180_model}
 interp alias {} fail {} phasetrim::bench::fail trim_map
 interp alias {} env_value {} phasetrim::bench::env_value trim_map
 
-# 180-degree stage alone, phase over the codes, one list a select
+# 180-degree stage alone, phase over the 64 codes, one list a select
 # Select 1 is written as a lag (code 0 between -360 and 0 deg), so that its curves
 # at every corner lie together although its phase sits near the wrap at 180 deg.
 proc stage180_phases {matrices select} {
@@ -84,8 +84,10 @@ try {
     set model_codes [dict get [phasetrim::pick_table [dict get $model_table(trim_point) phases]] codes]
     phasetrim::write_codes [file join $dir model_codes.csv] $model_codes
     set code_differences 0
+    set bank_in_states 0
     foreach model_code $model_codes code $codes {
         if {$model_code != $code} { incr code_differences }
+        if {$code < 32} { incr bank_in_states }
     }
 
     # Both maps and both models take state 0 at its trim-point code as reference,
@@ -136,11 +138,13 @@ try {
     dict for {set_name misses} $model_misses {
         incr model_miss_count [llength $misses]
     }
+    # code16 in the untrimmed names is string code 16 with the bank out (code 48), as in the trim bench
     set figures [list \
         [format "state0_code = %d" $code0] \
         [format "trim_point_rms_deg = %.4f" $trimmed_rms(trim_point)] \
         [format "corner_rms_deg = %.4f" $trimmed_rms(corner)] \
         [format "rail_codes = %d" [phasetrim::rail_codes $codes]] \
+        [format "bank_in_states = %d" $bank_in_states] \
         [format "untrimmed_code16_rms_deg = %.4f" [dict get $spread rms_deg]] \
         [format "untrimmed_code16_spread_deg = %.4f" [dict get $spread spread_deg]] \
         [format "least_trim_range_deg = %.4f" $least_range] \

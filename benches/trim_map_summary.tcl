@@ -8,9 +8,10 @@ set rows {
     state0_code                 "Code of state 0"
     trim_point_rms_deg          "RMS phase error after trim, trim point (deg)"
     corner_rms_deg              "RMS phase error, trim-point codes held at the corner (deg)"
-    rail_codes                  "States at a rail code"
-    untrimmed_code16_rms_deg    "Untrimmed RMS error at code 16 (deg)"
-    untrimmed_code16_spread_deg "Untrimmed spread at code 16, lowest to highest (deg)"
+    rail_codes                  "States at a rail code (0 or 63)"
+    bank_in_states              "States trimmed with the range bank in (codes 0 to 31)"
+    untrimmed_code16_rms_deg    "Untrimmed RMS error at code 48 (deg)"
+    untrimmed_code16_spread_deg "Untrimmed spread at code 48, lowest to highest (deg)"
     least_trim_range_deg        "Least in-chain trim range (deg)"
     reach_margin_deg            "Reach margin, range less spread (deg)"
     out_of_reach_states         "States out of reach"
@@ -104,9 +105,9 @@ foreach {name title} $rows {
 }
 
 lappend lines "" "## States out of reach at the trim point" ""
-lappend lines "The error of these states over the 32 codes does not reach zero, so they rest at a rail code.\
-    The figure is the error left at the nearer end of their reach, above zero where the state leads\
-    its ideal phase at every code." ""
+lappend lines "The error of these states over the 64 codes, both windows of the range bank, does not\
+    reach zero, so they rest at a rail code. The figure is the error left at the nearer end of their\
+    reach, above zero where the state leads its ideal phase at every code." ""
 lappend lines "| Corner | States (deg outside) |" "|---|---|"
 foreach corner $corners {
     set text [join [lmap miss $reach($corner) {format "%d (%+.2f)" {*}$miss}] ", "]

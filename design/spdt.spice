@@ -1,10 +1,10 @@
 * Biased SPDT of the 180-degree bit
-.subckt spdt in_plus in_minus out bias_plus bias_minus on_plus on_minus vss
+.subckt spdt in_plus in_minus out bias_plus bias_minus on_plus on_minus bank vss
 
 * plus arm
 xsh_plus in_plus g_sh_plus vss vss sg13_lv_nmos w=100u l=0.13u ng=50   $ 6.6 ohm grounds the unused balun output
 xcin_plus in_plus isl_plus_a cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units, large beside the junction behind it
-xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 6.2 deg of trim at slow for 7.1 dB of stage loss as extracted (8.5 deg and 4.9 dB on the schematic)
+xser_plus isl_plus_a g_ser_plus isl_plus_b vss sg13_lv_nmos w=500u l=0.13u ng=250   $ 7.3 deg of trim at slow for 6.1 dB of stage loss as extracted (8.5 deg and 4.9 dB on the schematic)
 xcout_plus out isl_plus_b cap_cmim w=28.81u l=28.81u m=2   $ 2.5 pF in two units
 
 * minus arm
@@ -20,6 +20,14 @@ xrfa_plus bias_plus isl_plus_a vss rhigh w=0.5u l=10u   $ 30 kohm, far above the
 xrfb_plus bias_plus isl_plus_b vss rhigh w=0.5u l=10u   $ as xrfa_plus
 xrfa_minus bias_minus isl_minus_a vss rhigh w=0.5u l=10u   $ mirrors the plus arm
 xrfb_minus bias_minus isl_minus_b vss rhigh w=0.5u l=10u   $ mirrors the plus arm
+
+* range bank on the common node
+* With bank high the MIM is grounded and the trim window lags by 5 to 8 deg in the chain, so
+* the two windows overlap by more than 1 deg and together reach about 11 deg.
+xcbank out bank_plate cap_cmim w=5.5u l=5.5u   $ 50 fF
+xbank bank_plate g_bank vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+xrbank bank_plate vss vss rhigh w=0.5u l=10u   $ holds the bottom plate at 0 V with the switch off
+xrg_bank bank g_bank vss rhigh w=0.5u l=10u   $ as xrg_ser_plus
 
 * gate feeds
 xrg_ser_plus on_plus g_ser_plus vss rhigh w=0.5u l=10u   $ 30 kohm floats the gate at 28 GHz

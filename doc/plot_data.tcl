@@ -2,6 +2,10 @@
 # Datasheet curves: tables for doc/plots.gp from the named runs
 # Usage: tclsh doc/plot_data.tcl TRIM_RUNS TRIM_MAP_RUNS SETTLING_RUNS OUT_DIR
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+package require phasetrim
+set code_count $phasetrim::code_count
+
 set corners {typical slow fast cold_high_supply hot_low_supply}
 set settling_corners {slow hot_low_supply}
 set band_ghz {26 27 28 29 30}
@@ -112,12 +116,14 @@ set trim_table "# code [join [lmap corner $corners {string cat $corner _select0 
 foreach corner $corners {
     set path [file join $map_runs spec/trim_map/$corner/stage180_phase.csv]
     set rows [csv_rows $path select,code,trim_point_phase_deg,corner_phase_deg]
-    if {[llength $rows] != 64} { fail "$path has [llength $rows] rows, not 64" }
+    if {[llength $rows] != 2 * $code_count} {
+        fail "$path has [llength $rows] rows, not [expr {2 * $code_count}]"
+    }
     foreach row $rows {
         lassign $row select code trim_point phase
         set stage_phase($select,$code) [number $phase "$path select $select code $code"]
     }
-    for {set code 0} {$code < 32} {incr code} {
+    for {set code 0} {$code < $code_count} {incr code} {
         foreach select {0 1} {
             if {![info exists stage_phase($select,$code)]} { fail "$path lacks select $select code $code" }
             set relative [expr {$stage_phase($select,$code) - $stage_phase($select,0)}]
@@ -127,7 +133,7 @@ foreach corner $corners {
     }
     array unset stage_phase
 }
-for {set code 0} {$code < 32} {incr code} {
+for {set code 0} {$code < $code_count} {incr code} {
     append trim_table "$code [join $trim_rows($code) { }]\n"
 }
 write_text [file join $out trim_phase.dat] $trim_table

@@ -35,7 +35,7 @@ set output out."/datasheet_trim_phase.png"
 set title "180-degree stage alone, phase from code 0, 28 GHz, extracted core (make trim-map)"
 set xlabel "trim code"
 set ylabel "phase change (deg)"
-set xrange [0:31]
+set xrange [0:63]
 plot for [i=1:5] data."/trim_phase.dat" using 1:(column(2*i)) title word(corner_names, i)." state5=0", \
      for [i=1:5] data."/trim_phase.dat" using 1:(column(2*i+1)) dashtype 2 title word(corner_names, i)." state5=1"
 

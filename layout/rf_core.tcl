@@ -181,9 +181,11 @@ proc rf_core::draw {} {
         tag $name [point spdt $name] 1 3.0
     }
     tag state5 [point trim_bias select] 1
-    foreach name {trim0 trim1 trim2 trim3 trim4 vdd} {
+    foreach name {trim0 trim1 trim2 trim3 trim4} {
         tag $name [point trim_bias $name] 1
     }
+    tag trim5 [point spdt bank] 1
+    tag vdd [point trim_bias vdd] 1
     tag vss [point spdt vss] 1
 
     # inner nets that benches probe, named as the flat netlist names them

@@ -27,6 +27,13 @@ namespace eval spdt {
 
     # Feed resistors
     variable feed_y -24.5
+
+    # Range bank above the SPDT, its MIM on the axis and its switch to the right
+    variable bank_y 38.0
+    variable bank_cap 5.5
+    variable bank_switch_x 12.0
+    variable bank_fingers 10
+    variable bank_gate_feed 7.4
 }
 
 proc spdt::fmt {value} {
@@ -102,26 +109,27 @@ proc spdt::place {generator name x y args} {
     select clear
 }
 
-# Finger straps of one 50-finger device, even strips one way and odd strips the other
-proc spdt::comb {x y even_up} {
-    for {set strip 0} {$strip <= 50} {incr strip} {
-        set finger_x [expr {$x - 12.75 + 0.51 * $strip}]
-        set up [expr {($strip % 2 == 0) == $even_up}]
-        if {$up} {
-            paint_rect metal2 [expr {$finger_x - 0.1}] [expr {$y + 0.9}] \
-                [expr {$finger_x + 0.1}] [expr {$y + 2.2}]
-        } else {
-            paint_rect metal2 [expr {$finger_x - 0.1}] [expr {$y - 2.2}] \
-                [expr {$finger_x + 0.1}] [expr {$y - 0.9}]
-        }
+# Finger straps of one device, even strips one way and odd strips the other.
+# The generator's Metal2 and Via1 along each strip are left off and each strip is tapped
+# by one Via1 at its end, because the stacked strips, 0.31 um apart on Metal2, carried half of the
+# coupling across the switch.
+proc spdt::comb {x y even_up {fingers 50}} {
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set finger_x [expr {$x - 0.255 * $fingers + 0.51 * $strip}]
+        set sign [expr {(($strip % 2 == 0) == $even_up) ? 1 : -1}]
+        paint_rect via1 [expr {$finger_x - 0.1}] [expr {$y + $sign * 0.65}] \
+            [expr {$finger_x + 0.1}] [expr {$y + $sign * 0.85}]
+        paint_rect metal2 [expr {$finger_x - 0.1}] [expr {$y + $sign * 0.60}] \
+            [expr {$finger_x + 0.1}] [expr {$y + $sign * 2.2}]
     }
 }
 
 # Both gate rows out past the guard ring to a gate line on the outer end
-proc spdt::gate_rows {x y} {
+proc spdt::gate_rows {x y {fingers 50}} {
+    set half [expr {0.255 * $fingers}]
     foreach row {1.14 -1.30} {
-        paint_rect metal1 [expr {$x - 14.6}] [expr {$y + $row}] \
-            [expr {$x - 12.7}] [expr {$y + $row + 0.16}]
+        paint_rect metal1 [expr {$x - $half - 1.85}] [expr {$y + $row}] \
+            [expr {$x - $half + 0.05}] [expr {$y + $row + 0.16}]
     }
 }
 
@@ -198,7 +206,7 @@ proc spdt::arm {arm} {
     for {set row 1} {$row <= 5} {incr row} {
         set y [expr {$rf_y + ($row - 3) * $row_pitch}]
         place sg13g2::sg13_lv_nmos xser_${arm}_$row $series_x $y \
-            w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0
+            w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0 viasrc 0 viadrn 0
         comb $series_x $y [expr {$row % 2}]
         gate_rows $series_x $y
     }
@@ -253,7 +261,7 @@ proc spdt::arm {arm} {
     # Shunt switch with drains up to the input bus and sources down to ground
     set shunt_y [expr {$rf_y - 3.6}]
     place sg13g2::sg13_lv_nmos xsh_$arm $shunt_x $shunt_y \
-        w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0
+        w 2 l 0.13 nf 50 guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0 viasrc 0 viadrn 0
     comb $shunt_x $shunt_y 1
     gate_rows $shunt_x $shunt_y
     stack [expr {$shunt_x - 12.95}] [expr {$rf_y - 1.5}] [expr {$shunt_x + 12.95}] [expr {$rf_y + 1.5}] 2 7
@@ -300,6 +308,68 @@ proc spdt::arm {arm} {
     paint_rect metal7 [expr {$cout_x + $cap_inner - 0.5}] [expr {$rf_y - 5}] 0 [expr {$rf_y + 5}]
 }
 
+# Switched MIM from out to ground, gated from its own pad on the top edge
+proc spdt::bank {} {
+    variable side
+    variable rf_y
+    variable line_y
+    variable bank_y
+    variable bank_cap
+    variable bank_switch_x
+    variable bank_fingers
+    variable bank_gate_feed
+    set side 1
+    set y [expr {$rf_y + $bank_y}]
+    set x $bank_switch_x
+    set half [expr {0.255 * $bank_fingers}]
+    set bus_x1 [expr {$x - $half - 0.2}]
+    set bus_x2 [expr {$x + $half + 0.2}]
+
+    # MIM, top plate on TopMetal2 and down the axis to out
+    place sg13g2::cap_cmim xcbank 0 $y w $bank_cap l $bank_cap nx 1 ny 1
+    set plate [expr {$bank_cap / 2.0 - 0.2}]
+    paint_rect metal7 -$plate [expr {$y - $plate}] $plate [expr {$y + $plate}]
+    paint_rect via6 -$plate [expr {$y - $plate}] $plate [expr {$y + $plate}]
+    paint_rect metal7 -1.5 [expr {$rf_y + 4.0}] 1.5 $y
+
+    # Switch, bottom plate on the inner strips above, ground on the outer strips below
+    place sg13g2::sg13_lv_nmos xbank $x $y \
+        w 2 l 0.13 nf $bank_fingers guard 1 viagate 0 conn_gates 1 glc 0 grc 0 full_metal 0 viasrc 0 viadrn 0
+    comb $x $y 0 $bank_fingers
+    gate_rows $x $y $bank_fingers
+
+    # Bottom plate bus, and the bottom plate's DC feed to ground beside the switch
+    set feed_x [expr {$bus_x2 + 2.0}]
+    stack $bus_x1 [expr {$y + 2.1}] $bus_x2 [expr {$y + 3.5}] 2 5
+    paint_rect metal5 0 [expr {$y + 2.1}] [expr {$feed_x + 0.5}] [expr {$y + 3.5}]
+    label_rect bank_plate metal5 $x [expr {$y + 2.6}] [expr {$x + 1}] [expr {$y + 3.0}]
+    set feed_y [expr {$y + 2.7}]
+    lassign [feed xrbank $feed_x $feed_y] top bottom
+    stack [expr {$feed_x - 0.4}] [expr {$top - 0.6}] [expr {$feed_x + 0.4}] [expr {$top + 0.2}] 1 5
+    paint_rect metal5 [expr {$feed_x - 0.5}] [expr {$y + 2.1}] [expr {$feed_x + 0.5}] [expr {$top + 0.2}]
+
+    # Ground bus, with a Metal4 spine down the axis to the vss line
+    set ground_y [expr {$y - 2.8}]
+    paint_rect metal2 $bus_x1 [expr {$y - 3.5}] [expr {$feed_x + 0.5}] [expr {$y - 2.1}]
+    stack [expr {$feed_x - 0.4}] [expr {$bottom - 0.2}] [expr {$feed_x + 0.4}] [expr {$bottom + 0.6}] 1 2
+    stack [expr {$x - 0.5}] [expr {$ground_y - 0.5}] [expr {$x + 0.5}] [expr {$ground_y + 0.5}] 2 4
+    set turn_y [expr {$rf_y + 31.5}]
+    paint_rect metal4 [expr {$x - 0.5}] [expr {$turn_y - 0.5}] [expr {$x + 0.5}] $ground_y
+    paint_rect metal4 -0.5 [expr {$turn_y - 0.5}] [expr {$x + 0.5}] [expr {$turn_y + 0.5}]
+    set vss_y [dict get $line_y vss]
+    paint_rect metal4 -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$turn_y + 0.5}]
+    stack -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$vss_y + 0.5}] 2 4
+
+    # Gate line, its 30 kohm feed and the trim5 pad above it
+    set gate_x [expr {$x - $half - 1.65}]
+    set gate_feed_y [expr {$y + $bank_gate_feed}]
+    lassign [feed xrg_bank $gate_x $gate_feed_y] top bottom
+    paint_rect metal1 [expr {$gate_x - 0.2}] [expr {$y - 1.3}] [expr {$gate_x + 0.2}] $bottom
+    label_rect g_bank metal1 [expr {$gate_x - 0.2}] $y [expr {$gate_x + 0.2}] [expr {$y + 0.4}]
+    paint_rect metal1 [expr {$gate_x - 0.3}] [expr {$top - 0.6}] [expr {$gate_x + 0.3}] [expr {$top + 0.8}]
+    stack [expr {$gate_x - 0.4}] $top [expr {$gate_x + 0.4}] [expr {$top + 0.8}] 1 3
+}
+
 # on_plus and on_minus swap lines at the axis, so both arms keep the same drawing
 proc spdt::crossover {} {
     variable side
@@ -341,12 +411,13 @@ proc spdt::draw {} {
     arm plus
     arm minus
     crossover
+    bank
     set side 1
     pad 0 [dict get $line_y vss]
 
     # Ports in the schematic's order
     set pins [pins]
-    foreach name {in_plus in_minus out bias_plus bias_minus on_plus on_minus vss} {
+    foreach name {in_plus in_minus out bias_plus bias_minus on_plus on_minus bank vss} {
         lassign [dict get $pins $name] x y layer
         set half [expr {$layer eq "metal7" ? 3.0 : $pad_size / 2.0 - 0.2}]
         label_rect $name $layer [expr {$x - $half}] [expr {$y - $half}] \
@@ -363,8 +434,14 @@ proc spdt::pins {} {
     variable series_x
     variable control_pad_x
     variable pad_size
+    variable bank_y
+    variable bank_switch_x
+    variable bank_fingers
+    variable bank_gate_feed
     set pad_y [expr {$pad_size / 2.0}]
     set in_x [expr {$edge_x + 5.0}]
+    set bank_x [expr {$bank_switch_x - 0.255 * $bank_fingers - 1.65}]
+    set bank_pad_y [expr {$rf_y + $bank_y + $bank_gate_feed + 5.8 + $pad_y}]
     return [dict create \
         in_plus [list $in_x $rf_y metal7] \
         in_minus [list [expr {-$in_x}] $rf_y metal7] \
@@ -373,6 +450,7 @@ proc spdt::pins {} {
         bias_minus [list [expr {-$series_x}] $pad_y metal3] \
         on_plus [list $control_pad_x $pad_y metal3] \
         on_minus [list [expr {-$control_pad_x}] $pad_y metal3] \
+        bank [list $bank_x $bank_pad_y metal3] \
         vss [list 0.0 $pad_y metal3]]
 }
 

@@ -26,7 +26,13 @@ proc Line {deg {gain 1.0} {reflection 0.0}} {
     list [list $reflection 0.0] $s21 $s21 {0.0 0.0}
 }
 
-# Chain with exact steps, the 180-degree stage moving 0.2 deg a code
+# Chain with exact steps. The 180-degree stage rises 0.2 deg a code in each window,
+# and codes 0 to 31 (range bank in) lag codes 32 to 63 by 4.5 deg, so the stage spans
+# 10.7 deg with a step back of 1.7 deg from code 31 to code 32.
+proc Window {code} {
+    expr {$code < 32 ? 0.2 * $code - 4.5 : 0.2 * ($code - 32)}
+}
+
 proc Chain {{bit1_error 0.0} {bit3_error 0.0}} {
     set matrices [dict create]
     dict set matrices 1,0 [Line -10 0.9 0.1]
@@ -39,9 +45,9 @@ proc Chain {{bit1_error 0.0} {bit3_error 0.0}} {
     dict set matrices 4,1 [Line [expr {-75 + $bit3_error}] 0.5]
     dict set matrices 5,0 [Line -40]
     dict set matrices 5,1 [Line -130]
-    for {set code 0} {$code < 32} {incr code} {
-        dict set matrices 6,0,$code [Line [expr {-60 - 0.2 * $code}]]
-        dict set matrices 6,1,$code [Line [expr {-240 - 0.2 * $code}]]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set matrices 6,0,$code [Line [expr {-60 + [Window $code]}]]
+        dict set matrices 6,1,$code [Line [expr {-240 + [Window $code]}]]
     }
     return $matrices
 }
@@ -56,12 +62,12 @@ test bit45-alone-1 {step, match and loss of the bit alone} -body {
     }
 } -match near -result {-45 -20 -40 6.020599913 12.04119983}
 
-test bit45-figures-1 {exact steps leave no spread and the full string as range} -body {
+test bit45-figures-1 {exact steps leave no spread and both windows as range} -body {
     set figures [phasetrim::bit45::figures $typical $typical]
     lmap key {spread_deg least_range_deg reach_margin_deg process_spread_deg untrimmed_rms_deg} {
         dict get $figures $key
     }
-} -match near -result {0 6.2 6.2 0 0}
+} -match near -result {0 10.7 10.7 0 0}
 
 test bit45-figures-2 {steps in the cascade carry their sign} -body {
     dict get [phasetrim::bit45::figures $typical $slow] steps
@@ -72,7 +78,7 @@ test bit45-figures-3 {a bit slipping by 2 deg moves, spreads and takes reach} -b
     concat [dict get $figures moves] [lmap key {spread_deg reach_margin_deg process_spread_deg untrimmed_rms_deg untrimmed_peak_deg} {
         dict get $figures $key
     }]
-} -match near -result [list 0 0 0 -2 0 0 2 4.2 2 [expr {2.0 * sqrt(32.0 / 63.0)}] 2]
+} -match near -result [list 0 0 0 -2 0 0 2 8.7 2 [expr {2.0 * sqrt(32.0 / 63.0)}] 2]
 
 test bit45-figures-4 {the slip the other way round changes sign} -body {
     dict get [phasetrim::bit45::figures $slow $typical] moves
@@ -89,8 +95,18 @@ test bit45-figures-6 {worst S11 and loss over the 64 states} -body {
 } -match near -result [list -20 [expr {-20.0 * log10(0.45)}]]
 
 test bit45-figures-7 {a missing stage is refused} -body {
-    phasetrim::bit45::figures $typical [dict remove $slow 6,1,16]
+    phasetrim::bit45::figures $typical [dict remove $slow 6,1,48]
 } -returnCodes error -errorCode {PHASETRIM CASCADE} -match glob -result {no two-port of stage 6*}
+
+test bit45-figures-8 {the untrimmed figures are taken at the middle code, 48} -body {
+    # Select 1 lags 1 deg at code 48 and 0.05 deg more for every code below it.
+    set point [Chain]
+    for {set code 0} {$code < 64} {incr code} {
+        dict set point 6,1,$code [Line [expr {-241 + [Window $code] + 0.05 * ($code - 48)}]]
+    }
+    set figures [phasetrim::bit45::figures $point $point]
+    list [dict get $figures untrimmed_rms_deg] [dict get $figures untrimmed_peak_deg]
+} -match near -result [list [expr {sqrt(32.0 / 63.0)}] 1.0]
 
 # Candidates with their figures at the three trim points
 proc Candidate {name step moves spreads {s11 -8.0}} {

@@ -10,7 +10,7 @@ set folder [makeDirectory channels]
 
 # Synthetic band
 # At channel step n = (f - 28 GHz) / 0.5 GHz the best code of state k is
-# start_k + 2 n, with start_k = 8 + (7 k mod 16), so every code stays in 0..31
+# start_k + 2 n, with start_k = 8 + (7 k mod 48), so every code stays in 0..63
 # from 26 to 30 GHz. State k at code c has the phase
 #   base(f) - k x 5.625 + (c - target_k) x slope_k + residual_k.
 # Every state other than 0 moves 0.25 deg a code and state 0 moves 0.25 x sqrt(2),
@@ -25,7 +25,7 @@ proc Targets {frequency} {
     set shift [expr {2 * [Step $frequency]}]
     set targets {}
     for {set k 0} {$k < 64} {incr k} {
-        lappend targets [expr {8 + (7 * $k) % 16 + $shift}]
+        lappend targets [expr {8 + (7 * $k) % 48 + $shift}]
     }
     return $targets
 }
@@ -43,7 +43,7 @@ proc BandTable {frequency} {
             set residual [expr {$k % 2 ? 0.01 : -0.01}]
         }
         set row {}
-        for {set c 0} {$c < 32} {incr c} {
+        for {set c 0} {$c < 64} {incr c} {
             lappend row [expr {$base - $k * 5.625 + ($c - [lindex $targets $k]) * $slope + $residual}]
         }
         dict set phases $k $row
@@ -82,12 +82,12 @@ test channels-1.1 {every channel gets its own codes} -body {
     }
 } -result {{1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000} {1 0.010000}}
 
-test channels-1.2 {codes of state 5 move two codes a channel} -body {
+test channels-1.2 {codes of state 3 move two codes a channel, across code 32} -body {
     set result [phasetrim::channel_pick $sweep {28e9 26e9 30e9 27.5e9}]
     dict map {channel pick} $result {
-        lindex [dict get $pick codes] 5
+        lindex [dict get $pick codes] 3
     }
-} -result {26e9 3 27.5e9 9 28e9 11 30e9 19}
+} -result {26e9 21 27.5e9 27 28e9 29 30e9 37}
 
 test channels-1.3 {decreasing and increasing channel lists give the same result} -body {
     set up [phasetrim::channel_pick $sweep $band]
@@ -203,7 +203,7 @@ test channels-3.4 {a channel within 1 ppm of the 0.1 GHz grid is written on it} 
 
 test channels-3.5 {writer refuses bad codes and tables that do not match the channels} -body {
     set codes [BandCodes {26e9 28e9}]
-    dict set codes 28e9 [lreplace [Targets 28e9] 9 9 32]
+    dict set codes 28e9 [lreplace [Targets 28e9] 9 9 64]
     list [lindex [Refusal {phasetrim::write_channel_codes [file join $folder bad.csv] {26e9 28e9} $codes}] 0] \
         [Refusal {phasetrim::write_channel_codes [file join $folder bad.csv] {26e9 28e9 30e9} \
             [BandCodes {26e9 28e9}]}] \
@@ -214,11 +214,11 @@ test channels-3.5 {writer refuses bad codes and tables that do not match the cha
 } -result {{PHASETRIM CODES} {{PHASETRIM CHANNELS} {channel 30 GHz has 0 code tables, not one}} {{PHASETRIM CHANNELS} {code table of '28e9' is for no channel asked}} {{PHASETRIM CHANNELS} {channel 28 GHz is asked for twice (28e9 and 28e9)}}}
 
 # CSV reader
-# Good text of three channels, state k at codes k, k + 5 and 3 k, each mod 32
+# Good text of three channels, state k at codes k, k + 5 and 3 k, each mod 64
 proc GoodLines {} {
     set lines [list state,26.0,28.0,30.0]
     for {set k 0} {$k < 64} {incr k} {
-        lappend lines "$k,[expr {$k % 32}],[expr {($k + 5) % 32}],[expr {(3 * $k) % 32}]"
+        lappend lines "$k,[expr {$k % 64}],[expr {($k + 5) % 64}],[expr {(3 * $k) % 64}]"
     }
     return $lines
 }
@@ -248,7 +248,7 @@ test channels-4.1 {good text reads to its codes} -body {
     set back [phasetrim::read_channel_codes [WriteText good.csv [GoodText]]]
     list [dict keys $back] [lrange [dict get $back 28000000000] 0 3] \
         [lrange [dict get $back 30000000000] 10 12]
-} -result {{26000000000 28000000000 30000000000} {5 6 7 8} {30 1 4}}
+} -result {{26000000000 28000000000 30000000000} {5 6 7 8} {30 33 36}}
 
 test channels-4.2 {states in any order, CRLF line ends and blank lines at the end} -body {
     set lines [GoodLines]
@@ -277,11 +277,11 @@ test channels-4.5 {missing and repeated states} -body {
         [ReadFault state64.csv [EditedText 18 64,16,21,16]]
 } -result {{refused: state 17 is missing} {refused: state 63 is missing} {refused: line 19: state 16 appears twice} {refused: line 19: state '64' is not an integer from 0 to 63}}
 
-test channels-4.6 {codes that are not integers from 0 to 31} -body {
-    lmap code {32 -1 3.0 x {} 07 { 7} 1e1} {
+test channels-4.6 {codes that are not integers from 0 to 63} -body {
+    lmap code {64 -1 3.0 x {} 07 { 7} 1e1} {
         ReadFault code.csv [EditedText 8 "7,7,$code,21"]
     }
-} -result {{refused: line 9: code '32' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code '-1' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code '3.0' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code 'x' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code '' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code '07' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code ' 7' at 28.0 GHz is not an integer from 0 to 31} {refused: line 9: code '1e1' at 28.0 GHz is not an integer from 0 to 31}}
+} -result {{refused: line 9: code '64' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code '-1' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code '3.0' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code 'x' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code '' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code '07' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code ' 7' at 28.0 GHz is not an integer from 0 to 63} {refused: line 9: code '1e1' at 28.0 GHz is not an integer from 0 to 63}}
 
 test channels-4.7 {a column short, an extra field and a blank line inside} -body {
     list [ReadFault short.csv [EditedText 8 7,7,12]] \

@@ -24,7 +24,7 @@ proc ReadText {path} {
 
 set codes {}
 for {set state 0} {$state < 64} {incr state} {
-    lappend codes [expr {(7 * $state + 3) % 32}]
+    lappend codes [expr {(7 * $state + 3) % 64}]
 }
 set table [file join $folder codes.csv]
 phasetrim::write_codes $table $codes
@@ -37,7 +37,7 @@ test codes-1.1 {round trip} -body {
 test codes-1.2 {header and rows} -body {
     set lines [split [string trimright $table_text \n] \n]
     list [llength $lines] [lrange $lines 0 2] [lindex $lines end]
-} -result {65 {state,code 0,3 1,10} 63,28}
+} -result {65 {state,code 0,3 1,10} 63,60}
 
 test codes-1.3 {rows in another order are read by state} -body {
     set lines [split [string trimright $table_text \n] \n]
@@ -45,13 +45,17 @@ test codes-1.3 {rows in another order are read by state} -body {
     phasetrim::read_codes $path
 } -result $codes
 
+test codes-1.4 {the table holds both ends of the range and both sides of code 32} -body {
+    lmap state {27 36 4 5} {lindex [phasetrim::read_codes $table] $state}
+} -result {0 63 31 38}
+
 test codes-2.1 {a table missing a state is refused} -body {
-    set path [WriteText missing.csv [string map {"\n17,26\n" "\n"} $table_text]]
+    set path [WriteText missing.csv [string map {"\n17,58\n" "\n"} $table_text]]
     phasetrim::read_codes $path
 } -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*missing.csv: state 17 is missing}
 
 test codes-2.2 {a state listed twice is refused} -body {
-    set path [WriteText twice.csv [string map {"\n17,26\n" "\n17,26\n17,25\n"} $table_text]]
+    set path [WriteText twice.csv [string map {"\n17,58\n" "\n17,58\n17,57\n"} $table_text]]
     phasetrim::read_codes $path
 } -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*twice.csv line 20: state 17 appears twice}
 
@@ -60,15 +64,15 @@ test codes-2.3 {state 64 is refused} -body {
     phasetrim::read_codes $path
 } -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*line 66: state 64 is above 63}
 
-test codes-2.4 {code 32 is refused} -body {
-    set path [WriteText code32.csv [string map {"\n17,26\n" "\n17,32\n"} $table_text]]
+test codes-2.4 {code 64 is refused} -body {
+    set path [WriteText code64.csv [string map {"\n17,58\n" "\n17,64\n"} $table_text]]
     phasetrim::read_codes $path
-} -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*line 19: code 32 is above 31}
+} -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*line 19: code 64 is above 63}
 
 test codes-2.5 {a garbled row is refused} -body {
-    set path [WriteText garbled.csv [string map {"\n17,26\n" "\n17;26\n"} $table_text]]
+    set path [WriteText garbled.csv [string map {"\n17,58\n" "\n17;58\n"} $table_text]]
     phasetrim::read_codes $path
-} -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*line 19: '17;26' is not 'state,code'}
+} -returnCodes error -errorCode {PHASETRIM CODES} -match glob -result {*line 19: '17;58' is not 'state,code'}
 
 test codes-2.6 {a table without its header is refused} -body {
     set path [WriteText headless.csv [string map {"state,code\n" ""} $table_text]]
@@ -87,13 +91,13 @@ test codes-3.1 {writing 63 codes is refused} -body {
     phasetrim::write_codes [file join $folder short.csv] [lrange $codes 1 end]
 } -returnCodes error -errorCode {PHASETRIM CODES} -result {code table needs 64 codes, got 63}
 
-test codes-3.2 {writing code 32 is refused} -body {
-    phasetrim::write_codes [file join $folder wide.csv] [lreplace $codes 5 5 32]
-} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '32' is not an integer from 0 to 31}
+test codes-3.2 {writing code 64 is refused} -body {
+    phasetrim::write_codes [file join $folder wide.csv] [lreplace $codes 5 5 64]
+} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '64' is not an integer from 0 to 63}
 
 test codes-3.3 {writing a negative code is refused} -body {
     phasetrim::write_codes [file join $folder negative.csv] [lreplace $codes 5 5 -1]
-} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '-1' is not an integer from 0 to 31}
+} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '-1' is not an integer from 0 to 63}
 
 removeDirectory codes_cases
 cleanupTests

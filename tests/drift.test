@@ -74,36 +74,47 @@ test drift-1.6 {63 phases are refused} -body {
 
 # Rail codes
 test drift-2.1 {state 0 at a rail does not count} -body {
-    phasetrim::rail_codes [concat 0 [lrepeat 63 16]]
-} -result 0
+    list [phasetrim::rail_codes [concat 0 [lrepeat 63 48]]] \
+        [phasetrim::rail_codes [concat 63 [lrepeat 63 48]]]
+} -result {0 0}
 
 test drift-2.2 {both rails count, in either order} -body {
     set codes [lrepeat 64 15]
-    lset codes 1 31
+    lset codes 1 63
     lset codes 62 0
     set first [phasetrim::rail_codes $codes]
     lset codes 1 0
-    lset codes 62 31
+    lset codes 62 63
     list $first [phasetrim::rail_codes $codes]
 } -result {2 2}
 
-test drift-2.3 {codes 1 and 30 are not rails} -body {
+test drift-2.3 {codes 1 and 62 are not rails} -body {
     set codes [lrepeat 64 1]
-    lset codes 10 30
+    lset codes 10 62
     phasetrim::rail_codes $codes
 } -result 0
 
-test drift-2.4 {a code past the string is refused} -body {
-    set codes [lrepeat 64 16]
-    lset codes 5 32
+test drift-2.4 {a code past the range is refused} -body {
+    set codes [lrepeat 64 48]
+    lset codes 5 64
     phasetrim::rail_codes $codes
-} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '32' is not an integer from 0 to 31}
+} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code '64' is not an integer from 0 to 63}
 
 test drift-2.5 {a garbled code is refused} -body {
-    set codes [lrepeat 64 16]
+    set codes [lrepeat 64 48]
     lset codes 5 x
     phasetrim::rail_codes $codes
-} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code 'x' is not an integer from 0 to 31}
+} -returnCodes error -errorCode {PHASETRIM CODES} -result {state 5: code 'x' is not an integer from 0 to 63}
+
+test drift-2.6 {the ends of the two windows inside the range are not rails} -body {
+    set codes [lrepeat 64 31]
+    lset codes 20 32
+    lset codes 30 32
+    set inner [phasetrim::rail_codes $codes]
+    lset codes 40 63
+    lset codes 50 0
+    list $inner [phasetrim::rail_codes $codes]
+} -result {0 2}
 
 # Drift between two phase lists
 test drift-3.1 {a common shift of every state is no drift} -body {

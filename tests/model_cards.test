@@ -98,7 +98,7 @@ test model_cards-1.3 {180-degree stage module declares the reference parameters}
     lassign [phasetrim::model::module_parameters [file join $model_directory stage180_model.va]] \
         module names
     list $module [llength $names] [expr {$names eq [phasetrim::model::parameter_names stage180_model]}]
-} -result {stage180_model 220 1}
+} -result {stage180_model 436 1}
 
 test model_cards-1.4 {a parameter list across lines, with a range and comments} -body {
     set path [WriteText listed.va [join {
@@ -194,7 +194,7 @@ test model_cards-3.1 {case file reads with six cards of their modules} -body {
     dict map {name card} $case_cards {
         list [lindex $card 0] [dict size [lindex $card 1]]
     }
-} -result {stage1 {line_stage_model 20} stage2 {line_stage_model 20} stage3 {filter_stage_model 20} stage4 {filter_stage_model 20} stage5 {filter_stage_model 20} stage6 {stage180_model 220}}
+} -result {stage1 {line_stage_model 20} stage2 {line_stage_model 20} stage3 {filter_stage_model 20} stage4 {filter_stage_model 20} stage5 {filter_stage_model 20} stage6 {stage180_model 436}}
 
 test model_cards-3.2 {every cut at a line end is refused} -body {
     set lines [lrange [split $case_text \n] 0 end-1]
@@ -210,7 +210,7 @@ test model_cards-3.2 {every cut at a line end is refused} -body {
         }
     }
     list [llength $lines] $accepted
-} -result {95 {}}
+} -result {149 {}}
 
 test model_cards-3.3 {cut within the last line} -body {
     TextFault cut_end.spice [string range $case_text 0 end-1]
@@ -226,7 +226,7 @@ test model_cards-3.5 {empty file} -body {
 
 test model_cards-3.6 {text after the end line} -body {
     TextFault after_end.spice "$case_text* more\n"
-} -result {refused: line 96: text after the end line}
+} -result {refused: line 150: text after the end line}
 
 test model_cards-3.7 {blank lines after the end line are accepted} -body {
     set path [WriteText blank_after.spice "$case_text\n\n"]
@@ -234,8 +234,8 @@ test model_cards-3.7 {blank lines after the end line are accepted} -body {
 } -result {stage1 stage2 stage3 stage4 stage5 stage6}
 
 test model_cards-3.8 {180-degree card with one parameter dropped} -body {
-    TextFault dropped_stage6.spice [Without r_thru_s1_g2_p2]
-} -result {refused: line 38: card stage6 sets 219 of the 220 parameters of stage180_model, lacking r_thru_s1_g2_p2}
+    TextFault dropped_stage6.spice [Without r_thru_s1_w1_g2_p2]
+} -result {refused: line 38: card stage6 sets 435 of the 436 parameters of stage180_model, lacking r_thru_s1_w1_g2_p2}
 
 test model_cards-3.9 {line card with one parameter dropped} -body {
     TextFault dropped_stage1.spice [Without c_out_s1]
@@ -352,42 +352,42 @@ test model_cards-4.7 {knots at 1 and 30 are read} -body {
     dict keys [phasetrim::model::read_cards $path $modules]
 } -result {stage1 stage2 stage3 stage4 stage5 stage6}
 
-# 55.79 - 7.4 x is 3.99 at x = 7 and -3.41 at x = 8, so it holds on codes 0
-# to 7 and fails at code 8 once the first segment runs that far.
+# 55.79 - 7.4 x is 3.99 at x = 7 and -3.41 at x = 8, so it holds on string codes
+# 0 to 7 and fails at string code 8 (code 40) once the first segment runs that far.
 test model_cards-4.8 {a cubic is checked up to its own knot and no further} -body {
-    set path [WriteText knot8.spice [Replaced r_thru_s0_g1_p1 -7.4 r_thru_s0_g1_p2 0]]
+    set path [WriteText knot8.spice [Replaced r_thru_s0_w1_g1_p1 -7.4 r_thru_s0_w1_g1_p2 0]]
     list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
-        [CubicFault knot9.spice r_thru_s0_g1_p1 -7.4 r_thru_s0_g1_p2 0 knot1 9]
-} -result {1 {refused: line 49: card stage6: r_thru_s0 is -3.41 at code 8 (segment 1), below zero}}
+        [CubicFault knot9.spice r_thru_s0_w1_g1_p1 -7.4 r_thru_s0_w1_g1_p2 0 knot1 9]
+} -result {1 {refused: line 76: card stage6: r_thru_s0_w1 is -3.41 at code 40 (segment 1), below zero}}
 
 # 7.6e-14 - 3.2e-14 x + 3.2e-15 x^2 is below zero at x = 4, 5 and 6 only
 test model_cards-4.9 {a capacitance below zero inside its segment, with both ends positive} -body {
-    CubicFault dip.spice c_in_s0_g2_p0 7.6e-14 c_in_s0_g2_p1 -3.2e-14 c_in_s0_g2_p2 3.2e-15
-} -result {refused: line 47: card stage6: c_in_s0 is -8e-16 at code 12 (segment 2), below zero}
+    CubicFault dip.spice c_in_s0_w0_g2_p0 7.6e-14 c_in_s0_w0_g2_p1 -3.2e-14 c_in_s0_w0_g2_p2 3.2e-15
+} -result {refused: line 47: card stage6: c_in_s0_w0 is -8e-16 at code 12 (segment 2), below zero}
 
-# 1.165e-10 - 1.5e-11 x is 1.15e-11 at x = 7 and -3.5e-12 at x = 8 (code 31)
+# 1.165e-10 - 1.5e-11 x is 1.15e-11 at x = 7 and -3.5e-12 at x = 8 (code 63)
 test model_cards-4.10 {an inductance below zero at the last code only} -body {
-    CubicFault last_code.spice l_out_s1_g3_p1 -1.5e-11
-} -result {refused: line 90: card stage6: l_out_s1 is -3.5e-12 at code 31 (segment 3), below zero}
+    CubicFault last_code.spice l_out_s1_w1_g3_p1 -1.5e-11
+} -result {refused: line 144: card stage6: l_out_s1_w1 is -3.5e-12 at code 63 (segment 3), below zero}
 
-# c_out_s0 is largest at code 8, 1.1e-15. The fitter keeps a rounding dip down
-# to 1e-6 of that where the exact value is zero.
+# c_out_s0_w1 is largest at code 40, 1.1e-15. The fitter keeps a rounding dip
+# down to 1e-6 of that where the exact value is zero.
 test model_cards-4.11 {rounding below zero of a capacitance is read, three times more is not} -body {
-    set path [WriteText rounding.spice [Replaced c_out_s0_g3_p0 -1.1e-21]]
+    set path [WriteText rounding.spice [Replaced c_out_s0_w1_g3_p0 -1.1e-21]]
     list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
-        [CubicFault rounding3.spice c_out_s0_g3_p0 -3.3e-21] \
-        [CubicFault rounding3_first.spice c_out_s0_g1_p0 -3.3e-21]
-} -result {1 {refused: line 66: card stage6: c_out_s0 is -3.3e-21 at code 23 (segment 3), below zero} {refused: line 64: card stage6: c_out_s0 is -3.3e-21 at code 0 (segment 1), below zero}}
+        [CubicFault rounding3.spice c_out_s0_w1_g3_p0 -3.3e-21] \
+        [CubicFault rounding3_first.spice c_out_s0_w1_g1_p0 -3.3e-21]
+} -result {1 {refused: line 93: card stage6: c_out_s0_w1 is -3.3e-21 at code 55 (segment 3), below zero} {refused: line 91: card stage6: c_out_s0_w1 is -3.3e-21 at code 32 (segment 1), below zero}}
 
 test model_cards-4.12 {a resistance gets no rounding below zero} -body {
-    CubicFault resistance.spice r_thru_s1_g3_p0 -1e-9 r_thru_s1_g3_p1 0
-} -result {refused: line 78: card stage6: r_thru_s1 is -1e-09 at code 23 (segment 3), below zero}
+    CubicFault resistance.spice r_thru_s1_w0_g3_p0 -1e-9 r_thru_s1_w0_g3_p1 0
+} -result {refused: line 105: card stage6: r_thru_s1_w0 is -1e-09 at code 23 (segment 3), below zero}
 
-# 1.2e-15 - 1e-16 x is zero at x = 12, within rounding, and below at x = 13
+# 1.2e-15 - 1e-16 x is zero at x = 12, within rounding, and below at x = 13 (code 53)
 test model_cards-4.13 {an element of a card that ends the file is checked too} -body {
-    set lines [split [Replaced c_out_s1_g2_p1 -1e-16] \n]
+    set lines [split [Replaced c_out_s1_w1_g2_p1 -1e-16] \n]
     TextFault last_card.spice [join [lrange $lines [lsearch $lines {.model stage6 *}] end] \n]
-} -result {refused: line 55: card stage6: c_out_s1 is -1e-16 at code 21 (segment 2), below zero}
+} -result {refused: line 109: card stage6: c_out_s1_w1 is -1e-16 at code 53 (segment 2), below zero}
 
 # Cards the fitter writes
 proc GradedVolts {code} {
@@ -406,7 +406,8 @@ proc FitCase {name} {
 }
 
 # The committed fit cases, with the 180-degree input capacitor following the
-# graded string as a junction does
+# graded string as a junction does, and 30 fF more at the output with the range
+# bank in (codes 0 to 31)
 proc FitMatrices {} {
     set matrices [dict create]
     foreach bit {0 1} name {stage1_bit0 stage4_bit1} {
@@ -416,9 +417,13 @@ proc FitMatrices {} {
         }
     }
     foreach state {0 1} name {stage6_select0_code16 stage6_select1_code16} {
-        lassign [phasetrim::model::exact_fit [FitCase $name]] n branches
-        for {set code 0} {$code < 32} {incr code} {
-            lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts $code] / 0.7)}]
+        lassign [phasetrim::model::exact_fit [FitCase $name]] n fitted
+        for {set code 0} {$code < 64} {incr code} {
+            set branches $fitted
+            lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts [expr {$code % 32}]] / 0.7)}]
+            if {$code < 32} {
+                lset branches 2 2 [expr {[lindex $branches 2 2] + 3e-14}]
+            }
             dict set matrices 6,$state,$code [phasetrim::model::network_s $n $branches 28e9]
         }
     }

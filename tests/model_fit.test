@@ -61,6 +61,7 @@ proc Refusal {script} {
 # Synthetic trim curve
 # The tap voltage follows a string graded at codes 8 and 23, and the stage's input
 # capacitor follows it as a junction does, on the pi fitted to each typed-in state.
+# The range bank adds 30 fF at the output for codes 0 to 31.
 proc GradedVolts {code} {
     if {$code <= 8} {
         set units [expr {1.3 * $code}]
@@ -75,16 +76,21 @@ proc GradedVolts {code} {
 proc SyntheticStage180 {} {
     set matrices [dict create]
     foreach state {0 1} s [list $::select0 $::select1] {
-        lassign [phasetrim::model::exact_fit $s] n branches
-        for {set code 0} {$code < 32} {incr code} {
-            lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts $code] / 0.7)}]
+        lassign [phasetrim::model::exact_fit $s] n fitted
+        for {set code 0} {$code < 64} {incr code} {
+            set branches $fitted
+            lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts [expr {$code % 32}]] / 0.7)}]
+            if {$code < 32} {
+                lset branches 2 2 [expr {[lindex $branches 2 2] + 3e-14}]
+            }
             dict set matrices 6,$state,$code [phasetrim::model::network_s $n $branches $::freq]
         }
     }
     return $matrices
 }
 
-# One cubic a element over all 32 codes, written as the card's third segment
+# One cubic a element over the 32 string codes of each window, written as the
+# window's third segment
 proc SingleCubicCard {matrices} {
     set parameters [dict create n_s0 1 n_s1 1 knot1 0 knot2 0]
     foreach name [phasetrim::model::parameter_names stage180_model] {
@@ -93,22 +99,25 @@ proc SingleCubicCard {matrices} {
         }
     }
     foreach state {0 1} {
-        set fits {}
-        for {set code 0} {$code < 32} {incr code} {
-            lassign [phasetrim::model::exact_fit [dict get $matrices 6,$state,$code]] n branches
-            lappend fits $branches
-        }
-        dict set parameters n_s$state $n
-        foreach branch {in thru out} branch_index {0 1 2} {
-            foreach element {r l c} element_index {0 1 2} {
-                set points {}
-                set code 0
-                foreach fit $fits {
-                    lappend points [list $code [lindex $fit $branch_index $element_index]]
-                    incr code
-                }
-                foreach power {0 1 2 3} coefficient [phasetrim::model::fit_cubic $points] {
-                    dict set parameters ${element}_${branch}_s${state}_g3_p$power $coefficient
+        foreach window {0 1} {
+            set fits {}
+            for {set code 0} {$code < 32} {incr code} {
+                lassign [phasetrim::model::exact_fit [dict get $matrices 6,$state,[expr {32 * $window + $code}]]] \
+                    n branches
+                lappend fits $branches
+            }
+            dict set parameters n_s$state $n
+            foreach branch {in thru out} branch_index {0 1 2} {
+                foreach element {r l c} element_index {0 1 2} {
+                    set points {}
+                    set code 0
+                    foreach fit $fits {
+                        lappend points [list $code [lindex $fit $branch_index $element_index]]
+                        incr code
+                    }
+                    foreach power {0 1 2 3} coefficient [phasetrim::model::fit_cubic $points] {
+                        dict set parameters ${element}_${branch}_s${state}_w${window}_g3_p$power $coefficient
+                    }
                 }
             }
         }
@@ -177,7 +186,14 @@ test model_fit-3.4 {a 180-degree state that no one ratio fits at every code is r
 } -result {PHASETRIM MODEL}
 
 test model_fit-3.5 {a missing code is refused} -body {
-    Refusal {phasetrim::model::stage180_card [dict remove $synthetic 6,1,31] $freq}
+    list [Refusal {phasetrim::model::stage180_card [dict remove $synthetic 6,1,31] $freq}] \
+        [Refusal {phasetrim::model::stage180_card [dict remove $synthetic 6,0,63] $freq}]
+} -result {{PHASETRIM MODEL} {PHASETRIM MODEL}}
+
+test model_fit-3.6 {the ratio holds over both windows, so one state off in the second window is refused} -body {
+    set mixed $synthetic
+    dict set mixed 6,0,50 $select1
+    Refusal {phasetrim::model::stage180_card $mixed $freq}
 } -result {PHASETRIM MODEL}
 
 # Passivity
@@ -218,15 +234,102 @@ test model_fit-5.1 {segment fit of the graded curve is within 0.02 deg} -body {
     expr {[phasetrim::model::phase_error [dict create stage6 $card] $synthetic $freq] <= 0.02}
 } -result 1
 
-test model_fit-5.2 {one cubic over all 32 codes misses the graded curve} -body {
+test model_fit-5.2 {one cubic over the 32 string codes misses the graded curve} -body {
     expr {[phasetrim::model::phase_error [dict create stage6 [SingleCubicCard $synthetic]] $synthetic $freq] > 0.05}
 } -result 1
 
 test model_fit-5.3 {synthetic curve spans several degrees} -body {
-    set first [phasetrim::s21_phase_deg [dict get $synthetic 6,0,0]]
-    set last [phasetrim::s21_phase_deg [dict get $synthetic 6,0,31]]
+    set first [phasetrim::s21_phase_deg [dict get $synthetic 6,0,32]]
+    set last [phasetrim::s21_phase_deg [dict get $synthetic 6,0,63]]
     expr {abs($last - $first) > 3.0}
 } -result 1
+
+test model_fit-5.4 {the range bank lags every string code of the synthetic curve by several degrees} -body {
+    set least ""
+    foreach state {0 1} {
+        for {set code 0} {$code < 32} {incr code} {
+            set lag [phasetrim::wrap [expr {[phasetrim::s21_phase_deg [dict get $synthetic 6,$state,[expr {$code + 32}]]] \
+                - [phasetrim::s21_phase_deg [dict get $synthetic 6,$state,$code]]}]]
+            if {$least eq "" || $lag < $least} {
+                set least $lag
+            }
+        }
+    }
+    expr {$least > 3.0}
+} -result 1
+
+# A fitter that fitted one window's set to the other window's codes, or wrote the
+# sets under each other's names, would miss by the bank's lag.
+test model_fit-5.5 {each window's set is fitted to its own codes} -body {
+    lassign [phasetrim::model::stage180_card $synthetic $freq] module parameters
+    set swapped [dict create]
+    dict for {name value} $parameters {
+        set other [string map {_w0_ _w1_ _w1_ _w0_} $name]
+        dict set swapped $other $value
+    }
+    set own [phasetrim::model::phase_error [dict create stage6 [list $module $parameters]] $synthetic $freq]
+    set other [phasetrim::model::phase_error [dict create stage6 [list $module $swapped]] $synthetic $freq]
+    list [expr {$own <= 0.02}] [expr {$other > 3.0}]
+} -result {1 1}
+
+# Out branch of select 0 with the bank in, susceptance from +0.65 mS at code 0
+# through zero near code 7 to -2.1 mS at code 31: the select-0 coil of 47.8 ohm
+# and 155 pH with 55 fF less 0.5 fF a code across it
+proc CrossingStage180 {} {
+    set matrices $::synthetic
+    lassign [phasetrim::model::exact_fit $::select0] n fitted
+    for {set code 0} {$code < 32} {incr code} {
+        set branches $fitted
+        lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts $code] / 0.7)}]
+        lset branches 2 2 [expr {55e-15 - 0.5e-15 * $code}]
+        dict set matrices 6,0,$code [phasetrim::model::network_s $n $branches $::freq]
+    }
+    return $matrices
+}
+
+proc CrossingSusceptance {code} {
+    set w [expr {2.0 * $phasetrim::pi * $::freq}]
+    lassign [lindex [phasetrim::model::exact_fit $::select0] 1 2] r l
+    expr {-$w * $l / ($r * $r + $w * $w * $l * $l) + $w * (55e-15 - 0.5e-15 * $code)}
+}
+
+set crossing [CrossingStage180]
+
+test model_fit-5.6 {the crossing case changes sign near code 7} -body {
+    list [expr {[CrossingSusceptance 7] > 0.0}] [expr {[CrossingSusceptance 8] < 0.0}]
+} -result {1 1}
+
+test model_fit-5.7 {a coil written from code 1 on dips below zero at code 0 once fitted} -body {
+    set inductances {}
+    for {set code 0} {$code < 32} {incr code} {
+        set s [dict get $crossing 6,0,$code]
+        lappend inductances [lindex [phasetrim::model::branch_elements \
+            [lindex [phasetrim::model::pi_admittances $s] 2] $freq] 1]
+    }
+    set segments [phasetrim::model::fit_segments $inductances 8 23]
+    set dip [phasetrim::model::segments_at $segments 8 23 0]
+    list [lindex $inductances 0] [expr {$dip < -1e-6 * [tcl::mathfunc::max {*}$inductances]}]
+} -result {0.0 1}
+
+test model_fit-5.8 {that branch keeps a fixed capacitor of twice its largest susceptance} -body {
+    lassign [phasetrim::model::stage180_card $crossing $freq] module parameters
+    set w [expr {2.0 * $phasetrim::pi * $freq}]
+    set expected [expr {2.0 * [CrossingSusceptance 0] / $w}]
+    set fixed {}
+    foreach segment {1 2 3} {
+        lappend fixed [expr {abs([dict get $parameters c_out_s0_w0_g${segment}_p0] - $expected) < 1e-9 * $expected}]
+    }
+    list {*}$fixed [dict get $parameters c_out_s0_w1_g1_p0] \
+        [expr {[phasetrim::model::phase_error [dict create stage6 [list $module $parameters]] $crossing $freq] <= 0.02}]
+} -result {1 1 1 0.0 1}
+
+test model_fit-5.9 {the crossing card is read back, every element positive} -body {
+    set path [makeFile {} crossing_cards.spice]
+    phasetrim::model::write_cards $path "" [dict create stage6 [phasetrim::model::stage180_card $crossing $freq]]
+    set modules [dict create {*}[phasetrim::model::module_parameters \
+        [file join $phasetrim::model::module_directory stage180_model.va]]]
+    dict keys [phasetrim::model::read_cards $path $modules]
+} -result stage6
 
 test model_fit-6.1 {cubic data is fitted exactly} -body {
     set expected {1.5e-13 -2.25e-15 4e-17 -3e-18}
@@ -262,5 +365,13 @@ test model_fit-6.2 {a continuous curve of three cubics is fitted exactly on ever
     }
     expr {$worst < 1e-9}
 } -result 1
+
+test model_fit-6.3 {window and string code of a trim code} -body {
+    lmap code {0 31 32 47 63} {phasetrim::model::window $code}
+} -result {{0 0} {0 31} {1 0} {1 15} {1 31}}
+
+test model_fit-6.4 {codes beyond both windows are refused} -body {
+    lmap code {64 -1 1.5 {} 0x10} {Refusal {phasetrim::model::window $code}}
+} -result {{PHASETRIM MODEL} {PHASETRIM MODEL} {PHASETRIM MODEL} {PHASETRIM MODEL} {PHASETRIM MODEL}}
 
 cleanupTests

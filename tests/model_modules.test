@@ -169,12 +169,14 @@ proc TwoStateMisses {card} {
     return $misses
 }
 
-# Control voltages of the 180-degree stage at one state and code
+# Control voltages of the 180-degree stage at one state and code. Codes 0 to 31
+# have the range bank in (trim5 high).
 proc Stage180Run {state code} {
     set run [dict create state5 [expr {$state ? 1.2 : 0}]]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set run trim$bit [expr {($code >> $bit) & 1 ? 1.2 : 0}]
     }
+    dict set run trim5 [expr {$code < 32 ? 1.2 : 0}]
     return $run
 }
 
@@ -261,8 +263,8 @@ test model_modules-2.6 {180-degree stage at both states and every code} -body {
             lappend cases [list $state $code]
         }
     }
-    set controls {state5 trim0 trim1 trim2 trim3 trim4}
-    set netlist "n1 rf_in rf_out state5 trim0 trim1 trim2 trim3 trim4 vdd 0 stage6"
+    set controls {state5 trim0 trim1 trim2 trim3 trim4 trim5}
+    set netlist "n1 rf_in rf_out state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 stage6"
     set results [Simulate stage6 [list $module] $netlist $controls $runs]
     set misses {}
     foreach rows $results case $cases {
@@ -279,7 +281,7 @@ test model_modules-2.7 {stage6 case tells the segments apart at every knot} -bod
     lassign [Card stage6] module parameters
     set close {}
     foreach state {0 1} {
-        foreach {code knot1 knot2} {7 7 23 8 9 23 22 8 22 23 8 24} {
+        foreach {code knot1 knot2} {7 7 23 8 9 23 22 8 22 23 8 24 39 7 23 40 9 23 54 8 22 55 8 24} {
             set moved [dict replace $parameters knot1 $knot1 knot2 $knot2]
             set own [phasetrim::s21_phase_deg [StageS $module $parameters $state $code 28e9]]
             set other [phasetrim::s21_phase_deg [StageS $module $moved $state $code 28e9]]
@@ -291,13 +293,30 @@ test model_modules-2.7 {stage6 case tells the segments apart at every knot} -bod
     set close
 } -result {}
 
+# Likewise a module that took the wrong window, or read trim5 the wrong way
+# round, would miss 2.6 only if the windows differ at every code.
+test model_modules-2.8 {stage6 case tells the windows apart at every code} -body {
+    lassign [Card stage6] module parameters
+    set close {}
+    foreach state {0 1} {
+        for {set code 0} {$code < 32} {incr code} {
+            set bank_in [phasetrim::s21_phase_deg [StageS $module $parameters $state $code 28e9]]
+            set bank_out [phasetrim::s21_phase_deg [StageS $module $parameters $state [expr {$code + 32}] 28e9]]
+            if {abs([phasetrim::wrap [expr {$bank_in - $bank_out}]]) < 1.0} {
+                lappend close "state $state code $code"
+            }
+        }
+    }
+    set close
+} -result {}
+
 # Chain of six models against the cascade of their networks
 test model_modules-3.1 {phase_shifter_model chains the six cards in order} -body {
     set cards [phasetrim::model::read_cards $cards_path [Modules]]
-    set controls {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4}
+    set controls {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}
     set netlist [join [list ".include [file join $model_directory phase_shifter_model.spice]" \
         "x1 rf_in rf_out $controls vdd 0 phase_shifter_model"] \n]
-    set cases {{0 0} {21 8} {42 22} {63 31} {37 23}}
+    set cases {{0 0} {21 40} {42 22} {63 63} {37 55} {12 31} {50 32}}
     set runs {}
     foreach case $cases {
         lassign $case state code

@@ -14,30 +14,34 @@ proc Matched {magnitude deg} {
     list {1e-3 0.0} $s21 $s21 {1e-3 0.0}
 }
 
-# Synthetic die. The 5.625-degree bit lags 0.5 deg too little and the 90-degree bit 6.25 deg
-# too much. The 180-degree stage moves 0.25 deg a code, and its select 1 state is 1.0 deg
-# short of 180 deg at 28 GHz and 1.0 deg past it at 27 GHz. At 28 GHz state 1 then needs
-# 2 codes less than state 0, state 16 25 codes more and state 32 4 codes less, so state 0
-# fits only at code 6, where state 33 reaches code 0 and state 16 code 31.
+# Synthetic die. The 5.625-degree bit lags 0.5 deg too little, the 90-degree bit 3.25 deg
+# too much at 28 GHz (4.25 deg at 27 and 29 GHz), and the select 1 state of the 180-degree
+# stage falls 10.125 deg short of 180 deg at 28 GHz (9.125 deg at 27 and 29 GHz). The
+# 180-degree stage moves 0.25 deg a code in each window, and codes 0 to 31 (range bank in)
+# lag codes 32 to 63 by 6.125 deg, a step back of 1.625 deg from code 31 to code 32.
+# At 28 GHz state 0 fits only at code 50: the states with the 90-degree bit alone of bits
+# 0 and 5 then need code 63 and those with bits 0 and 5 but not 4 code 0. The states with
+# the 180-degree bit all land in the bank-in window, the others in the bank-out window.
 proc StagePhase {stage bit freq} {
     set phase [expr {-10.0 - $bit * 5.625 * (1 << ($stage - 1))}]
     if {$bit && $stage == 1} {
         set phase [expr {$phase + 0.5}]
     } elseif {$bit && $stage == 5} {
-        set phase [expr {$phase - 6.25}]
+        set phase [expr {$phase - ($freq == 28e9 ? 3.25 : 4.25)}]
     }
     return $phase
 }
 
 proc Stage6Phase {select code freq} {
-    set error [expr {$freq == 28e9 ? 1.0 : -1.0}]
-    expr {-30.0 - 180.0 * $select + 0.25 * ($code - 16) + $select * $error}
+    set error [expr {$freq == 28e9 ? 10.125 : 9.125}]
+    set window [expr {$code < 32 ? 0.25 * ($code - 16) - 6.125 : 0.25 * ($code - 48)}]
+    expr {-30.0 - 180.0 * $select + $window + $select * $error}
 }
 
 proc ExpectedCodes {} {
     set codes {}
     for {set state 0} {$state < 64} {incr state} {
-        lappend codes [expr {6 - 2 * ($state & 1) + 25 * (($state >> 4) & 1) - 4 * (($state >> 5) & 1)}]
+        lappend codes [expr {50 - 2 * ($state & 1) + 13 * (($state >> 4) & 1) - 48 * (($state >> 5) & 1)}]
     }
     return $codes
 }
@@ -51,7 +55,7 @@ proc WriteStages {dir} {
         }
     }
     foreach select {0 1} {
-        for {set code 0} {$code < 32} {incr code} {
+        for {set code 0} {$code < 64} {incr code} {
             set sweep [lmap freq $::band {Matched 0.7 [Stage6Phase $select $code $freq]}]
             phasetrim::touchstone::write [file join $dir stage6_select${select}_code$code.s2p] $::band $sweep
         }
@@ -61,7 +65,7 @@ proc WriteStages {dir} {
 proc WriteChain {dir} {
     file mkdir $dir
     for {set state 0} {$state < 64} {incr state} {
-        for {set code 0} {$code < 32} {incr code} {
+        for {set code 0} {$code < 64} {incr code} {
             set sweep {}
             foreach freq $::band {
                 set magnitude 0.7
@@ -83,6 +87,16 @@ set chain_dir [file join [temporaryDirectory] production_chain]
 WriteStages $stage_dir
 WriteChain $chain_dir
 
+# Each trim of the 64 x 64 table takes a second or more, so the 28 GHz trims are shared.
+proc Trimmed {kind} {
+    global trimmed
+    if {![info exists trimmed($kind)]} {
+        set dir [dict get [list stages $::stage_dir chain $::chain_dir] $kind]
+        set trimmed($kind) [phasetrim::production::trim $kind $dir 28e9]
+    }
+    return $trimmed($kind)
+}
+
 proc Near {expected actual} {
     expr {[string is double -strict $actual] && abs($expected - $actual) < 1e-3}
 }
@@ -90,29 +104,35 @@ customMatch near Near
 
 # Codes
 test production-1.1 {stage files give the known codes} -body {
-    expr {[dict get [phasetrim::production::trim stages $stage_dir 28e9] codes] eq [ExpectedCodes]}
+    expr {[dict get [Trimmed stages] codes] eq [ExpectedCodes]}
 } -result 1
 
 test production-1.2 {chain files give the same codes} -body {
-    expr {[dict get [phasetrim::production::trim chain $chain_dir 28e9] codes] eq [ExpectedCodes]}
+    expr {[dict get [Trimmed chain] codes] eq [ExpectedCodes]}
 } -result 1
 
 test production-1.3 {the trim frequency is read out of the band, not the first point} -body {
     set codes [dict get [phasetrim::production::trim stages $stage_dir 27e9] codes]
     list [lindex $codes 0] [lindex $codes 1] [lindex $codes 16] [lindex $codes 32] [lindex $codes 48]
-} -result {2 0 27 6 31}
+} -result {46 44 63 2 19}
 
 test production-1.4 {every trimmed state of the synthetic die is exact} -body {
-    dict get [phasetrim::production::trim stages $stage_dir 28e9] rms_phase_error_deg
+    dict get [Trimmed stages] rms_phase_error_deg
 } -match near -result 0.0
 
 test production-1.5 {worst loss is state 31 or 63, five bits at 0.8 and the 180-degree stage at 0.7} -body {
-    dict get [phasetrim::production::trim stages $stage_dir 28e9] insertion_loss_worst_db
+    dict get [Trimmed stages] insertion_loss_worst_db
 } -match near -result [expr {-20.0 * log10(0.8 ** 5 * 0.7)}]
 
-test production-1.6 {the 8 states that hold the 90-degree bit alone of bits 0 and 5 sit at code 31, and the 8 with bits 0 and 5 but not 4 at code 0} -body {
-    dict get [phasetrim::production::trim chain $chain_dir 28e9] rail_codes
+test production-1.6 {the 8 states that hold the 90-degree bit alone of bits 0 and 5 sit at code 63, and the 8 with bits 0 and 5 but not 4 at code 0} -body {
+    dict get [Trimmed chain] rail_codes
 } -result 16
+
+test production-1.7 {the states with the 180-degree bit take the bank-in window and the others the bank-out window} -body {
+    set codes [dict get [Trimmed stages] codes]
+    list [tcl::mathfunc::min {*}[lrange $codes 0 31]] [tcl::mathfunc::max {*}[lrange $codes 0 31]] \
+        [tcl::mathfunc::min {*}[lrange $codes 32 63]] [tcl::mathfunc::max {*}[lrange $codes 32 63]]
+} -result {48 63 0 15}
 
 # Command
 test production-2.1 {trim_die.tcl writes the code table and prints its figures} -body {
@@ -126,7 +146,7 @@ test production-2.1 {trim_die.tcl writes the code table and prints its figures} 
 proc ExpectedCodes27 {} {
     set codes {}
     for {set state 0} {$state < 64} {incr state} {
-        lappend codes [expr {2 - 2 * ($state & 1) + 25 * (($state >> 4) & 1) + 4 * (($state >> 5) & 1)}]
+        lappend codes [expr {46 - 2 * ($state & 1) + 17 * (($state >> 4) & 1) - 44 * (($state >> 5) & 1)}]
     }
     return $codes
 }
@@ -173,6 +193,15 @@ test production-3.2 {a stage file cut short is refused} -setup {
     phasetrim::production::trim stages $dir 28e9
 } -returnCodes error -match glob -result {*stage6_select1_code12.s2p*}
 
+test production-3.7 {a missing file at the top code is refused} -setup {
+    set dir [file join [temporaryDirectory] production_top]
+    file delete -force $dir
+    file copy $stage_dir $dir
+    file delete [file join $dir stage6_select0_code63.s2p]
+} -body {
+    phasetrim::production::trim stages $dir 28e9
+} -returnCodes error -match glob -result {*stage6_select0_code63.s2p is missing}
+
 test production-3.3 {a file set of another name is refused} -body {
     phasetrim::production::trim nokit $stage_dir 28e9
 } -returnCodes error -result {file set 'nokit' is neither stages nor chain}
@@ -191,7 +220,7 @@ test production-3.6 {trim_die.tcl exits non-zero on a refused file set} -body {
     string match {*trim_die: *chain_state0_code0.s2p is missing*} $message
 } -result 1
 
-foreach name {production_stages production_chain production_missing production_cut production_codes.csv production_none.csv production_channels.csv} {
+foreach name {production_stages production_chain production_missing production_cut production_top production_codes.csv production_none.csv production_channels.csv} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

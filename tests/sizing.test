@@ -269,6 +269,39 @@ test sizing-6.6 {figures carry the reach where the end codes are given} -body {
     list [format %.4f [dict get $figures slow least_range_deg]] [format %.4f [dict get $figures slow reach_margin_deg]]
 } -result {6.0000 5.0000}
 
+# Bit move and drift RMS terms
+test sizing-7.1 {a 1 deg lag of stage 3 at the slow trim point moves bit 2 by -1 deg} -body {
+    format %.4f [phasetrim::sizing::bit_move $exact $drifted 2]
+} -result -1.0000
+
+test sizing-7.2 {the other bits do not move} -body {
+    lmap bit {0 1 3 4} { format %.4f [phasetrim::sizing::bit_move $exact $drifted $bit] }
+} -result {0.0000 0.0000 0.0000 0.0000}
+
+test sizing-7.3 {the 45-degree bit's move is one-sided at its weight} -body {
+    proc Moved {extra_deg} {
+        set matrices [IdealMatrices 0.0]
+        dict set matrices 4,1 [Stage [expr {-20.0 - 45.0 - $extra_deg}]]
+        phasetrim::sizing::chain_states $matrices
+    }
+    set with_move [dict merge $objective {move_max 2.0}]
+    dict set with_move weights move 10.0
+    set moved [dict create typical [dict create corner $exact trim $exact] \
+        slow [dict create corner [Moved 3.0] trim [Moved 3.0]]]
+    set small [dict create typical [dict create corner $exact trim $exact] \
+        slow [dict create corner [Moved -1.5] trim [Moved -1.5]]]
+    list [format %.4f [dict get [phasetrim::sizing::residuals $moved $with_move] groups move_slow]] \
+        [format %.4f [dict get [phasetrim::sizing::residuals $small $with_move] groups move_slow]]
+} -result {100.0000 0.0000}
+
+test sizing-7.4 {drift RMS past its line counts at its weight} -body {
+    # stage 3 lags 1 deg in 32 of 63 states, sqrt(32/63) = 0.7127 deg RMS
+    set with_drift [dict merge $objective {drift_max 0.5}]
+    dict set with_drift weights drift_rms 10.0
+    set groups [dict get [phasetrim::sizing::residuals $conditions $with_drift] groups]
+    list [format %.4f [dict get $groups drift_rms_slow]] [format %.4f [dict get $groups drift_rms_typical]]
+} -result [list [format %.4f [expr {pow(10.0 * (sqrt(32.0 / 63.0) - 0.5), 2)}]] 0.0000]
+
 # Size files
 test sizing-5.1 {size file read in the search's order} -body {
     set sizes [phasetrim::sizing::read_sizes [file join $cases sizing_good.txt]]

@@ -29,18 +29,21 @@ proc Refusal {script} {
     lrange [dict get $options -errorcode] 0 1
 }
 
-# Synthetic phase table. State k at code c has the phase
-#   base - k x 5.625 + offset_k + (c - 16) x slope_k
-# so with state 0 at code 16 and no offset of its own, the error of state k at
-# code c is offset_k + (c - 16) x slope_k.
+# Synthetic phase table. State k at code c, string code s = c mod 32, has the phase
+#   base - k x 5.625 + offset_k + (s - 16) x slope_k - 6 (the bank's lag, c < 32 only)
+# so with state 0 at code 48 and no offset of its own, the error of state k at
+# code c is offset_k + (s - 16) x slope_k, less 6 deg below code 32. A state of
+# slope 0.25 spans -10 to 3.75 deg over both windows, and steps back 1.75 deg
+# from code 31 to code 32.
 proc Table {offsets slopes {base 40.0}} {
     set table {}
     for {set k 0} {$k < 64} {incr k} {
         set offset [expr {[dict exists $offsets $k] ? [dict get $offsets $k] : 0.0}]
         set slope [expr {[dict exists $slopes $k] ? [dict get $slopes $k] : 0.25}]
         set row {}
-        for {set c 0} {$c < 32} {incr c} {
-            lappend row [phasetrim::wrap [expr {$base - $k * 5.625 + $offset + ($c - 16) * $slope}]]
+        for {set c 0} {$c < 64} {incr c} {
+            set lag [expr {$c < 32 ? 6.0 : 0.0}]
+            lappend row [phasetrim::wrap [expr {$base - $k * 5.625 + $offset + ($c % 32 - 16) * $slope - $lag}]]
         }
         lappend table $row
     }
@@ -48,7 +51,7 @@ proc Table {offsets slopes {base 40.0}} {
 }
 
 proc Zeros {} {
-    lrepeat 64 [lrepeat 32 0.0]
+    lrepeat 64 [lrepeat 64 0.0]
 }
 
 proc SetPoint {table state code value} {
@@ -62,41 +65,45 @@ proc Line {magnitude deg} {
     list {0.0 0.0} $s21 $s21 {0.0 0.0}
 }
 
-# Ideal bits of 0.9 in magnitude. The 180-degree stage moves 0.25 deg a code,
-# and in select 1 lags 7.75 deg more than its step, so that states 32 to 63
-# need 31 codes more than states 0 to 31, which only state 0 at code 0 allows.
+# Ideal bits of 0.9 in magnitude. The 180-degree stage moves 0.25 deg a string
+# code and lags 6 deg more with the bank in (codes 0 to 31), so it spans -10 to
+# 3.75 deg, and in select 1 it lags 13.75 deg more than its step. States 32 to 63
+# then need the whole span, which only code 0 (bank in) for select 0 and code 63
+# (bank out) for select 1 give.
 proc IdealStages {} {
     set matrices [dict create]
     for {set stage 1} {$stage <= 5} {incr stage} {
         dict set matrices $stage,0 [Line 0.9 0.0]
         dict set matrices $stage,1 [Line 0.9 [expr {-5.625 * (1 << ($stage - 1))}]]
     }
-    for {set code 0} {$code < 32} {incr code} {
-        dict set matrices 6,0,$code [Line 0.9 [expr {($code - 16) * 0.25}]]
-        dict set matrices 6,1,$code [Line 0.9 [expr {-187.75 + ($code - 16) * 0.25}]]
+    for {set code 0} {$code < 64} {incr code} {
+        set phase [expr {($code % 32 - 16) * 0.25 - ($code < 32 ? 6.0 : 0.0)}]
+        dict set matrices 6,0,$code [Line 0.9 $phase]
+        dict set matrices 6,1,$code [Line 0.9 [expr {-193.75 + $phase}]]
     }
     return $matrices
 }
 
 # Cascade and pick
-test trim_map-1.1 {phase of the cascade adds the stages' phases} -body {
-    phasetrim::s21_phase_deg [phasetrim::cascade_state [IdealStages] 3 20]
-} -match numbers -result [expr {-16.875 + 1.0}]
+test trim_map-1.1 {phase of the cascade adds the stages' phases, in both windows} -body {
+    list [phasetrim::s21_phase_deg [phasetrim::cascade_state [IdealStages] 3 52]] \
+        [phasetrim::s21_phase_deg [phasetrim::cascade_state [IdealStages] 3 20]]
+} -match numbers -result [list [expr {-16.875 + 1.0}] [expr {-16.875 + 1.0 - 6.0}]]
 
 test trim_map-1.2 {loss of six stages of 0.9} -body {
-    lindex [dict get [phasetrim::cascade_table [IdealStages]] losses] 63 31
+    lindex [dict get [phasetrim::cascade_table [IdealStages]] losses] 63 63
 } -match numbers -result [expr {-6 * 20 * log10(0.9)}]
 
-test trim_map-1.3 {codes of select 1 sit 31 above those of select 0} -body {
+test trim_map-1.3 {select 0 takes the bank in and select 1 the bank out} -body {
     phasetrim::pick_codes [IdealStages]
-} -result [concat [lrepeat 32 0] [lrepeat 32 31]]
+} -result [concat [lrepeat 32 0] [lrepeat 32 63]]
 
 set expected {}
 for {set k 0} {$k < 64} {incr k} {
-    lappend expected [phasetrim::wrap [expr {-$k * 5.625 - 4.0}]]
+    lappend expected [phasetrim::wrap [expr {-$k * 5.625 - 10.0}]]
 }
 test trim_map-1.4 {each state at its own code} -body {
-    phasetrim::cascade_phases [IdealStages] [concat [lrepeat 32 0] [lrepeat 32 31]]
+    phasetrim::cascade_phases [IdealStages] [concat [lrepeat 32 0] [lrepeat 32 63]]
 } -match numbers -result $expected
 
 test trim_map-1.5 {a stage missing from the dict is refused} -body {
@@ -113,59 +120,66 @@ test trim_map-1.7 {at_point takes the asked point of every sweep} -body {
 
 # Errors over the map
 test trim_map-2.1 {error adds k x 5.625 and takes state 0 at its code as reference} -body {
-    set errors [phasetrim::map_errors [Table {5 2.0} {}] 16]
-    list [lindex $errors 0 16] [lindex $errors 5 20] [lindex $errors 63 16]
-} -match numbers -result {0.0 3.0 0.0}
+    set errors [phasetrim::map_errors [Table {5 2.0} {}] 48]
+    list [lindex $errors 0 48] [lindex $errors 5 52] [lindex $errors 5 20] [lindex $errors 63 48]
+} -match numbers -result {0.0 3.0 -3.0 0.0}
 
 test trim_map-2.2 {another code of state 0 moves every error} -body {
-    lindex [phasetrim::map_errors [Table {5 2.0} {}] 18] 5 20
-} -match numbers -result 2.5
+    set errors [phasetrim::map_errors [Table {5 2.0} {}] 50]
+    list [lindex $errors 5 52] [lindex $errors 5 20]
+} -match numbers -result {2.5 -3.5}
 
 test trim_map-2.3 {error is wrapped} -body {
-    lindex [phasetrim::map_errors [Table {7 179.0} {}] 16] 7 24
+    lindex [phasetrim::map_errors [Table {7 179.0} {}] 48] 7 56
 } -match numbers -result -179.0
 
 # Reach
 test trim_map-3.1 {a state wholly above zero and one wholly below are out of reach, by their nearer end} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {3 10.0 7 -5.0 9 3.0} {}] 16]
-} -match numbers -result {{3 6.0} {7 -1.25}}
+    phasetrim::reach_misses [phasetrim::map_errors [Table {3 15.0 7 -5.0 9 3.0} {}] 48]
+} -match numbers -result {{3 5.0} {7 -1.25}}
 
 test trim_map-3.2 {a state whose error straddles zero is in reach} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {9 3.0 10 -3.5} {}] 16]
+    phasetrim::reach_misses [phasetrim::map_errors [Table {9 3.0 10 -3.5} {}] 48]
 } -result {}
 
 test trim_map-3.3 {reach holds across the wrap at 180 deg} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {11 177.0} {}] 16]
-} -match numbers -result {{11 173.0}}
+    phasetrim::reach_misses [phasetrim::map_errors [Table {11 177.0} {}] 48]
+} -match numbers -result {{11 167.0}}
 
-test trim_map-4.1 {least trim range, narrow state first} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.2 50 0.3}] 16]
-} -match numbers -result 6.2
+# State 9 spans 3 to 10.75 deg with the bank out and -3 to 4.75 deg with it in;
+# state 10 spans -6 to 1.75 deg with the bank out and -12 to -4.25 deg with it in.
+test trim_map-3.4 {reach is over the union of the windows} -body {
+    phasetrim::reach_misses [phasetrim::map_errors [Table {9 7.0 10 -2.0} {}] 48]
+} -result {}
 
-test trim_map-4.2 {least trim range, narrow state last} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.3 50 0.2}] 16]
-} -match numbers -result 6.2
+test trim_map-4.1 {least trim range over both windows, narrow state first} -body {
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.2 50 0.3}] 48]
+} -match numbers -result 12.2
+
+test trim_map-4.2 {least trim range over both windows, narrow state last} -body {
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.3 50 0.2}] 48]
+} -match numbers -result 12.2
 
 test trim_map-4.3 {trim range of a state that wraps is its own span} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {20 178.0} {}] 16]
-} -match numbers -result 7.75
+    phasetrim::least_trim_range [phasetrim::map_errors [Table {20 178.0} {}] 48]
+} -match numbers -result 13.75
 
 # Spread at one code
-test trim_map-5.1 {spread and RMS at code 16} -body {
-    set spread [phasetrim::code_spread [phasetrim::map_errors [Table {5 2.0 9 -3.0} {}] 16] 16]
+test trim_map-5.1 {spread and RMS at code 48} -body {
+    set spread [phasetrim::code_spread [phasetrim::map_errors [Table {5 2.0 9 -3.0} {}] 48] 48]
     list [dict get $spread rms_deg] [dict get $spread spread_deg]
 } -match numbers -result [list [expr {sqrt(13.0 / 63)}] 5.0]
 
 test trim_map-5.2 {state 0 counts at zero in the spread} -body {
     set offsets [dict create]
     for {set k 1} {$k < 64} {incr k} { dict set offsets $k 2.0 }
-    dict get [phasetrim::code_spread [phasetrim::map_errors [Table $offsets {}] 16] 16] spread_deg
+    dict get [phasetrim::code_spread [phasetrim::map_errors [Table $offsets {}] 48] 48] spread_deg
 } -match numbers -result 2.0
 
 test trim_map-5.3 {spread is taken at the asked code, against state 0 at that code} -body {
     set errors [phasetrim::map_errors [Table {5 2.0} {5 0.5}] 10]
-    dict get [phasetrim::code_spread $errors 20] spread_deg
-} -match numbers -result 3.0
+    list [dict get [phasetrim::code_spread $errors 52] spread_deg] [dict get [phasetrim::code_spread $errors 8] spread_deg]
+} -match numbers -result {3.0 0.0}
 
 # Model against transistors
 test trim_map-6.1 {worst difference and misses, larger first} -body {
@@ -187,12 +201,12 @@ test trim_map-6.3 {difference is model less transistors, wrapped} -body {
 
 # Refusals
 test trim_map-7.1 {a table short of a state is refused} -body {
-    Refusal {phasetrim::map_errors [lrange [Table {} {}] 0 62] 16}
+    Refusal {phasetrim::map_errors [lrange [Table {} {}] 0 62] 48}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.2 {a table short of a code is refused} -body {
     set table [Table {} {}]
-    lset table 40 [lrange [lindex $table 40] 0 30]
+    lset table 40 [lrange [lindex $table 40] 0 62]
     Refusal {phasetrim::reach_misses $table}
 } -result {PHASETRIM MAP}
 
@@ -200,8 +214,12 @@ test trim_map-7.3 {a value that is not a number is refused} -body {
     Refusal {phasetrim::least_trim_range [SetPoint [Zeros] 17 9 nan]}
 } -result {PHASETRIM MAP}
 
-test trim_map-7.4 {a reference code off the string is refused} -body {
-    Refusal {phasetrim::map_errors [Table {} {}] 32}
+test trim_map-7.4 {a reference code beyond both windows is refused} -body {
+    Refusal {phasetrim::map_errors [Table {} {}] 64}
+} -result {PHASETRIM MAP}
+
+test trim_map-7.7 {a table of one window is refused} -body {
+    Refusal {phasetrim::reach_misses [lmap row [Table {} {}] {lrange $row 32 end}]}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.5 {a model table short of a state is refused} -body {
@@ -216,12 +234,12 @@ test trim_map-7.6 {a garbled loss table is not written} -body {
 # Files
 test trim_map-8.1 {map file has a header and one row a point} -body {
     set path [makeFile {} trim_map.csv]
-    set errors [SetPoint [Zeros] 63 31 -1.25]
-    set losses [SetPoint [Zeros] 63 31 12.5]
-    phasetrim::write_map $path $errors $losses [SetPoint $errors 63 31 -1.5] [SetPoint $losses 63 31 12.0]
+    set errors [SetPoint [Zeros] 63 63 -1.25]
+    set losses [SetPoint [Zeros] 63 63 12.5]
+    phasetrim::write_map $path $errors $losses [SetPoint $errors 63 63 -1.5] [SetPoint $losses 63 63 12.0]
     set lines [split [string trim [viewFile trim_map.csv]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
-} -result {2049 state,code,phase_error_deg,loss_db,model_phase_error_deg,model_loss_db 63,31,-1.2500,12.5000,-1.5000,12.0000}
+} -result {4097 state,code,phase_error_deg,loss_db,model_phase_error_deg,model_loss_db 63,63,-1.2500,12.5000,-1.5000,12.0000}
 
 test trim_map-8.2 {misses file lists reach and model misses} -body {
     set path [makeFile {} trim_map_misses.txt]
@@ -236,7 +254,7 @@ test trim_map-8.3 {card networks give a two-port a stage state and a 180-degree 
     }
     set cards [phasetrim::model::read_cards [file join $here cases model_stages.spice] $modules]
     dict size [phasetrim::card_matrices $cards 28e9]
-} -result 74
+} -result 138
 
 # Summary of five runs
 proc RunFolders {directory corners} {
@@ -249,6 +267,7 @@ proc RunFolders {directory corners} {
             model_difference_worst_deg model_code_differences fit_residual_worst_deg} {
             puts $channel "$name = 1.5000"
         }
+        puts $channel "bank_in_states = 30"
         puts $channel "out_of_reach_states = 1"
         puts $channel "model_misses = 0"
         close $channel

@@ -15,7 +15,7 @@ proc phasetrim::bench::env_value {bench name} {
     return $::env($name)
 }
 
-# The 32 trim codes in order
+# The trim codes in order
 proc phasetrim::codes {} {
     variable code_count
     set codes {}

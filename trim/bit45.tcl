@@ -1,7 +1,6 @@
 # Candidates for the 45-degree bit, judged in the stage cascade at the three trim points
 
 namespace eval phasetrim::bit45 {
-    variable code 16
     variable bit 3
 }
 
@@ -63,11 +62,11 @@ proc phasetrim::bit45::at_code {matrices code} {
 }
 
 # Figures of a trim point against the typical one
-# The process spread is the spread over the 64 states of each state's error at code 16
-# less its error at the typical trim point, the part of the reach that centring at
-# typical cannot take back.
+# The process spread is the spread over the 64 states of each state's error at the
+# middle code less its error at the typical trim point, the part of the reach that
+# centring at typical cannot take back.
 proc phasetrim::bit45::figures {typical point} {
-    variable code
+    set code $::phasetrim::mid_code
     set table [::phasetrim::cascade_table $point]
     set errors [::phasetrim::map_errors [dict get $table phases] $code]
     set least_range [::phasetrim::least_trim_range $errors]

@@ -1,4 +1,4 @@
-# Cascade of the stage two-ports over the 64 states and 32 codes, and the code pick on it
+# Cascade of the stage two-ports over the 64 states and 64 trim codes, and the code pick on it
 
 # Matrices of every stage key at one point of a sweep
 proc phasetrim::at_point {sweeps index} {
@@ -32,7 +32,7 @@ proc phasetrim::cascade_state {matrices state code} {
 }
 
 # Phase of S21 (deg, wrapped) and loss (dB) of every state at every code,
-# each a list of 64 rows of 32
+# each a list of 64 rows of 64
 proc phasetrim::cascade_table {matrices} {
     variable state_count
     variable code_count

@@ -189,8 +189,8 @@ proc phasetrim::model::CheckCardValues {path card} {
 }
 
 proc phasetrim::model::CheckKnots {path name parameters lines} {
-    variable code_count
-    set last [expr {$code_count - 2}]
+    variable string_code_count
+    set last [expr {$string_code_count - 2}]
     foreach knot {knot1 knot2} {
         set value [dict get $parameters $knot]
         if {$value != floor($value) || $value < 1 || $value > $last} {
@@ -204,30 +204,34 @@ proc phasetrim::model::CheckKnots {path name parameters lines} {
     }
 }
 
-# Each element must hold at every code of every segment, evaluated as the
-# module does. The fitter lets an inductance or capacitance dip below zero by
-# up to zero_fraction of the element's largest value, where the exact value is
-# zero. The reader sees only the cubics, so it allows twice that fraction of the
-# largest cubic value, to cover the fit's own error. A resistance is never zero
-# in the fit, so the fitter keeps none below zero and neither does the reader.
+# Each element must hold at every code of every segment of both windows,
+# evaluated as the module does. The fitter lets an inductance or capacitance dip
+# below zero by up to zero_fraction of the element's largest value in its window,
+# where the exact value is zero. The reader sees only the cubics, so it allows
+# twice that fraction of the largest cubic value, to cover the fit's own error. A
+# resistance is never zero in the fit, so the fitter keeps none below zero and
+# neither does the reader.
 proc phasetrim::model::CheckCubics {path name parameters lines} {
-    variable code_count
+    variable string_code_count
     variable zero_fraction
     set knot1 [dict get $parameters knot1]
     set knot2 [dict get $parameters knot2]
 
     dict for {parameter -} $parameters {
-        if {![regexp {^(([rlc])_[a-z]+_s[0-9]+)_g1_p0$} $parameter -> stem element]} {
+        if {![string match *_g1_p0 $parameter]} {
             continue
         }
+        if {![regexp {^(([rlc])_[a-z]+_s[0-9]+_w([0-9]+))_g1_p0$} $parameter -> stem element window]} {
+            Refuse $path "line [dict get $lines $parameter]: card $name: $parameter is no element of a window"
+        }
         set values {}
-        for {set code 0} {$code < $code_count} {incr code} {
-            lassign [segment $code $knot1 $knot2] segment x
+        for {set string_code 0} {$string_code < $string_code_count} {incr string_code} {
+            lassign [segment $string_code $knot1 $knot2] segment x
             set value 0.0
             foreach power {3 2 1 0} {
                 set value [expr {$value * $x + [dict get $parameters ${stem}_g${segment}_p$power]}]
             }
-            lappend values [list $code $segment $value]
+            lappend values [list [expr {$window * $string_code_count + $string_code}] $segment $value]
         }
 
         set floor 0.0

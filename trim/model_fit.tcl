@@ -3,7 +3,6 @@
 namespace eval phasetrim::model {
     variable fit_freq 28e9
     variable knots {8 23}
-    variable code_count 32
     variable passivity_slack 1e-12
     variable zero_fraction 1e-6
     variable modules_by_stage {
@@ -61,20 +60,64 @@ proc phasetrim::model::branch_elements {y freq} {
     list [expr {1.0 / $g}] 0.0 [expr {$b / $w}]
 }
 
-# Pi of one state for a given transformer ratio, or "" where a branch would
-# need a negative element
-proc phasetrim::model::fit_pi {s n freq} {
+# S matrix seen behind a transformer of ratio n
+proc phasetrim::model::behind_ratio {s n} {
     lassign $s s11 s21 s12 s22
     if {$n == -1} {
-        set s [list $s11 [::phasetrim::complex::neg $s21] [::phasetrim::complex::neg $s12] $s22]
+        return [list $s11 [::phasetrim::complex::neg $s21] [::phasetrim::complex::neg $s12] $s22]
     } elseif {$n != 1} {
         FitRefuse "transformer ratio '$n' is neither 1 nor -1"
     }
+    return $s
+}
+
+# Pi of one state for a given transformer ratio, or "" where a branch would
+# need a negative element
+proc phasetrim::model::fit_pi {s n freq} {
     set branches {}
-    foreach y [pi_admittances $s] {
+    foreach y [pi_admittances [behind_ratio $s $n]] {
         set branch [branch_elements $y $freq]
         if {$branch eq ""} {
             return ""
+        }
+        lappend branches $branch
+    }
+    return $branches
+}
+
+# {r l c} of one branch at every code of a window
+# A branch whose susceptance changes sign inside the window would switch from a
+# capacitor to a coil there, and no cubic follows that kink without dipping below
+# zero. Such a branch keeps a fixed capacitor of twice its largest susceptance
+# over the window, and a resistor and coil take the rest of its admittance.
+proc phasetrim::model::window_branches {admittances freq} {
+    set capacitive 0
+    set inductive 0
+    set largest 0.0
+    foreach y $admittances {
+        lassign $y g b
+        if {$b > 0.0} {
+            incr capacitive
+        } elseif {$b < 0.0} {
+            incr inductive
+        }
+        set largest [expr {max($largest, $b)}]
+    }
+    set fixed 0.0
+    if {$capacitive && $inductive} {
+        set fixed [expr {2.0 * $largest / (2.0 * $::phasetrim::pi * $freq)}]
+    }
+
+    set branches {}
+    foreach y $admittances {
+        lassign $y g b
+        set rest [list $g [expr {$b - 2.0 * $::phasetrim::pi * $freq * $fixed}]]
+        set branch [branch_elements $rest $freq]
+        if {$branch eq ""} {
+            FitRefuse "branch admittance {$y} has no positive conductance"
+        }
+        if {$fixed > 0.0} {
+            lset branch 2 $fixed
         }
         lappend branches $branch
     }
@@ -291,30 +334,34 @@ proc phasetrim::model::ordered_card {module parameters} {
 }
 
 # 180-degree stage card
-# One transformer ratio a state over every code, so that a code change never
-# flips the sign of the stage.
+# One transformer ratio a state over every code of both windows, so that a code
+# change never flips the sign of the stage. Each window gets its own cubics over
+# its 32 string codes, because the range bank moves every element at once.
 proc phasetrim::model::stage180_card {matrices freq} {
-    variable code_count
+    variable string_code_count
+    variable window_count
     variable knots
     variable zero_fraction
     lassign $knots knot1 knot2
+    set code_count [expr {$string_code_count * $window_count}]
     set parameters [dict create n_s0 1 n_s1 1 knot1 $knot1 knot2 $knot2]
     foreach state {0 1} {
+        for {set code 0} {$code < $code_count} {incr code} {
+            if {![dict exists $matrices 6,$state,$code]} {
+                FitRefuse "no two-port of stage 6, select $state, code $code"
+            }
+        }
+
         set chosen ""
         foreach n {1 -1} {
-            set fits {}
+            set fitted 0
             for {set code 0} {$code < $code_count} {incr code} {
-                set key 6,$state,$code
-                if {![dict exists $matrices $key]} {
-                    FitRefuse "no two-port of stage 6, select $state, code $code"
-                }
-                set branches [fit_pi [dict get $matrices $key] $n $freq]
-                if {$branches eq ""} {
+                if {[fit_pi [dict get $matrices 6,$state,$code] $n $freq] eq ""} {
                     break
                 }
-                lappend fits $branches
+                incr fitted
             }
-            if {[llength $fits] == $code_count} {
+            if {$fitted == $code_count} {
                 set chosen $n
                 break
             }
@@ -324,25 +371,34 @@ proc phasetrim::model::stage180_card {matrices freq} {
         }
         dict set parameters n_s$state $chosen
 
-        foreach branch $::phasetrim::model::branch_names branch_index {0 1 2} {
-            foreach element $::phasetrim::model::element_names element_index {0 1 2} {
-                set exact [lmap fit $fits {lindex $fit $branch_index $element_index}]
-                set segments [fit_segments $exact $knot1 $knot2]
+        for {set window 0} {$window < $window_count} {incr window} {
+            set first [expr {$window * $string_code_count}]
+            set admittances {}
+            for {set code $first} {$code < $first + $string_code_count} {incr code} {
+                lappend admittances [pi_admittances [behind_ratio [dict get $matrices 6,$state,$code] $chosen]]
+            }
+            foreach branch $::phasetrim::model::branch_names branch_index {0 1 2} {
+                set branches [window_branches [lmap y $admittances {lindex $y $branch_index}] $freq]
+                foreach element $::phasetrim::model::element_names element_index {0 1 2} {
+                    set exact [lmap values $branches {lindex $values $element_index}]
+                    set segments [fit_segments $exact $knot1 $knot2]
+                    set stem ${element}_${branch}_s${state}_w$window
 
-                # A fitted value below zero is refused, except the rounding left
-                # where the exact value is zero.
-                set largest [tcl::mathfunc::max {*}[lmap value $exact {expr {abs($value)}}]]
-                for {set code 0} {$code < $code_count} {incr code} {
-                    set value [segments_at $segments $knot1 $knot2 $code]
-                    if {$value >= 0.0} continue
-                    if {[lindex $exact $code] == 0.0 && abs($value) <= $zero_fraction * $largest} continue
-                    FitRefuse [format "stage 6, select %d: %s_%s is %.4g at code %d, below zero" \
-                        $state $element $branch $value $code]
-                }
+                    # A fitted value below zero is refused, except the rounding left
+                    # where the exact value is zero.
+                    set largest [tcl::mathfunc::max {*}[lmap value $exact {expr {abs($value)}}]]
+                    for {set string_code 0} {$string_code < $string_code_count} {incr string_code} {
+                        set value [segments_at $segments $knot1 $knot2 $string_code]
+                        if {$value >= 0.0} continue
+                        if {[lindex $exact $string_code] == 0.0 && abs($value) <= $zero_fraction * $largest} continue
+                        FitRefuse [format "stage 6, select %d: %s is %.4g at code %d, below zero" \
+                            $state $stem $value [expr {$first + $string_code}]]
+                    }
 
-                foreach coefficients $segments segment_index {1 2 3} {
-                    foreach coefficient $coefficients power {0 1 2 3} {
-                        dict set parameters ${element}_${branch}_s${state}_g${segment_index}_p$power $coefficient
+                    foreach coefficients $segments segment_index {1 2 3} {
+                        foreach coefficient $coefficients power {0 1 2 3} {
+                            dict set parameters ${stem}_g${segment_index}_p$power $coefficient
+                        }
                     }
                 }
             }
@@ -353,7 +409,9 @@ proc phasetrim::model::stage180_card {matrices freq} {
 
 # Every card's states as {key n branches}, keys as in the two-port dict
 proc phasetrim::model::card_states {cards} {
-    variable code_count
+    variable string_code_count
+    variable window_count
+    set code_count [expr {$string_code_count * $window_count}]
     set states {}
     dict for {name card} $cards {
         if {![regexp {^stage([1-6])$} $name -> stage]} {

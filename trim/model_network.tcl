@@ -9,6 +9,8 @@ namespace eval phasetrim::model {
     variable z0 50.0
     variable branch_names {in thru out}
     variable element_names {r l c}
+    variable string_code_count 32
+    variable window_count 2
 }
 
 proc phasetrim::model::CheckBranch {what branch} {
@@ -71,11 +73,14 @@ proc phasetrim::model::network_s {n branches freq} {
 # Parameters of the three modules
 # line_stage_model and filter_stage_model carry one pi a state, named
 # {r,l,c}_{in,thru,out}_s{0,1}. stage180_model carries each element as a cubic in
-# the trim code on each of three segments, named {r,l,c}_{in,thru,out}_s{0,1}_g{1,2,3}_p{0..3},
-# because the string is graded and the phase bends at its segment ends (knot1, knot2).
+# the string code on each of three segments, one set a window, named
+# {r,l,c}_{in,thru,out}_s{0,1}_w{0,1}_g{1,2,3}_p{0..3}, because the string is graded
+# and the phase bends at its segment ends (knot1, knot2). Window 0 holds codes 0 to
+# 31 (range bank in) and window 1 codes 32 to 63 (bank out).
 proc phasetrim::model::parameter_names {module} {
     variable branch_names
     variable element_names
+    variable window_count
     set names {n_s0 n_s1}
     switch -- $module {
         line_stage_model - filter_stage_model {
@@ -90,11 +95,13 @@ proc phasetrim::model::parameter_names {module} {
         stage180_model {
             lappend names knot1 knot2
             foreach state {0 1} {
-                foreach branch $branch_names {
-                    foreach element $element_names {
-                        foreach segment {1 2 3} {
-                            foreach power {0 1 2 3} {
-                                lappend names ${element}_${branch}_s${state}_g${segment}_p$power
+                for {set window 0} {$window < $window_count} {incr window} {
+                    foreach branch $branch_names {
+                        foreach element $element_names {
+                            foreach segment {1 2 3} {
+                                foreach power {0 1 2 3} {
+                                    lappend names ${element}_${branch}_s${state}_w${window}_g${segment}_p$power
+                                }
                             }
                         }
                     }
@@ -118,6 +125,17 @@ proc phasetrim::model::segment {code knot1 knot2} {
     list 3 [expr {$code - $knot2}]
 }
 
+# Window of a trim code and its string code
+proc phasetrim::model::window {code} {
+    variable string_code_count
+    variable window_count
+    if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code >= $string_code_count * $window_count} {
+        throw {PHASETRIM MODEL} "trim code '$code' is not an integer from 0 to\
+            [expr {$string_code_count * $window_count - 1}]"
+    }
+    list [expr {$code / $string_code_count}] [expr {$code % $string_code_count}]
+}
+
 # {n branches} of one state and code, from a card's parameter dict
 proc phasetrim::model::card_state {module parameters state code} {
     variable branch_names
@@ -133,11 +151,12 @@ proc phasetrim::model::card_state {module parameters state code} {
     set n [dict get $parameters n_s$state]
     set branches {}
     if {$module eq "stage180_model"} {
-        lassign [segment $code [dict get $parameters knot1] [dict get $parameters knot2]] segment x
+        lassign [window $code] window string_code
+        lassign [segment $string_code [dict get $parameters knot1] [dict get $parameters knot2]] segment x
         foreach branch $branch_names {
             set values {}
             foreach element $element_names {
-                set stem ${element}_${branch}_s${state}_g$segment
+                set stem ${element}_${branch}_s${state}_w${window}_g$segment
                 set value 0.0
                 foreach power {3 2 1 0} {
                     set value [expr {$value * $x + [dict get $parameters ${stem}_p$power]}]

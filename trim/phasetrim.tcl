@@ -4,7 +4,9 @@ namespace eval phasetrim {
     variable directory [file dirname [file normalize [info script]]]
     variable pi [expr {acos(-1.0)}]
     variable state_count 64
-    variable code_count 32
+    variable code_count 64
+    # middle of the string with the range bank out, the code of the untrimmed figures
+    variable mid_code 48
     variable lsb_deg 5.625
 }
 

@@ -31,7 +31,7 @@ proc phasetrim::rms_phase_error {states_phase_deg} {
     Rms [phase_errors $states_phase_deg]
 }
 
-# Phase table as a list of 64 rows of 32 phases
+# Phase table as a list of 64 rows of 64 phases, one a trim code
 proc phasetrim::PhaseTable {phases} {
     variable state_count
     variable code_count
@@ -52,7 +52,8 @@ proc phasetrim::PhaseTable {phases} {
 
 # Code pick
 # Ties keep the first found, which is the lowest code of state 0 and the
-# lowest code of every other state.
+# lowest code of every other state, so a tie across the two windows keeps the
+# bank-in code.
 proc phasetrim::pick {phases} {
     variable state_count
     variable lsb_deg
@@ -65,11 +66,13 @@ proc phasetrim::pick {phases} {
         set state_phases [list $reference]
         for {set k 1} {$k < $state_count} {incr k} {
             set best_code 0
-            set best_deviation ""
+            set best_deviation Inf
             set code 0
             foreach phase [lindex $table $k] {
-                set deviation [expr {abs([Wrap [expr {$phase - $reference + $k * $lsb_deg}]])}]
-                if {$best_deviation eq "" || $deviation < $best_deviation} {
+                # |Wrap| inline, because this loop runs 64 x 63 x 64 times a pick
+                set error [expr {$phase - $reference + $k * $lsb_deg}]
+                set deviation [expr {abs($error - 360.0 * round($error / 360.0))}]
+                if {$deviation < $best_deviation} {
                     set best_code $code
                     set best_deviation $deviation
                 }
@@ -118,8 +121,9 @@ proc phasetrim::peak_phase_error {states_phase_deg} {
     return $peak
 }
 
-# States other than 0 whose code sits at either end of the string, where the
-# trim has nothing left on one side
+# States other than 0 at code 0 or 63, the two ends of the trim range, where the
+# trim has nothing left on one side. Codes 31 and 32 are the inner ends of the two
+# windows and have the other window beyond them, so they do not count.
 proc phasetrim::rail_codes {codes} {
     variable code_count
     CheckCodes $codes

@@ -1,8 +1,8 @@
 # Production trim of a die from measured Touchstone files
 #
 # Two sets of files are read, both as the trim bench names them:
-#   stages  stage1_bit0.s2p .. stage5_bit1.s2p and stage6_select0_code0.s2p .. stage6_select1_code31.s2p
-#   chain   chain_state0_code0.s2p .. chain_state63_code31.s2p
+#   stages  stage1_bit0.s2p .. stage5_bit1.s2p and stage6_select0_code0.s2p .. stage6_select1_code63.s2p
+#   chain   chain_state0_code0.s2p .. chain_state63_code63.s2p
 # Each file may hold a band sweep, and the trim frequency is read out of it.
 
 namespace eval phasetrim::production {}
@@ -18,20 +18,25 @@ proc phasetrim::production::Matrix {path freq} {
     lindex [::phasetrim::touchstone::read $path [list $freq]] 0
 }
 
-# S matrix of one state at one code, from the stage files
-proc phasetrim::production::StageChain {dir freq state code} {
-    set chain {}
+# Stage matrices keyed as cascade_state takes them, each file read once
+proc phasetrim::production::StageMatrices {dir freq} {
+    set matrices [dict create]
     for {set stage 1} {$stage <= 5} {incr stage} {
-        set bit [expr {($state >> ($stage - 1)) & 1}]
-        lappend chain [Matrix [file join $dir stage${stage}_bit$bit.s2p] $freq]
+        foreach bit {0 1} {
+            dict set matrices $stage,$bit [Matrix [file join $dir stage${stage}_bit$bit.s2p] $freq]
+        }
     }
-    set select [expr {($state >> 5) & 1}]
-    lappend chain [Matrix [file join $dir stage6_select${select}_code$code.s2p] $freq]
-    ::phasetrim::cascade $chain
+    foreach select {0 1} {
+        for {set code 0} {$code < $::phasetrim::code_count} {incr code} {
+            dict set matrices 6,$select,$code \
+                [Matrix [file join $dir stage6_select${select}_code$code.s2p] $freq]
+        }
+    }
+    return $matrices
 }
 
-# Phase table and S matrices of the 64 states over the 32 codes
-# Returns a dict with phases (state -> 32 unwrapped phases) and matrices
+# Phase table and S matrices of the 64 states over the 64 codes
+# Returns a dict with phases (state -> 64 unwrapped phases) and matrices
 # (state,code -> S matrix).
 proc phasetrim::production::table {kind dir freq} {
     variable ::phasetrim::state_count
@@ -42,13 +47,16 @@ proc phasetrim::production::table {kind dir freq} {
     if {![file isdirectory $dir]} {
         Refuse "$dir is not a folder"
     }
+    if {$kind eq "stages"} {
+        set stages [StageMatrices $dir $freq]
+    }
     set phases [dict create]
     set matrices [dict create]
     for {set state 0} {$state < $state_count} {incr state} {
         set row {}
         for {set code 0} {$code < $code_count} {incr code} {
             if {$kind eq "stages"} {
-                set s [StageChain $dir $freq $state $code]
+                set s [::phasetrim::cascade_state $stages $state $code]
             } else {
                 set s [Matrix [file join $dir chain_state${state}_code$code.s2p] $freq]
             }

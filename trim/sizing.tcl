@@ -16,7 +16,7 @@ namespace eval phasetrim::sizing {
     # Each size is perturbed by this step in its logarithm for the Jacobian
     variable perturbation 0.02
 
-    variable trim_code 16
+    variable trim_code $::phasetrim::mid_code
 }
 
 proc phasetrim::sizing::Refuse {message} {
@@ -199,9 +199,9 @@ proc phasetrim::sizing::Add {group value} {
     dict set groups $group [expr {$sum + $value * $value}]
 }
 
-# Reach at a trim point: the least range over the states between codes 0 and 31, less
-# the spread of the untrimmed error at code 16 (state 0 at zero). pair holds trim,
-# trim_low and trim_high, the chain states at the three codes.
+# Reach at a trim point: the least range over the states between the lowest and highest
+# code, less the spread of the untrimmed error at the middle code (state 0 at zero). pair
+# holds trim, trim_low and trim_high, the chain states at the three codes.
 proc phasetrim::sizing::reach {pair} {
     foreach key {trim trim_low trim_high} {
         if {![dict exists $pair $key]} {
@@ -217,12 +217,25 @@ proc phasetrim::sizing::reach {pair} {
     dict create least_range_deg $least spread_deg $spread margin_deg [expr {$least - $spread}]
 }
 
+# Change of one bit's step in the cascade between two trim points, from the chain
+# states of each (the bit's own state against state 0)
+proc phasetrim::sizing::bit_move {from_states to_states bit} {
+    set state [expr {1 << $bit}]
+    set steps [lmap states [list $from_states $to_states] {
+        set phases [dict get $states phase]
+        ::phasetrim::Wrap [expr {[lindex $phases $state] - [lindex $phases 0]}]
+    }]
+    ::phasetrim::Wrap [expr {[lindex $steps 1] - [lindex $steps 0]}]
+}
+
 # Residuals of the objective
 # conditions maps each corner to {corner STATES trim STATES}, the chain states at the
 # corner and at its trim point. objective holds untrimmed (a corner), spread (corners
 # whose trim points are judged), weights, s11_max, loss_max (by corner) and
 # amplitude_max, and may hold reach (corners whose reach margin is judged) with
-# reach_min. Returns the residual values and the sum of squares of each group.
+# reach_min, move_max (the 45-degree bit's move at the spread corners' trim points) and
+# drift_max (each corner's drift RMS). Returns the residual values and the sum of squares
+# of each group.
 proc phasetrim::sizing::residuals {conditions objective} {
     set weights [dict get $objective weights]
     set values {}
@@ -254,6 +267,17 @@ proc phasetrim::sizing::residuals {conditions objective} {
         }
     }
 
+    # 45-degree bit's step in the cascade at the judged trim points against the centring
+    # one, one-sided
+    if {[dict exists $objective move_max]} {
+        set weight [dict get $weights move]
+        set centre [dict get $objective untrimmed]
+        foreach corner [dict get $objective spread] {
+            set move [bit_move [dict get $conditions $centre trim] [dict get $conditions $corner trim] 3]
+            Add move_$corner [expr {$weight * [one_sided [expr {abs($move)}] [dict get $objective move_max] max]}]
+        }
+    }
+
     dict for {corner pair} $conditions {
         set corner_states [dict get $pair corner]
         set corner_errors [state_errors $corner_states]
@@ -271,6 +295,12 @@ proc phasetrim::sizing::residuals {conditions objective} {
         foreach s11 [dict get $corner_states s11_db] s21 [dict get $corner_states s21_db] {
             Add s11_$corner [expr {[dict get $weights s11] * [one_sided $s11 $s11_max max]}]
             Add loss_$corner [expr {[dict get $weights loss] * [one_sided [expr {-$s21}] $loss_max max]}]
+        }
+
+        # drift RMS of the corner, one-sided
+        if {[dict exists $objective drift_max]} {
+            set drift [::phasetrim::drift_rms [dict get $pair trim phase] [dict get $corner_states phase]]
+            Add drift_rms_$corner [expr {[dict get $weights drift_rms] * [one_sided $drift [dict get $objective drift_max] max]}]
         }
 
         set amplitude [::phasetrim::rms_amplitude_error_db [dict get $corner_states s21_db]]

@@ -14,7 +14,7 @@ namespace eval phasetrim::stages {
         {n5 rf_out {xrin xbal xcore xlcom}}
     }
 
-    variable pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4}
+    variable pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}
 
     # The tap operating point is solved far tighter than the default, because the
     # default tolerances leave the two decks up to 0.5 uV apart on one sample.
@@ -151,6 +151,8 @@ proc phasetrim::stages::pin_sources {vdd} {
 }
 
 # alter lines that set the state and trim pins
+# Codes 0 to 31 switch the range bank in (trim5 high), which lags the phase, and codes
+# 32 to 63 leave it out, so the phase rises with the code over both windows.
 proc phasetrim::stages::pin_alters {state code vdd} {
     set lines {}
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -161,6 +163,7 @@ proc phasetrim::stages::pin_alters {state code vdd} {
         set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
         lappend lines "alter vtrim$bit dc = $level"
     }
+    lappend lines "alter vtrim5 dc = [expr {$code < 32 ? $vdd : 0}]"
     join $lines "\n"
 }
 
@@ -234,7 +237,7 @@ proc phasetrim::stages::DeckHead {title header_path netlist_path} {
 
 # Stage deck
 # Every deck holds all stages, the others ended in 50 ohms, to keep the draws of a
-# seeded sample. runs is a list of {label state code}; the tap at code 16 is probed
+# seeded sample. runs is a list of {label state code}; the tap at the middle code is probed
 # in a deck that ports stage 6 when tap_net is given.
 proc phasetrim::stages::stage_deck {dir name header_path netlist_path chain_path vdd port_stages runs freqs {tap_net ""}} {
     variable stage_count
@@ -264,7 +267,7 @@ proc phasetrim::stages::stage_deck {dir name header_path netlist_path chain_path
         }
     }
     if {$tap_net ne "" && [lsearch $port_stages 6] >= 0} {
-        lappend lines [pin_alters 0 16 $vdd] $tap_options "op" "echo RUN tap" "print v(xcore.$tap_net)"
+        lappend lines [pin_alters 0 $::phasetrim::mid_code $vdd] $tap_options "op" "echo RUN tap" "print v(xcore.$tap_net)"
     }
     lappend lines ".endc" ".end"
     RunDeck [file join $dir $name.sp] $lines [lmap run $runs {lindex $run 0}] $freqs
@@ -285,7 +288,7 @@ proc phasetrim::stages::stage_sweep {runs run port_stages stage count} {
 # Every stage's two-port at one condition
 # Returns a dict of sweeps (one S matrix a frequency): key stage,bit for stages 1 to 5,
 # 6,select,code for the 180-degree stage at each listed code, and tap for the tap
-# voltage at code 16 where tap_net is given.
+# voltage at the middle code where tap_net is given.
 proc phasetrim::stages::measure {dir prefix header_path netlist_path chain_path vdd freqs codes {tap_net ""}} {
     variable low_stages
     variable high_stages
@@ -338,7 +341,7 @@ proc phasetrim::stages::chain_deck {dir name header_path netlist_path chain_path
         lappend lines {*}[PrintPorts 1 2 [llength $freqs]]
     }
     if {$tap_net ne ""} {
-        lappend lines [pin_alters 0 16 $vdd] $tap_options "op" "echo RUN tap" "print v(x1.xcore.$tap_net)"
+        lappend lines [pin_alters 0 $::phasetrim::mid_code $vdd] $tap_options "op" "echo RUN tap" "print v(x1.xcore.$tap_net)"
     }
     lappend lines ".endc" ".end"
     RunDeck [file join $dir $name.sp] $lines [lmap point $points {string cat p [lindex $point 0]}] $freqs
