@@ -6,8 +6,9 @@ specification and the plan alone. They reported eleven faults, each with a faili
 the plan was fixed for all of them. A second review read the landed schematic and the plan for
 the layout and the model (findings 12 to 18, with one case on the model, M1). A third review
 read the drawn and extracted core and the plan for the model, the trim map, the settling and
-the datasheet (findings 19 to 27). The table keeps each finding with the test or run that covers
-it now.
+the datasheet (findings 19 to 27). A fourth review read the plan for the trim's reach over the
+process against the stage files of a clean run, and found five faults in its first draft
+(findings 28 to 32). The table keeps each finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,50 @@ it now.
        files, byte for byte, before and after the move (typical). The cascade and pick of the
        model bench moved into ``trim/cascade.tcl`` for the trim map, and the model bench
        printed the same figures, codes and cards before and after (typical).
+   * - 28
+     - Matching the low-pass bits moves the process spread to them rather than removing it,
+       because the ss corner raises the junction capacitance with the MIM. A matched 90-degree
+       pi moves 5.7 deg per 10 % of capacitance against 0.75 deg for the 90-degree bit in the
+       chain.
+     - serious
+     - Only the 45-degree bit, the outlier at +6.7 and -5.5 deg, is asked to come off the MIM,
+       to 2 deg.
+     - The ``trim`` bench prints each bit's move in the cascade from the typical trim point at
+       every corner (``bit_step_move_bit<n>_deg``) and the stretch row ``bit45_step_move`` at
+       2 deg. ``make size-bit45`` and the attempts in ``doc/design_notes.md`` (Trim reach).
+   * - 29
+     - With every bit's move at 2 deg the process alone spreads the states over 5.3 deg at
+       slow, and the untrimmed spread at typical is already 8.2 deg against a 6.04 deg range.
+       The draft compared with the corner ranges, not the in-chain ranges at the trim points.
+     - serious
+     - One reach budget at each trim point: the spread at the middle code at least 1 deg inside
+       the least in-chain range over the 64 states.
+     - The ``trim`` bench's ``reach_margin_deg`` at every corner's trim point and the stretch
+       row ``reach_margin`` at 1 deg, with ``rail_codes``. The sizing script holds the same
+       margin in its objective (``tests/sizing.test``, sizing-6).
+   * - 30
+     - A per-stage match of -12 dB meets neither the chain S11 nor the error target, because
+       the states rotate the stages' reflections into phase somewhere.
+     - serious
+     - No per-stage match target. The chain's S11 and the untrimmed error govern, and the sizing
+       objective carries the interaction.
+     - The ``s11`` row at every corner and the untrimmed rows at typical. ``make sizing`` holds
+       the chain's S11 of every state, and its figures table reports it beside the reach.
+   * - 31
+     - The band target of 4.0 deg at 27 and 29 GHz lies under the topology's floor (4.27 and
+       4.26 deg with the 28 GHz codes).
+     - moderate
+     - The band is improved by a code table per channel, and the floor is stated beside the
+       figure.
+     - The ``trim`` bench's ``rms_phase_error_<n>ghz_channel_deg`` at 26, 27, 29 and 30 GHz
+       and the stretch rows ``rms_phase_error_27ghz_channel`` and
+       ``rms_phase_error_29ghz_channel`` at 2 deg (typical). ``tests/channels.test`` (a synthetic
+       band whose best code moves with frequency, both orders of the channel list, a sweep
+       lacking a channel) and ``tests/production.test`` (production-4).
+   * - 32
+     - The 180-degree stage cannot take a -12 dB match together with the 4 deg range row.
+     - serious
+     - The stage has no match target of its own. Every reach lever reports S11, loss and drift
+       beside its range, and the range row holds in every window of the range bank.
+     - ``trim_range`` (lesser range over both states and both windows, at every corner) and
+       rf_core's ``core_trim_range``. The lever table in ``doc/design_notes.md`` (Trim reach).

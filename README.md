@@ -4,20 +4,23 @@ A 6-bit passive phase shifter for 28 GHz, a hard macro on IHP SG13G2 for the rec
 Ka-band imaging radar. Six switched stages give 64 states in steps of 5.625 deg. The 180-degree
 stage carries a continuous trim: the junctions of its off arm are reverse-biased from a 5-bit
 resistor string, which tunes their capacitance on a resonated common node and moves the phase of
-every state by a fraction of a degree a code. The trim codes are picked per state at 27 C and
-1.2 V and kept in a table off chip.
+every state by a fraction of a degree a code. A range bank on a sixth trim pin lags the whole
+window by 5 to 8 deg, so the trim reaches about 12 deg in two overlapping windows. The trim codes
+are picked per state at 27 C and 1.2 V and kept in a table off chip, one for 28 GHz and, beyond
+the specification, one for every channel from 26 to 30 GHz in steps of 0.5 GHz.
 
 ```
 rf_in ─ L5.6 ─ L11.2 ─ F22.5 ─ F45 ─ F90 ─┬─ balun ═ SPDT ─┬─ rf_out
          │      │       │       │     │   rhigh          │   coil to vss
  state0..4 (one switch driver per stage)     trim_bias ──┘
-                                             trim0..4, state5
+                                             trim0..5, state5
 ```
 
 The switched-line bits are a series coil with an sg13_lv bypass switch. The switched-filter bits
 are a pi low-pass (coil and two cap_cmim capacitors with shunt switches) with a bypass switch
 across it. The 180-degree bit is a lumped Marchand balun followed by an SPDT whose arms sit on DC
-islands between cap_cmim blocks. Coils and the balun are lumped models with a Q of 15 at 28 GHz.
+islands between cap_cmim blocks, with a switched 50 fF cap_cmim (the range bank) on its common
+node. Coils and the balun are lumped models with a Q of 15 at 28 GHz.
 Each block is one SPICE subcircuit under `design/`.
 
 ## Pins
@@ -26,17 +29,21 @@ Each block is one SPICE subcircuit under `design/`.
 |---|---|---|
 | rf_in, rf_out | RF | 50-ohm ports, held at 0 V inside the macro, so neighbours couple through capacitors |
 | state0 .. state5 | input | phase state k = sum of state_i 2^i, relative phase -k x 5.625 deg |
-| trim0 .. trim4 | input | trim code of the 180-degree stage, from the off-chip table |
+| trim0 .. trim4 | input | string code of the 180-degree stage's trim, from the off-chip table |
+| trim5 | input | range bank, high switches it in and lags the trim window by 5 to 8 deg |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Layout
 
 ![rf_core as drawn](doc/rf_core.png)
 
-The core of the 180-degree bit (rf_core: the SPDT, the trim bias and the state5 driver) is drawn
-in Magic from the kit's device generators, 254 x 373 um. The SPDT lies on top, its common node
-`out` on the axis and the two arms mirrored about it, each with its shunt switch at the balun
-port, a DC block, the series switch on its islands and a second DC block. The driver sits under
+The core of the 180-degree bit (rf_core: the SPDT with its range bank, the trim bias and the
+state5 driver) is drawn in Magic from the kit's device generators, 254 x 396.5 um. The SPDT lies
+on top, its common node `out` on the axis and the two arms mirrored about it, each with its
+shunt switch at the balun port, a DC block, the series switch on its islands and a second DC
+block. The range bank sits above the SPDT on the axis, with trim5 on the top edge. Each source
+and drain strip of the switches is tapped by one via at its end, which halves the coupling
+across an off series switch against the generator's stacked strips. The driver sits under
 the SPDT's gate pads and the trim bias below, with the rppd string as one column and the tap
 tree beside it. in_plus, in_minus and out are on TopMetal2, where the lumped balun and the
 common-node coil meet them. The coils and the balun stay lumped models outside the core.
@@ -171,15 +178,16 @@ in place of the chain.
 |---|---|---|
 | line_stage_model | xs1, xs2 (line_stage) | rf_in rf_out bit vdd vss |
 | filter_stage_model | xs3 to xs5 (filter_stage) | rf_in rf_out bit vdd vss |
-| stage180_model | balun, rf_core and common coil, n5 to rf_out | rf_in rf_out state5 trim0..trim4 vdd vss |
+| stage180_model | balun, rf_core and common coil, n5 to rf_out | rf_in rf_out state5 trim0..trim5 vdd vss |
 
 The state and trim inputs are DC levels against vdd/2. Each state is an ideal transformer of
 ratio +1 or -1 followed by a pi of three branches (a resistor in series with a coil, and a
 capacitor across both), fitted exactly to the stage's two-port at 28 GHz with every element zero
 or positive. The inversion is used only where the plain pi would need a negative element, which
 is the 180-degree stage's select 1 state. In the 180-degree model each element is a cubic in the
-trim code on each of the three segments of the graded string (codes 0 to 7, 8 to 22 and 23 to
-31). The model is exact at 28 GHz only. At 26 and 30 GHz the 180-degree stage is about 31 deg
+string code on each of the three segments of the graded string (string codes 0 to 7, 8 to 22 and
+23 to 31), with its own set for each window of the range bank (parameters
+`{r,l,c}_{in,thru,out}_s{0,1}_w{0,1}_g{1,2,3}_p{0..3}`, window w0 with the bank in). The model is exact at 28 GHz only. At 26 and 30 GHz the 180-degree stage is about 31 deg
 off, which is the balun's group delay, so band figures must come from the transistor stages.
 
 The cards are fitted in the sign-off run from the transistor stages at the same corner, one set
@@ -190,37 +198,54 @@ the seven card sets an integrator needs to `build/model/` (trim points `trim_poi
 `corner_cold_high_supply` and `corner_hot_low_supply`), with the compiled modules and the model
 chain. A card file ends with the line `* end of model cards`, and `phasetrim::model::read_cards`
 refuses a file without it or a card whose parameter count differs from its module's, because
-ngspice runs a missing parameter on its default without a message.
+ngspice runs a missing parameter on its default without a message. It also refuses what the
+fitter never writes: a resistance, inductance or capacitance below zero at any code, a
+transformer ratio other than +1 or -1, and knots that are not whole string codes from 1 to 30
+in increasing order.
 
 ## Trim procedure
 
-The procedure is the Tcl package `phasetrim` in `trim/`. The `trim` bench (`benches/trim.tcl`)
-simulates each stage's two-port alone at 27 C and 1.2 V from 26 to 30 GHz (the 180-degree stage
-at each of the 32 codes in both states), writes them as Touchstone 2.0 files and reads the 28 GHz
-point back out of each sweep, cascades them as T-parameters for the 64 states, and picks the
-codes. For every candidate code of state 0 it takes
-the nearest code for every other state and keeps the set with the least RMS error. The whole
-chain is then simulated at the corner with those codes from 26 to 30 GHz, and the RMS phase
-error with the 28 GHz codes is printed at 26, 27, 29 and 30 GHz as well. The stage decks, the
-reading of their results and the headers at other conditions are in the package
-(`trim/stages.tcl`, `trim/ngspice.tcl`), shared with the model bench. The stage decks and the chain deck hold
-the same instances in the same order, so a seeded sample is the same die in both. The bench
-checks this on the tap voltage at code 16 (within 1 uV) and checks the cascade against the chain
-(within 0.1 deg and 0.05 dB), and fails otherwise.
+The procedure is the Tcl package `phasetrim` in `trim/`. A trim code runs from 0 to 63. Its low
+five bits drive trim0 to trim4 (the string code), and trim5 is high for codes 0 to 31, so the
+bank is in for the lower half. The phase then rises with the code over both windows, except for
+a step back of 1.4 to 2.6 deg between codes 31 and 32, where the windows overlap. Code 48 (string
+code 16, bank out) is the middle code of the untrimmed figures.
+
+The `trim` bench (`benches/trim.tcl`) simulates each stage's two-port alone at 27 C and 1.2 V
+from 26 to 30 GHz in steps of 0.5 GHz (the 180-degree stage at each of the 64 codes in both
+states), writes them as Touchstone 2.0 files and reads them back, cascades them as T-parameters
+for the 64 states, and picks the codes. For every candidate code of state 0 it takes the
+nearest code for every other state and keeps the set with the least RMS error, so each state
+gets a window and a string code. The 28 GHz table is the product's (`codes.csv`), and the same
+pick at every point of the sweep gives a table a channel (`codes_channels.csv`, a column a
+channel in GHz). The whole chain is then simulated at the corner with the 28 GHz codes from 26
+to 30 GHz in steps of 1 GHz, and once more at 26, 27, 29 and 30 GHz with each channel's own
+codes. The stage decks, the reading of their results and the headers at other conditions are in
+the package (`trim/stages.tcl`, `trim/ngspice.tcl`), shared with the model bench. The stage decks
+and the chain deck hold the same instances in the same order, so a seeded sample is the same die
+in both. The bench checks this on the tap voltage at the middle code (within 1 uV) and checks
+the cascade against the chain (within 0.1 deg and 0.05 dB), and fails otherwise.
 
 A real die is trimmed from its measured files with the same pick:
 `tclsh trim/trim_die.tcl chain FOLDER codes.csv` reads the chain in every state at every code
 (`chain_state<k>_code<c>.s2p`), and `stages` in place of `chain` reads stage files named as the
 trim bench writes them. It prints the die's RMS phase error, loss, amplitude error, S11 and rail
-count, and writes its code table (`doc/datasheet.md`, Production trim).
+count, and writes its code table (`doc/datasheet.md`, Production trim). With `channels` after
+the file name it writes the table of every channel from 26 to 30 GHz instead.
 
 Beside the rows' figures the bench prints what the corners are designed against: the cascade
-after trim at the trim point (`trim_point_rms_deg`), the states other than 0 at code 0 or 31
-(`rail_codes`), the untrimmed cascade with every state at code 16 (`untrimmed_code16_rms_deg`,
-`untrimmed_code16_peak_deg`), and the drift of the chain at the corner from the cascade at the
-trim point, state by state (`drift_rms_deg`). It also simulates the stages at the corner's own
-supply and temperature and prints the change of each state's phase and each bit's step, alone and
-in the cascade, which `make drift` collects into a table.
+after trim at the trim point (`trim_point_rms_deg`), the states other than 0 at code 0 or 63
+(`rail_codes`), the untrimmed cascade with every state at code 48 (`untrimmed_code16_rms_deg`,
+`untrimmed_code16_peak_deg`, named for the string code), and the drift of the chain at the
+corner from the cascade at the trim point, state by state (`drift_rms_deg`). The reach of the
+trim at the corner's trim point is the least range over the 64 states across both windows
+(`least_trim_range_deg`) less the spread of the untrimmed error at code 48 with state 0 at zero
+(`untrimmed_code16_spread_deg`), printed as `reach_margin_deg`. The bench also simulates the
+stages at the typical trim point and prints each bit's change of step in the cascade from there
+(`bit_step_move_bit<n>_deg`, the 45-degree bit's magnitude as `bit45_step_move_deg`). It also
+simulates the stages at the corner's own supply and temperature and prints the change of each
+state's phase and each bit's step, alone and in the cascade, which `make drift` collects into a
+table.
 
 The extracted core is one flat subcircuit whose inner nets carry their schematic path joined by
 underscores (`xbias_tap` for `xbias.tap`). The trim and trim_range benches read the names of the
