@@ -96,20 +96,25 @@ for {set state 0} {$state < 64} {incr state} {
 write_text [file join $out state_error.dat] $error_table
 write_text [file join $out state_loss.dat] $loss_table
 
-# RMS phase error over the band with the 28 GHz codes
-set band_table "# ghz [join $corners { }]\n"
-foreach corner $corners {
-    set path [file join $trim_runs spec/trim/$corner/command.log]
-    set figures [printed $path]
-    foreach ghz $band_ghz {
-        set name [expr {$ghz == 28 ? "rms_phase_error_deg" : "rms_phase_error_${ghz}ghz_deg"}]
-        lappend band($ghz) [figure $figures $name $path]
+# RMS phase error over the band, one row a frequency and a column a corner
+# suffix "" reads the figures with the 28 GHz codes, "_channel" those with each channel's own.
+proc band_table {suffix} {
+    set table "# ghz [join $::corners { }]\n"
+    foreach corner $::corners {
+        set path [file join $::trim_runs spec/trim/$corner/command.log]
+        set figures [printed $path]
+        foreach ghz $::band_ghz {
+            set name [expr {$ghz == 28 ? "rms_phase_error_deg" : "rms_phase_error_${ghz}ghz${suffix}_deg"}]
+            lappend band($ghz) [figure $figures $name $path]
+        }
     }
+    foreach ghz $::band_ghz {
+        append table "$ghz [join $band($ghz) { }]\n"
+    }
+    return $table
 }
-foreach ghz $band_ghz {
-    append band_table "$ghz [join $band($ghz) { }]\n"
-}
-write_text [file join $out band_rms.dat] $band_table
+write_text [file join $out band_rms.dat] [band_table ""]
+write_text [file join $out band_channel_rms.dat] [band_table _channel]
 
 # phase of the 180-degree stage against its code, relative to code 0, at each corner
 set trim_table "# code [join [lmap corner $corners {string cat $corner _select0 " " $corner _select1}] { }]\n"

@@ -24,11 +24,12 @@ plot for [i=1:5] data."/state_loss.dat" using 1:(column(i+1)) title word(corner_
 
 # RMS phase error over the band
 set output out."/datasheet_band.png"
-set title "RMS phase error with the 28 GHz codes, extracted core (signoff sim trim, five corners)"
+set title "RMS phase error, 28 GHz codes (solid) and each channel's codes (dashed), extracted core (signoff sim trim)"
 set xlabel "frequency (GHz)"
 set ylabel "RMS phase error (deg)"
 set xrange [26:30]
-plot for [i=1:5] data."/band_rms.dat" using 1:(column(i+1)) title word(corner_names, i)
+plot for [i=1:5] data."/band_rms.dat" using 1:(column(i+1)) linecolor i title word(corner_names, i), \
+     for [i=1:5] data."/band_channel_rms.dat" using 1:(column(i+1)) linecolor i dashtype 2 notitle
 
 # phase of the 180-degree stage against its trim code
 set output out."/datasheet_trim_phase.png"

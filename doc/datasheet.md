@@ -2,10 +2,12 @@
 
 The macro is a passive 6-bit phase shifter for 28 GHz on IHP SG13G2, made for the receive
 channel of a Ka-band imaging radar. Six switched stages give 64 states 5.625 deg apart. The
-180-degree stage ends the chain, and its SPDT carries a continuous trim: a 5-bit code sets a
-reverse bias on the junctions of the arm that is off, which moves the phase of every state by
-about 0.2 deg a code. Each die is trimmed once at 27 C and 1.2 V, and its 64 codes are kept in
-a table off chip and applied with the state.
+180-degree stage ends the chain, and its SPDT carries a continuous trim: a 5-bit string code
+sets a reverse bias on the junctions of the arm that is off, which moves the phase of every
+state by about 0.2 deg a code, and a range bank on a sixth trim pin lags the whole window by 5
+to 8 deg. Each die is trimmed once at 27 C and 1.2 V, and its 64 codes are kept in a table off
+chip and applied with the state. A table for every channel from 26 to 30 GHz can be kept beside
+the 28 GHz one.
 
 Every figure below names the run that made it and says whether it comes from the extracted
 core, the schematic or the model. "Extracted core" means the 180-degree core (SPDT, trim bias
@@ -18,14 +20,15 @@ transistor schematics and the coils and balun as lumped Q-15 models.
 rf_in ─ L5.6 ─ L11.2 ─ F22.5 ─ F45 ─ F90 ─┬─ balun ═ SPDT ─┬─ rf_out
          │      │       │       │     │   rhigh          │   coil to vss
  state0..4 (one switch driver per stage)     trim_bias ──┘
-                                             trim0..4, state5
+                                             trim0..5, state5
 ```
 
 L5.6 and L11.2 are switched-line stages (a series coil with a bypass switch). F22.5, F45 and
 F90 are switched-filter stages (a pi low-pass with bypass and shunt switches). The 180-degree
-stage is a lumped Marchand balun and an SPDT whose arms sit on DC islands between MIM blocks.
-The trim bias is an rppd string of 32 taps with a transmission-gate tree, which feeds the off
-arm's islands and holds the on arm at 0 V.
+stage is a lumped Marchand balun and an SPDT whose arms sit on DC islands between MIM blocks,
+with a 50 fF MIM switched from its common node to ground by trim5 (the range bank). The trim
+bias is an rppd string of 32 taps with a transmission-gate tree, which feeds the off arm's
+islands and holds the on arm at 0 V.
 
 ## Pins
 
@@ -34,7 +37,8 @@ arm's islands and holds the on arm at 0 V.
 | rf_in | RF | 50-ohm input, 0 V DC inside the macro |
 | rf_out | RF | 50-ohm output, 0 V DC inside the macro (through the common-node coil) |
 | state0 .. state5 | input, CMOS | phase state k = sum of state_i 2^i, relative phase -k x 5.625 deg |
-| trim0 .. trim4 | input, CMOS | trim code 0 to 31 of the 180-degree stage, from the code table |
+| trim0 .. trim4 | input, CMOS | string code 0 to 31 of the 180-degree stage, the low five bits of the trim code |
+| trim5 | input, CMOS | range bank, high for trim codes 0 to 31 |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | RF and DC ground |
 
@@ -172,9 +176,17 @@ code change at a fixed state was not measured.
 ### Code table
 
 The 64 codes of a die are kept off chip, one a state, as a CSV of `state,code` lines
-(`phasetrim::write_codes` and `read_codes`). The code is applied on trim0 .. trim4 together with
-the state. A per-state code is needed because the 180-degree trim acts on the whole chain, so it
+(`phasetrim::write_codes` and `read_codes`). A code runs from 0 to 63. Its low five bits go to
+trim0 .. trim4, and trim5 is high for codes 0 to 31 and low for 32 to 63, so the bank is in for
+the lower half. The phase then rises with the code, except for a step back of 1.4 to 2.6 deg
+between codes 31 and 32, where the two windows overlap. The code is applied together with the
+state. A per-state code is needed because the 180-degree trim acts on the whole chain, so it
 corrects the error of each state as a whole.
+
+For a radar that steps its carrier, a table can be picked for every channel from 26 to 30 GHz
+in steps of 0.5 GHz, from the same measurement, and kept as one CSV with a column a channel
+(`state,26.0,26.5,...,30.0`, `phasetrim::write_channel_codes` and `read_channel_codes`). The
+table of the channel in use is then applied in place of the 28 GHz one.
 
 ### Production trim
 
@@ -184,15 +196,17 @@ Each die is trimmed at 27 C and 1.2 V with the Tcl package `phasetrim` (`trim/`)
    or the probe pads.
 2. Measure the two-ports at 28 GHz (a band sweep is fine, and the reader takes 28 GHz out of
    it), as Touchstone 2.0 files with `[Number of Frequencies]` and `[End]`. Either measure the
-   chain in all 64 states at all 32 codes (`chain_state<k>_code<c>.s2p`, 2048 files), or, on a
+   chain in all 64 states at all 64 codes (`chain_state<k>_code<c>.s2p`, 4096 files), or, on a
    die with stage test structures, each stage alone in its two states and the 180-degree stage
-   at all 32 codes in both states (`stage<n>_bit<b>.s2p` and `stage6_select<s>_code<c>.s2p`, the
-   names the trim bench writes).
+   at all 64 codes in both states (`stage<n>_bit<b>.s2p` and `stage6_select<s>_code<c>.s2p`, the
+   names the trim bench writes). For the channel tables, sweep 26 to 30 GHz with a point every
+   0.5 GHz.
 3. Run `tclsh trim/trim_die.tcl chain FOLDER codes.csv` (or `stages`). It unwraps each state's
    phase over the codes, tries every code of state 0 as the reference, takes for every other
    state the code nearest its ideal phase, and keeps the set with the least RMS error. It
    prints the RMS phase error, worst loss, amplitude error, worst S11 and the count of states at
-   code 0 or 31, and writes the code table.
+   code 0 or 63, and writes the code table. With `channels` after the file name it writes the
+   table of every channel instead, and prints each channel's RMS phase error.
 4. The reader refuses a file cut at any byte, a missing `[End]`, a count that disagrees with
    `[Number of Frequencies]`, a missing 28 GHz point, non-increasing frequencies and any |S|
    above 1. A refused file stops the trim, and the die must be measured again.
@@ -230,6 +244,7 @@ and the model stays within 0.003 deg of the transistors at every point of both m
 | Model cards, three trim points and four corners | `build/model/` | `make model` |
 | Touchstone stage files, 26 to 30 GHz | run folder of the trim bench | `make trim` (typical) or `make datasheet-runs` (five corners) |
 | Code table of the typical die | `build/trim/codes.csv` | `make trim` |
+| Code tables of the typical die, a column a channel | `build/trim/codes_channels.csv` | `make trim` |
 | Trim map at five corners | `build/trim_map/` | `make trim-map` |
 
 The model is exact at 28 GHz only. At 26 and 30 GHz its 180-degree stage is about 31 deg off,
@@ -237,4 +252,4 @@ which is the balun's group delay, so band figures must come from the transistor 
 
 ![rf_core as drawn](rf_core.png)
 
-The drawn core, 254 x 373 um (`make picture`).
+The drawn core, 254 x 396.5 um, with the range bank at the top (`make picture`).

@@ -639,6 +639,240 @@ gave the bench's 64 codes and its trim-point figure, 0.1785 deg RMS. `tests/prod
 holds it to a synthetic die whose codes are known, read from both kinds of file and out of a
 band sweep.
 
+## Trim reach
+
+The trim picks each state's code at its die's trim point, so it only works where every state's
+untrimmed error lies inside the reach of the 180-degree stage. The trim bench prints the budget
+at every corner's trim point: the spread of the untrimmed error of the 64 states at the middle
+code (state 0 at zero), the least trim range over the 64 states in the cascade, and their
+difference, `reach_margin_deg`, which the stretch row `reach_margin` holds at 1 deg. Before this
+step the landed chain gave a spread of 8.20, 15.84 and 16.46 deg at the typical, ss and ff trim
+points against a least range of 6.04, 5.90 and 6.02 deg (margins -2.15, -9.95 and -10.44 deg,
+extracted core), with 6, 35 and 42 states at a rail code. Two terms make the spread: the
+centring at typical, and the process, where the 45-degree bit's step moved by -5.53 and
++6.67 deg in the cascade between the typical trim point and the ss and ff ones
+(`bit_step_move_bit3_deg`, trim bench at slow and fast). The other bits moved 0.05 to 1.28 deg.
+
+### 45-degree bit off the MIM
+
+The 45-degree bit switched only its shunt capacitance (bypass one finger, 580 fF of MIM through
+1133 um of shunt switch), so the MIM corner and the ss/ff junctions carried its step. We tried
+to move the step onto its coil, with the bypass on in the reference state and a small MIM
+switched in for the delay state, as the 90-degree bit does. The switch figures of the kit at
+28 GHz per 100 um are Ron 6.6 ohm (ss +4.7 %), 18.4 fF drain to source when off, 26.8 fF of
+junction a side (ss +6 %, ff -6 %), and 45 fF seen into an off shunt switch (plus or minus 2 %).
+An ideal-element pi with these numbers reproduces the landed bit alone (35 deg step, 9.8 deg move
+at ss against 9.75 deg on the transistors) and predicts about 1 deg of move for a wide bypass and
+a small MIM. `make size-bit45` (`benches/size_bit45.tcl`) sizes the coil of each candidate shape
+for a 45 deg step in the cascade and judges it on the trim bench's stage files at the three trim
+points.
+
+Trim bench, extracted core, five corners, the other bits as landed (runs `build/bit45/attempt<n>`):
+
+| Attempt | xs4 lval / cw / wbyp / wsh | Move ss / ff | RMS after trim, worst | Untrimmed RMS, typical | S11, worst | Loss, worst |
+|---|---|---|---|---|---|---|
+| landed | 83.21p / 19.69u / 2u / 1133u | -5.53 / +6.67 deg | 2.89 deg | 2.01 deg | -5.07 dB | 16.1 dB |
+| 1, paper design | 134.1p / 5u / 80u / 20u | -2.36 / +3.27 deg | 19.80 deg | 20.60 deg | -3.50 dB | 14.7 dB |
+| 2, own move against the neighbours' | 165.5p / 7u / 40u / 8u | -0.40 / +1.76 deg | 24.54 deg | 24.02 deg | -3.18 dB | 16.3 dB |
+| 3, keeps the reflection | 80p / 14u / 80u / 400u | -4.24 / +5.22 deg | 5.01 deg | 3.89 deg | -5.27 dB | 15.0 dB |
+
+**The other bits were centred on a reflective 45-degree bit.** Alone, the landed bit reflects at
+-2.0 dB in its reference state and loses 5.2 dB. A matched 45-degree bit (-11 to -16 dB alone,
+about 1 dB of loss) moved the 90-degree bit's step in the cascade from about -87 to -58 to
+-79 deg and the 22.5-degree bit's to -16.5 deg, so the untrimmed states spread over about 50 deg.
+Attempt 1 takes the bit itself off the MIM (its own move -0.10 and +0.57 deg at the ss and ff
+trim points), and what is left in the cascade (-2.31 and +2.68 deg) comes from the 22.5-degree
+and 90-degree bits moving around it. Attempt 2 reaches 2 deg by setting its own move against
+theirs, but its 40 um bypass sits at 16.5 ohm against 29 ohm of coil and drifts 5 deg alone at
+cold_high_supply and hot_low_supply. The fix is to take the bit off the MIM together with a
+re-centring of the whole cascade, below.
+
+### Reach of the 180-degree stage
+
+Trim bench at the typical, ss and ff trim points (typical, slow, fast), extracted core. The
+range bank's two windows were measured in two runs with trim5 tied each way, before the
+procedure picked a window per state.
+
+| Figure | Landed (45 pH) | 1: 800 um, 34 pH | 2: end-tapped strips, 48 pH | 3: range bank, union of windows |
+|---|---|---|---|---|
+| Least trim range in the cascade | 6.04 / 5.90 / 6.02 deg | 9.15 / 9.00 / 8.73 deg | 7.21 / 6.91 / 7.24 deg | 12.18 / 11.38 / 12.56 deg |
+| Untrimmed spread | 8.20 / 15.84 / 16.46 deg | 8.36 / 16.57 / 17.68 deg | 12.29 / 15.88 / 17.72 deg | 11.61 / 15.38 / 17.50 deg |
+| Reach margin | -2.15 / -9.95 / -10.44 deg | 0.79 / -7.57 / -8.95 deg | -5.08 / -8.97 / -10.48 deg | 0.57 / -4.01 / -4.94 deg |
+| S11, worst state | -5.26 / -5.07 / -5.24 dB | -5.07 / -4.92 / -5.00 dB | -5.35 / -5.24 / -5.24 dB | -5.38 / -5.23 / -5.29 dB (bank out) |
+| Loss, worst state | 14.55 / 16.10 / 13.90 dB | 15.68 / 17.08 / 15.18 dB | 13.69 / 15.04 / 13.04 dB | 13.60 / 14.99 / 12.93 dB (bank out) |
+| Drift RMS | 0 / 0.76 / 0.52 deg | 0 / 0.84 / 0.46 deg | 0 / 0.89 / 0.67 deg | 0 / 0.86 / 0.69 deg (bank out) |
+| trim_range row, worst corner | 5.39 deg | 8.16 deg | 6.37 deg | 6.24 deg bank out, 5.67 deg bank in |
+
+**Series switch at 800 um, drawn.** Eight rows of 100 um with the end-tapped strips carried
+132 fF across the off switch, and the coil was best at 34 pH. The least range in the cascade
+rose to about 9 deg, short of the 11 deg needed at the ss and ff trim points, for 1.1 dB more
+loss and a chain S11 of -4.92 dB at slow. The width stays at 500 um.
+
+**Coupling across the series switch, redrawn.** The generator stacked Via1 and Metal2 along every
+source and drain strip, so neighbouring strips faced each other on two levels 0.31 um apart. The
+devices are now drawn with `viasrc 0 viadrn 0`, and each strip is tapped with one Via1 at its
+end, where the comb's Metal2 strap starts. The shunt switches share the comb. The coupling
+between the islands of an off arm fell from 171 to 82.5 fF, and in_plus to ground from 51.0 to
+33.2 fF. The extraction is capacitance only, so the Metal1 resistance of a strip fed from one end
+(well under 1 ohm against about 250 ohm for a 2 um finger) is not simulated. The stage alone then
+peaked near 48 pH with 8.27, 7.39 and 8.86 deg at typical, slow and fast (`core_trim_range`
+deck), against 6.98, 6.19 and 7.48 deg at 45 pH before.
+
+**Range bank.** A 50 fF MIM from `out` to ground through a 20 um nmos, drawn above the SPDT on
+its axis with its own 30 kohm gate feed from trim5 and a 30 kohm feed holding the bottom plate at
+0 V. With the bank in, every state's window lags by 5.0 to 7.8 deg in the cascade, the windows
+overlap by at least 1.37 deg, and together they reach 12.18, 11.38 and 12.56 deg at the three
+trim points. A 41 fF bank (5.0 um MIM) reached only 10.70 deg at ss. The bank adds 0.4 to 0.6 dB
+of loss when in, and no supply current (idd 48.2 uA at typical). The core is now 254 x 396.5 um
+with trim5 on its top edge. The bank alone does not reach the margin at ss and ff, because the
+spread there is 15 to 17.5 deg. It goes in, together with the re-centring below.
+
+**Code with the range bank.** A trim code runs from 0 to 63, the string code in its low five
+bits and trim5 high for codes 0 to 31, so the phase rises with the code over both windows except
+for the step back of 1.4 to 2.6 deg at code 32. The procedure's pick is unchanged: it takes the
+nearest of the 64 codes for each state, which is a window and a string code. The rail codes are
+0 and 63. The trim_range row takes the lesser range over both states and both windows, and the
+bench prints the least overlap of the windows (`window_overlap_deg`, 1.45 deg at typical).
+
+**Model fit with the range bank.** The first fit of the two-window model was refused: "stage 6,
+select 0: l_out_s0_w0 is -2.445e-13 at code 0, below zero". With the bank in, the susceptance of
+the out branch changes sign inside the window (+0.06 mS at code 0 and -5.9 mS at code 31 at
+typical, select 0), so the branch switched from a capacitor to a coil and the cubic overshot
+below zero at that kink. Such a branch now keeps a fixed capacitor of twice its largest
+susceptance over the window, and a resistor and coil take the rest. The fit stays exact at
+28 GHz and passive, with a residual of 0.0012 deg at typical.
+
+### Centring with the sizing script
+
+The sizing script now holds the reach margin at the three trim points (least range between codes
+0 and 63, less the spread at the middle code, at 1 deg), and, from the third run on, the
+45-degree bit's move at 1.8 deg and every corner's drift RMS at 1.8 deg, besides the untrimmed
+error, the spread, the drift of each state, S11, loss and amplitude error as before. Each
+evaluation is one `sizing` bench run at the five corners. The moves per step were capped at 0.3
+in the logarithm of a size (`-max_step`), because with the 0.1 cap the search took every step at
+the cap. Stage cascade at the middle code, extracted core, typical / ss / ff trim points, and the
+worst drift of the five corners:
+
+| Run | Start | Untrimmed RMS, typical | Reach margin | S11, worst | Loss, worst | Drift RMS, worst |
+|---|---|---|---|---|---|---|
+| C1, old core | landed with xs4 of attempt 1 | 2.48 deg | -3.30 / -2.55 / -8.37 deg | -5.89 dB | 15.89 dB | 3.62 deg |
+| C2, bank core | C1, evaluation 14 | 2.25 deg | 2.33 / 0.85 / 0.06 deg | -5.87 dB | 14.90 dB | 2.49 deg |
+| C3, drift and move held | C2 | 2.60 deg | 0.30 / 0.83 / -1.49 deg | -5.52 dB | 14.45 dB | 2.28 deg |
+
+C1 (`build/centring/bit45_b`, 15 evaluations, stopped by hand once the bank was taken) showed that
+the cascade can be centred around a 45-degree bit with its step on the coil: from 20.6 deg
+untrimmed at the start to 2.48 deg. C2 (`build/centring/bank`, 30 evaluations) reached the
+margin at the typical and ss trim points and S11 near -6 dB at every corner, with 1.3 dB less loss
+than the landed chain. Its price is drift. The trim bench on C2's sizes at evaluation 20 gave
+2.51 deg RMS after trim at slow (against 0.84 deg for the landed sizes on the same core), a drift
+of 2.51 deg and a 45-degree bit move of 2.79 deg. With the drift and the move held in the
+objective, C3 (`build/centring/drift`, levelled after 11 evaluations) gave up the margin and
+still left 2.28 deg of drift. The search moves the bits towards wide bypasses whose Ron sits
+near half their coil's reactance (xs1 at 5.5 ohm against 8.8 ohm), where the phase follows Ron
+and with it supply and temperature. No run kept the drift of the landed chain and reached the
+margin, so the landed bit sizes stay, and with them the 45-degree bit on its MIM.
+
+A fourth run started from the landed sizes on the bank's core with the whole objective (C4,
+`build/centring/landed` and `landed_b`, 27 evaluations, levelling off):
+
+| Run | Start | Untrimmed RMS, typical | Reach margin | S11, worst | Loss, worst | Drift RMS, worst |
+|---|---|---|---|---|---|---|
+| landed, bank core | | 3.38 deg | 0.57 / -4.01 / -4.94 deg | -5.24 dB | 15.06 dB | 1.35 deg |
+| C4 | landed | 3.23 deg | 0.65 / -3.45 / -1.29 deg | -5.87 dB | 15.65 dB | 1.98 deg |
+
+C4 halved the 45-degree bit's process spread at ff and gained 0.3 dB of S11, but it left the
+bit on its MIM (xs4.wsh +16 %, cw -3 %), so the move stays near 4 deg, and it brought the drift
+at cold_high_supply to the 2 deg line. It was not simulated with the trim. The landed sizes stay.
+
+### What the chain does now
+
+The landed bits with the redrawn core, the 48 pH coil and the range bank, trim bench at the five
+corners (`make datasheet-runs`, run folder `build/datasheet/trim`, extracted core):
+
+| Figure | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| RMS phase error after trim | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| Drift RMS | 0 | 0.83 deg | 0.47 deg | 1.07 deg | 1.52 deg |
+| Rail codes at the trim point | 0 | 1 | 6 | 1 | 6 |
+| Reach margin at the trim point | 0.57 deg | -4.01 deg | -4.94 deg | -4.01 deg | -4.94 deg |
+| 45-degree bit's move | 0 | -5.68 deg | +6.75 deg | -5.68 deg | +6.75 deg |
+| S11, worst state | -5.37 dB | -5.18 dB | -5.30 dB | -5.55 dB | -5.21 dB |
+| Loss, worst state | 13.9 dB | 15.0 dB | 13.2 dB | 13.9 dB | 14.1 dB |
+
+Against the chain before this step (0.18, 2.08, 1.86, 2.31 and 2.89 deg after trim), the states
+now stay inside their reach at the trim points but for 1 at ss and 6 at ff, so the error after
+trim is mostly drift, and the 2.5 deg design target is met at every corner. The reach margin is
+still negative at the ss and ff trim points, because the spread there (15.4 and 17.5 deg) is
+wider than the union of the windows (11.4 and 12.6 deg). Most of it is the 45-degree bit on its
+MIM. The untrimmed error at typical rose from 2.01 to 3.38 deg RMS, as the bank's core moved the
+bits' interaction, and the trim takes it.
+
+### Coil tolerance
+
+The coils and the balun are lumped, so the kit's corners leave them at their drawn value, and a
+bit whose step rests on its coil would look robust by construction. `make crossings` therefore
+also runs the slow and fast corners with every inductor of the netlist scaled by 1.03 and 0.97
+(corner parameter `coil_scale`, which the trim and trim_range benches apply to their copy of the
+netlist, `phasetrim::scale_inductors`). Run `build/crossings`, extracted core, landed bits with
+the range bank, figures at each corner's trim point beside the MIM corner alone:
+
+| Trim point | Coils | Rail codes | Reach margin | Least range | Window overlap | RMS after trim |
+|---|---|---|---|---|---|---|
+| ss, worst-case passives | as drawn (slow) | 1 | -4.01 deg | 11.38 deg | 0.74 deg | 0.84 deg |
+| ss, worst-case passives | +3 % | 10 | -6.78 deg | 10.64 deg | 0.95 deg | 1.05 deg |
+| ss, worst-case passives | -3 % | 2 | -4.13 deg | 12.04 deg | 0.50 deg | 0.76 deg |
+| ff, best-case passives | as drawn (fast) | 6 | -4.94 deg | 12.56 deg | 2.61 deg | 0.47 deg |
+| ff, best-case passives | +3 % | 1 | -2.25 deg | 12.32 deg | 2.74 deg | 0.51 deg |
+| ff, best-case passives | -3 % | 19 | -7.98 deg | 12.63 deg | 2.43 deg | 0.77 deg |
+
+The window overlap is the `trim_range` bench's, the 180-degree stage in the chain with the other
+bits in their reference states, at the corner's own supply and temperature. Three percent of coil
+moves the spread by 1 to 3 deg, about as much as the MIM corner moves a bit that rests on its
+capacitance, and it acts in both directions at both process corners. The crossings of process
+against passives (same run) give 12 rail codes each and 0.73 to 1.48 deg RMS after trim, with
+reach margins of -5.04 deg (ss with best-case passives) and -7.99 deg (ff with worst-case
+passives).
+
+### Code table per channel
+
+The band is a matter of code tables, not of the bits. The trim bench picks a table at every
+point of its band sweep (26 to 30 GHz in steps of 0.5 GHz, `phasetrim::channel_pick`) and
+writes them as one CSV with a column a channel. It then simulates the whole chain at 26, 27, 29
+and 30 GHz with each channel's own codes. At typical (trim bench, `build/datasheet/trim`,
+extracted core):
+
+| Channel | 28 GHz codes | Channel codes | Topology floor, 28 GHz codes |
+|---|---|---|---|
+| 26 GHz | 9.49 deg | 2.76 deg | 8.35 deg |
+| 27 GHz | 5.46 deg | 0.29 deg | 4.27 deg |
+| 29 GHz | 6.10 deg | 0.08 deg | 4.26 deg |
+| 30 GHz | 11.95 deg | 3.49 deg | 8.73 deg |
+
+The floor is that of ideal matched pi bits and series-coil bits with a flat 180-degree stage
+(design review, finding 31), which no sizing of the bits can pass with one table. With a table
+a channel, 27 and 29 GHz are trimmed about as well as 28 GHz, because the range bank gives each
+channel's states room to reach. At 26 and 30 GHz some states fall out of reach. Before the bank,
+the same pick gave 1.67 and 1.82 deg at 27 and 29 GHz. The channel tables hold less well at the
+corners, because the drift of each channel differs (trim bench at the five corners,
+`build/datasheet/trim`): 27 GHz gives 0.78 to 3.99 deg and 29 GHz 0.68 to 3.78 deg.
+
+The extra channels cost CPU. The stage sweep went from 5 to 9 frequencies and the
+180-degree stage from 32 to 64 codes, and the channel chains add four decks of 64 points. On
+this machine a trim bench run at typical took 46 s before (5 frequencies, 32 codes), 101 s with
+the channel tables, and 136 s with the range bank as well (wall time, one thread, other runs
+going at the same time).
+
+### Card reader
+
+The model's card reader refused only what it could not parse. A card with a negative element, a
+transformer ratio of 2 or knots out of order would have run in the model. Every complete card is
+now checked against what the fitter can write: two-state elements at zero or above, ratios of +1
+or -1, knots that are whole string codes from 1 to 30 in increasing order, and for the
+180-degree stage each element's cubics evaluated at every code of their segment with the card's
+own knots. L and C may dip below zero by at most twice 1e-6 of their largest value, which covers
+the fitter's rounding where the exact value is zero. All 20 fitted card files of the earlier
+runs read with the new reader.
+
 ## Benches
 
 **ngspice .sp with many ports.** The first trim bench measured all six stages in one .sp
