@@ -74,64 +74,79 @@ corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the cor
 
 | Figure (extracted core) | Limit | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|---|
-| RMS phase error after trim | 3.0 deg typical, 5.0 deg every corner | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
-| Trim range, lesser of the two 180-degree states | 4 deg min | 6.21 deg | 5.39 deg | 6.96 deg | 6.36 deg | 5.74 deg |
-| Worst-state insertion loss | 25 dB max | 14.6 dB | 16.1 dB | 13.9 dB | 14.8 dB | 14.9 dB |
-| RMS amplitude error | 3.0 dB max | 0.90 dB | 1.13 dB | 0.72 dB | 1.00 dB | 0.73 dB |
-| S11, worst state (stretch) | -6 dB max | -5.26 dB | -5.07 dB | -5.24 dB | -5.47 dB | -5.12 dB |
-| Largest trim step (project goal) | 0.5 deg max | 0.24 deg | 0.21 deg | 0.28 deg | 0.25 deg | 0.23 deg |
-| RMS phase error after trim (design target) | 2.5 deg max | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
-| Drift from the trim point (design target) | 2.0 deg max | 0 | 0.76 deg | 0.52 deg | 1.21 deg | 1.26 deg |
-| States at a rail code at the trim point (design target) | none | 6 | 35 | 42 | 35 | 42 |
-| RMS phase error after trim, Verilog-A model chain (project row) | 5.0 deg max | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
-| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0000 deg | 0.0001 deg |
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg every corner | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.75 deg | 5.67 deg | 7.94 deg | 6.58 deg | 6.65 deg |
+| Worst-state insertion loss | 25 dB max | 13.9 dB | 15.0 dB | 13.2 dB | 13.9 dB | 14.1 dB |
+| RMS amplitude error | 3.0 dB max | 0.91 dB | 0.93 dB | 0.82 dB | 0.89 dB | 0.85 dB |
+| S11, worst state (stretch) | -6 dB max | -5.37 dB | -5.18 dB | -5.30 dB | -5.55 dB | -5.21 dB |
+| Largest trim step (project goal) | 0.5 deg max | 0.28 deg | 0.24 deg | 0.33 deg | 0.28 deg | 0.27 deg |
+| RMS phase error after trim (design target) | 2.5 deg max | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| Drift from the trim point (design target) | 2.0 deg max | 0 | 0.83 deg | 0.47 deg | 1.07 deg | 1.52 deg |
+| States at a rail code at the trim point (design target) | none | 0 | 1 | 6 | 1 | 6 |
+| Reach margin at the trim point (project row) | 1.0 deg min | 0.57 deg | -4.01 deg | -4.94 deg | -4.01 deg | -4.94 deg |
+| 45-degree bit's move from the typical trim point (project row) | 2.0 deg max | 0 | 5.68 deg | 6.75 deg | 5.68 deg | 6.75 deg |
+| RMS phase error after trim, Verilog-A model chain (project row) | 5.0 deg max | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0001 deg | 0.0000 deg |
 
 The model rows come from the `model` bench: cards fitted in the run to the transistor stages
 (extracted core), codes picked on the model at 27 C and 1.2 V and judged on the model chain at
-the corner, compared with the transistor stage cascade picked and judged the same way.
+the corner, compared with the transistor stage cascade picked and judged the same way. The
+reach margin is the least in-chain trim range over the 64 states at the corner's trim point,
+both windows, less the spread of their untrimmed error at code 48.
 
-The chain is trimmed at 28 GHz. With the same codes, the RMS phase error of the chain away from
-28 GHz is as follows (`trim` bench, extracted core, printed and gating nothing).
+The chain is trimmed at 28 GHz. The same die can also keep a code table for every channel from
+26 to 30 GHz in steps of 0.5 GHz, picked from the same sweep. The RMS phase error away from
+28 GHz is as follows, with the 28 GHz codes and with each channel's own (`trim` bench, extracted
+core, printed; the 27 and 29 GHz channel rows are project rows at 2.0 deg, typical).
 
-| RMS phase error after trim, 28 GHz codes | typical | slow | fast | cold_high_supply | hot_low_supply |
+| RMS phase error after trim | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|
-| 26 GHz | 9.44 deg | 9.52 deg | 9.62 deg | 9.56 deg | 11.42 deg |
-| 27 GHz | 5.41 deg | 5.18 deg | 5.69 deg | 5.32 deg | 7.22 deg |
-| 28 GHz | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
-| 29 GHz | 6.27 deg | 7.95 deg | 5.39 deg | 9.33 deg | 4.33 deg |
-| 30 GHz | 12.44 deg | 14.43 deg | 10.69 deg | 16.89 deg | 9.23 deg |
+| 26 GHz, 28 GHz codes | 9.49 deg | 12.46 deg | 8.37 deg | 11.61 deg | 10.28 deg |
+| 26 GHz, channel codes | 2.76 deg | 1.64 deg | 5.87 deg | 1.48 deg | 8.05 deg |
+| 27 GHz, 28 GHz codes | 5.46 deg | 7.36 deg | 4.52 deg | 6.71 deg | 6.17 deg |
+| 27 GHz, channel codes | 0.29 deg | 0.78 deg | 2.23 deg | 1.16 deg | 3.99 deg |
+| 28 GHz | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| 29 GHz, 28 GHz codes | 6.10 deg | 7.09 deg | 5.42 deg | 8.88 deg | 4.06 deg |
+| 29 GHz, channel codes | 0.08 deg | 3.14 deg | 0.68 deg | 3.78 deg | 1.39 deg |
+| 30 GHz, 28 GHz codes | 11.95 deg | 14.24 deg | 10.52 deg | 16.86 deg | 8.92 deg |
+| 30 GHz, channel codes | 3.49 deg | 10.10 deg | 0.97 deg | 11.84 deg | 1.55 deg |
+
+With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 GHz (8.35 and
+8.73 deg at 26 and 30 GHz), which is the floor of the 28 GHz codes (design review, finding 31).
 
 | Figure (extracted core) | Limit | Result | Corner |
 |---|---|---|---|
-| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (1.90 to 2.32 deg) | slow |
+| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (0.77 to 0.92 deg) | slow |
 | Static supply current | 60 uA max | 48.2 uA | typical |
-| Input P1dB (stretch) | +3 dBm min | +16.3 dBm | typical |
-| Untrimmed error, every state at code 16 (design target) | 1.5 deg RMS, 3 deg peak | 2.01 deg RMS, 4.46 deg peak | typical |
-| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1292 ns (missed) | slow |
-| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 232 ns | hot_low_supply |
+| Input P1dB (stretch) | +3 dBm min | +16.6 dBm | typical |
+| Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 3.38 deg RMS, 7.28 deg peak | typical |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1425 ns (missed) | slow |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 233 ns | hot_low_supply |
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|
-| Trim range of the 180-degree stage alone, balun and coil lumped | 4 deg min | 6.98 deg typical, 6.17 deg at worst (hot_low_supply) |
+| Trim range of the 180-degree stage alone, balun and coil lumped, both windows | 4 deg min | 7.78 deg typical, 6.69 deg at worst (slow) |
 | KLayout DRC | no violation | no violation |
-| LVS | match | 194 devices and 11 ports match |
+| LVS | match | 198 devices and 12 ports match |
 | Planted DC block at half its area | fails LVS | fails LVS |
 
-The planted faults of `signoff/phase_shifter.toml` are caught: the common-node coil at ten times
-its value fails `trim_range` at every corner (0.64 to 0.91 deg), and the 90-degree stage with the
-45-degree stage's capacitor moves the model's own error to 6.07 deg at hot_low_supply against
-5.0 deg (0.93 to 3.62 deg at the other corners, because the trim takes most of that slip).
+The planted faults of `signoff/phase_shifter.toml`: the common-node coil at ten times its value
+fails `trim_range` at every corner (0.86 to 1.15 deg), and the 45-degree stage with the
+90-degree stage's coil moves the model's own error to 5.90 to 9.17 deg at the four corners
+other than typical. The third, the 90-degree stage with the 45-degree stage's capacitor, is no
+longer caught: the range bank lets the trim take that slip to 3.83 deg at worst, inside the
+5.0 deg row, and it stands in `signoff/pending` as a listed case.
 
 Every binding row and the model's agreement with the transistors are met at all five corners on
-the extracted core, and both sign-off runs end SIGNOFF PASS. Every part of the specification is
-built. `signoff/pending`, which CI prints, lists the design targets above that are missed (the
-untrimmed error, the rail codes, the error target at hot_low_supply, S11 and the settling at
-slow). The chain holds its phase accuracy over a
-narrow band only, as the table above shows. Against the schematic, the drawn core costs about
-2 dB of stage loss and a third of the trim range, mostly through 171 fF of coupling across each
-off series switch (`doc/design_notes.md`, Drawn core). The whole CI run (`.ci/run` on a clean
-clone with an empty HOME: the tcltest suite, layout, Magic DRC, extraction and both sign-off
-runs, with the settling bench) took 629 s, under 11 minutes, on 8 cores.
+the extracted core. `signoff run signoff/phase_shifter.toml` ends SIGNOFF OPEN, because the one
+item that fails, the capacitor slip above, is on the pending list, and `signoff run
+signoff/rf_core.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, also lists the
+design targets and project rows that are missed (the untrimmed error, the rail codes, the reach
+margin, the 45-degree bit's move, S11 and the settling at slow). With the range bank the states
+stay inside their reach at the trim points but for 1 at ss and 6 at ff, so the error after trim
+is mostly drift, and the 2.5 deg design target is met at every corner (`doc/design_notes.md`,
+Trim reach). The whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite,
+layout, Magic DRC, extraction and both sign-off runs) took 1631 s, about 27 minutes, on 8 cores.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.
@@ -143,10 +158,11 @@ These targets run outside CI, and their last results are in `doc/design_notes.md
 | `make trim-map` | every state at every code at each corner's trim point and at the corner, from the transistor stage two-ports, with the model's map beside it, and its misses (states out of reach, model points more than 0.5 deg off) in `build/trim_map/summary.md` |
 | `make datasheet-runs` | the trim bench at the five corners and the settling bench at slow and hot_low_supply, into `build/datasheet/` |
 | `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from those runs and the trim map, with gnuplot (Debian's `gnuplot-nox`) |
-| `make sizing` | the joint least-squares sizing of the five bits on the stage cascade at five corners (`benches/size_bits.tcl`) |
+| `make sizing` | the joint least-squares sizing of the five bits on the stage cascade at five corners, with the reach margin, the 45-degree bit's move and the drift in its objective (`benches/size_bits.tcl`) |
+| `make size-bit45` | candidate sizes of the 45-degree bit with its step on the coil, judged on the trim bench's stage files at the three trim points (`benches/size_bit45.tcl`) |
 | `make settling-tone` | the settling bench's check with a 28 GHz tone at slow |
 | `make drift` | the drift of each bit with one of supply and temperature changed at a time |
-| `make crossings` | the trim and trim_range benches with the process against the passives |
+| `make crossings` | the trim and trim_range benches with the process against the passives, and at slow and fast with every coil 3 % above and below its value |
 
 ## Getting started
 
@@ -164,8 +180,9 @@ make trim    # draws and extracts the core, trims the typical die and prints its
 make test    # runs the tcltest suite, draws the core and checks it with Magic's DRC, extracts it and runs signoff on every configuration
 ```
 
-`make trim` leaves the code table in `build/trim/codes.csv` and the table with phase error and
-loss in `build/trim/trim_table.csv`. CI runs `.ci/run`, which installs the Debian packages it
+`make trim` leaves the code table in `build/trim/codes.csv`, the tables of the channels from 26 to
+30 GHz in `build/trim/codes_channels.csv`, and the table with phase error and loss in
+`build/trim/trim_table.csv`. CI runs `.ci/run`, which installs the Debian packages it
 uses, calls `make test`, prints `signoff/pending` and ends with the tcltest totals.
 
 ## Verilog-A model

@@ -74,21 +74,21 @@ passives, then held at the corner's supply and temperature.
 
 | Parameter | Limit | typical | slow | fast | cold_high_supply | hot_low_supply | Least margin |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim | 3.0 deg typical, 5.0 deg | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg | 2.11 deg |
-| Trim range, lesser of the two 180-degree states | 4 deg min | 6.21 deg | 5.39 deg | 6.96 deg | 6.36 deg | 5.74 deg | 1.39 deg |
-| Worst-state insertion loss | 25 dB max | 14.6 dB | 16.1 dB | 13.9 dB | 14.8 dB | 14.9 dB | 8.9 dB |
-| RMS amplitude error | 3.0 dB max | 0.90 dB | 1.13 dB | 0.72 dB | 1.00 dB | 0.73 dB | 1.87 dB |
-| S11, worst state (stretch) | -6 dB max | -5.26 dB | -5.07 dB | -5.24 dB | -5.47 dB | -5.12 dB | missed by 0.93 dB |
-| Largest trim step | 0.5 deg max (project goal) | 0.24 deg | 0.21 deg | 0.28 deg | 0.25 deg | 0.23 deg | 0.22 deg |
-| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0000 deg | 0.0001 deg | 0.4999 deg |
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg | 2.94 deg |
+| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.75 deg | 5.67 deg | 7.94 deg | 6.58 deg | 6.65 deg | 1.67 deg |
+| Worst-state insertion loss | 25 dB max | 13.9 dB | 15.0 dB | 13.2 dB | 13.9 dB | 14.1 dB | 10.0 dB |
+| RMS amplitude error | 3.0 dB max | 0.91 dB | 0.93 dB | 0.82 dB | 0.89 dB | 0.85 dB | 2.07 dB |
+| S11, worst state (stretch) | -6 dB max | -5.37 dB | -5.18 dB | -5.30 dB | -5.55 dB | -5.21 dB | missed by 0.82 dB |
+| Largest trim step | 0.5 deg max (project goal) | 0.28 deg | 0.24 deg | 0.33 deg | 0.28 deg | 0.27 deg | 0.17 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0001 deg | 0.0000 deg | 0.4999 deg |
 
 | Parameter | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (1.90 to 2.32 deg) | slow | `signoff run`, 40 fixed seeds, extracted core |
+| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 0.92 deg) | slow | `signoff run`, 40 fixed seeds, extracted core |
 | Static supply current | 60 uA max | 48.2 uA | typical | `signoff run`, idd bench, extracted core |
-| Input P1dB (stretch) | +3 dBm min | +16.3 dBm | typical | `signoff run`, p1db bench, extracted core |
-| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1292 ns (missed) | slow | `signoff run`, settling bench, extracted core |
-| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 232 ns | hot_low_supply | `signoff run`, settling bench, extracted core |
+| Input P1dB (stretch) | +3 dBm min | +16.6 dBm | typical | `signoff run`, p1db bench, extracted core |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1425 ns (missed) | slow | `signoff run`, settling bench, extracted core |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 233 ns | hot_low_supply | `signoff run`, settling bench, extracted core |
 
 The trim string is designed for about 30 uA of the supply current at 1.2 V.
 
@@ -115,25 +115,37 @@ the last printed digit.
 
 The 180-degree stage alone between 50-ohm ports, each state's phase from its value at code 0,
 at each corner's own supply and temperature (`make trim-map`, run folder
-`build/trim_map/runs`, extracted core). The string is graded in segments of 2, 3 and 4 units,
-smallest at the low end where the junction is steepest, which gives the kinks at codes 8 and 23.
+`build/trim_map/runs`, extracted core). Codes 0 to 31 have the range bank in and 32 to 63 have
+it out, so the phase steps back between codes 31 and 32 where the two windows overlap. The
+string is graded in segments of 2, 3 and 4 units, smallest at the low end where the junction is
+steepest, which gives the kinks at string codes 8 and 23 in each window. The trim range row
+takes the lesser range of the two states and the two windows, and the windows overlap by 0.74
+to 2.61 deg in the chain at the five corners (`trim_range` bench, `build/lead/tr_all`).
 
 ### Band
 
-![RMS phase error from 26 to 30 GHz with the 28 GHz codes](datasheet_band.png)
+![RMS phase error from 26 to 30 GHz, 28 GHz codes and channel codes](datasheet_band.png)
 
-| RMS phase error after trim, 28 GHz codes | typical | slow | fast | cold_high_supply | hot_low_supply |
+| RMS phase error after trim | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|
-| 26 GHz | 9.44 deg | 9.52 deg | 9.62 deg | 9.56 deg | 11.42 deg |
-| 27 GHz | 5.41 deg | 5.18 deg | 5.69 deg | 5.32 deg | 7.22 deg |
-| 28 GHz | 0.18 deg | 2.08 deg | 1.86 deg | 2.31 deg | 2.89 deg |
-| 29 GHz | 6.27 deg | 7.95 deg | 5.39 deg | 9.33 deg | 4.33 deg |
-| 30 GHz | 12.44 deg | 14.43 deg | 10.69 deg | 16.89 deg | 9.23 deg |
+| 26 GHz, 28 GHz codes | 9.49 deg | 12.46 deg | 8.37 deg | 11.61 deg | 10.28 deg |
+| 26 GHz, channel codes | 2.76 deg | 1.64 deg | 5.87 deg | 1.48 deg | 8.05 deg |
+| 27 GHz, 28 GHz codes | 5.46 deg | 7.36 deg | 4.52 deg | 6.71 deg | 6.17 deg |
+| 27 GHz, channel codes (project row 2.0 deg, typical) | 0.29 deg | 0.78 deg | 2.23 deg | 1.16 deg | 3.99 deg |
+| 28 GHz | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
+| 29 GHz, 28 GHz codes | 6.10 deg | 7.09 deg | 5.42 deg | 8.88 deg | 4.06 deg |
+| 29 GHz, channel codes (project row 2.0 deg, typical) | 0.08 deg | 3.14 deg | 0.68 deg | 3.78 deg | 1.39 deg |
+| 30 GHz, 28 GHz codes | 11.95 deg | 14.24 deg | 10.52 deg | 16.86 deg | 8.92 deg |
+| 30 GHz, channel codes | 3.49 deg | 10.10 deg | 0.97 deg | 11.84 deg | 1.55 deg |
 
-The chain is trimmed at 28 GHz, and with one code table it holds its phase accuracy over a
-narrow band only (trim bench, `build/datasheet/trim`, extracted core). Lumped low-pass bits lag
-faster than frequency, so even ideal bits of this topology give about 4.3 deg at 27 and 29 GHz
-with the 28 GHz codes.
+With one code table the chain holds its phase accuracy over a narrow band only. Lumped
+low-pass bits lag faster than frequency, so even ideal bits of this topology give 4.27 and
+4.26 deg at 27 and 29 GHz (8.35 and 8.73 deg at 26 and 30 GHz) with the 28 GHz codes, which is
+the floor of one table. A table picked for each channel from the same measurement (the code
+table below) brings 27 and 29 GHz to 0.29 and 0.08 deg at typical. The channel tables are
+picked at the trim point like the 28 GHz one, and their drift to the corners differs from
+channel to channel, as the table shows. All from the trim bench at the five corners
+(`make datasheet-runs`, run folder `build/datasheet/trim`), extracted core.
 
 ### Settling
 
@@ -143,12 +155,13 @@ A change of state5 swaps the biased arm. The new off island charges to the tap t
 transmission-gate tree and its 30 kohm feeds, and the newly on island discharges through its
 own feed. The settling time runs from the state5 edge to the last moment at which the
 180-degree stage's phase is more than 0.5 deg from its final value. It is the worse of the two
-directions and of codes 23 and 31, the slowest codes found at slow and at hot_low_supply.
+directions and of string codes 23 and 31 with the range bank out, the slowest codes found at
+slow and at hot_low_supply.
 
-| Corner | Settling to 0.5 deg | Slowest code |
+| Corner | Settling to 0.5 deg | Slowest string code |
 |---|---|---|
-| slow | 1292 ns | 23 |
-| hot_low_supply | 232 ns | 31 |
+| slow | 1425 ns | 23 |
+| hot_low_supply | 233 ns | 31 |
 
 The figures are quasi-static: a transient of the stage's bias network alone, then the stage's
 S-parameters at 28 GHz at 35 instants with its islands and switch gates held at their voltages
@@ -157,8 +170,9 @@ extracted core). One run with a 28 GHz tone through the stage at slow, 110 ns af
 read the phase within 0.08 deg of the quasi-static value (`make settling-tone`). In the first
 125 ns the phase swings through up to 21 deg, off the top of the picture. At slow the last
 0.8 deg settles slowly, because at code 23 the tap (about 0.6 V) leaves both devices of each
-tree gate close to off, so the 1 us target of the design is missed there. Allow 1.3 us after a
-state change at low supply and low temperature.
+tree gate close to off, so the 1 us target of the design is missed there. Allow 1.5 us after a
+state change at low supply and low temperature. The tone check was run on the core before the
+range bank, where the slow figure was 1292 ns.
 
 ## Application
 
@@ -211,27 +225,32 @@ Each die is trimmed at 27 C and 1.2 V with the Tcl package `phasetrim` (`trim/`)
    `[Number of Frequencies]`, a missing 28 GHz point, non-increasing frequencies and any |S|
    above 1. A refused file stops the trim, and the die must be measured again.
 
-On the trim bench's stage files at typical (`build/datasheet/trim`, extracted core) the script
-gives the bench's own 64 codes and its trim-point figure, 0.1785 deg RMS.
+On the trim bench's stage files at typical (`build/lead/trim_typ64`, extracted core) the script
+gives the bench's own 64 codes and its trim-point figure, 0.0648 deg RMS, and with `channels`
+the bench's own channel tables.
 
 ### States out of reach of the trim
 
-The trim can only correct a state whose untrimmed error lies within its 32-code reach. At the
-slow and fast trim points the process moves the switched-capacitance bits by several degrees,
-and the untrimmed error of the 64 states spreads wider than the trim range there, so many
-states rest at code 0 or 31 and keep an error the trim cannot remove. The corner rows above
-already include it.
+The trim can only correct a state whose untrimmed error lies within its reach, the 64 codes of
+both windows. At the slow and fast trim points the process moves the 45-degree bit, which
+switches its step on a MIM, by several degrees, and the untrimmed error of the 64 states
+spreads wider than the trim range there, so a few states rest at code 0 or 63 and keep an error
+the trim cannot remove. The corner rows above already include it.
 
-| Trim point | Untrimmed spread at code 16 | Least in-chain trim range | States out of reach | Farthest out |
-|---|---|---|---|---|
-| typical (tt) | 8.20 deg | 6.04 deg | 4 (states 4, 14, 36, 46) | 0.98 deg |
-| ss, worst-case passives (slow, cold_high_supply) | 15.84 deg | 5.90 deg | 35 | 5.46 deg |
-| ff, best-case passives (fast, hot_low_supply) | 16.46 deg | 6.02 deg | 41 | 5.14 deg |
+| Trim point | Untrimmed spread at code 48 | Least in-chain trim range | Reach margin | States out of reach | Farthest out |
+|---|---|---|---|---|---|
+| typical (tt) | 11.61 deg | 12.18 deg | 0.57 deg | none | |
+| ss, worst-case passives (slow, cold_high_supply) | 15.38 deg | 11.38 deg | -4.01 deg | 1 (state 41) | 0.13 deg |
+| ff, best-case passives (fast, hot_low_supply) | 17.50 deg | 12.56 deg | -4.94 deg | 6 (states 2, 4, 31, 34, 36, 63) | 1.28 deg |
 
 From `make trim-map` (run folder `build/trim_map/runs`, extracted core), which writes the phase
 error and loss of every state at every code at each trim point and at each corner, with the
-model's map beside it. The full lists of states are in its summary (`build/trim_map/summary.md`),
-and the model stays within 0.003 deg of the transistors at every point of both maps.
+model's map beside it. The reach margin is the least range less the spread, and the design aims
+at 1 deg. A state can sit inside its own reach with a negative margin, because the least range
+and the extremes of the spread belong to different states. The model stays within 0.004 deg of
+the transistors at every point of both maps. With the coils 3 % off their value (`make
+crossings`), the states at a rail code at the trim point rise to 10 at ss (coils high) and 19
+at ff (coils low), with 0.5 to 1.1 deg RMS after trim (doc/design_notes.md, Coil tolerance).
 
 ## Views
 
@@ -242,7 +261,7 @@ and the model stays within 0.003 deg of the transistors at every point of both m
 | Extracted core, fingers merged | `build/layout/rf_core.spice` | `make extract` |
 | Verilog-A model, one module a kind of stage | `model/*.va`, `model/phase_shifter_model.spice` | hand-written, compiled by OpenVAF |
 | Model cards, three trim points and four corners | `build/model/` | `make model` |
-| Touchstone stage files, 26 to 30 GHz | run folder of the trim bench | `make trim` (typical) or `make datasheet-runs` (five corners) |
+| Touchstone stage files, 26 to 30 GHz in steps of 0.5 GHz | run folder of the trim bench | `make trim` (typical) or `make datasheet-runs` (five corners) |
 | Code table of the typical die | `build/trim/codes.csv` | `make trim` |
 | Code tables of the typical die, a column a channel | `build/trim/codes_channels.csv` | `make trim` |
 | Trim map at five corners | `build/trim_map/` | `make trim-map` |

@@ -475,6 +475,11 @@ minima. None of these was simulated as a chain with the trim, and the landed siz
 that the drift terms here are taken at code 16 and the trim bench's `drift_rms_deg` at the
 picked codes, so the two differ (1.37 and 1.21 deg at cold_high_supply).
 
+Since then the objective also holds the reach margin at the three trim points, the 45-degree
+bit's move and every corner's drift RMS, each one-sided, the search also moves xs4's bypass, and
+`SIZING_ARGS` can set the evaluation count and the largest step. Its runs on the range bank's
+core are under "Trim reach".
+
 ## Model
 
 Each stage has a Verilog-A model (`model/`), one module a kind of stage, compiled by OpenVAF and
@@ -577,6 +582,24 @@ of the modules. Their agreement within 0.01 deg is shown by `tests/model_modules
 the model bench's identity figure (0.0000 deg at typical, slow and fast), which covers the
 trim-point cards only.
 
+**With the range bank.** The map is now 64 states by 64 codes, both windows of the bank, and a
+state is out of reach when its error over the 64 codes does not cross zero. Run
+`build/trim_map/runs` after the bank went in (landed bits, extracted core, about 130 s wall on
+three cores):
+
+| Figure | typical | slow | fast | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|
+| Code of state 0 | 32 | 17 | 59 | 17 | 59 |
+| RMS phase error after trim at the trim point (deg) | 0.06 | 0.07 | 0.22 | 0.07 | 0.22 |
+| RMS phase error, codes held at the corner (deg) | 0.06 | 0.84 | 0.47 | 1.08 | 1.58 |
+| States trimmed with the bank in | 48 | 25 | 36 | 25 | 36 |
+| Untrimmed spread at code 48 (deg) | 11.61 | 15.38 | 17.50 | 15.38 | 17.50 |
+| Least in-chain trim range, both windows (deg) | 12.18 | 11.38 | 12.56 | 11.38 | 12.56 |
+| States at a rail code | 0 | 1 | 6 | 1 | 6 |
+| States out of reach | 0 | 1 | 6 | 1 | 6 |
+| Farthest out of reach (deg) | 0 | 0.13 | 1.28 | 0.13 | 1.28 |
+| Model against transistors, worst point (deg) | 0.0015 | 0.0012 | 0.0032 | 0.0012 | 0.0021 |
+
 The cascade and pick of the model bench moved into the package (`trim/cascade.tcl`), shared by
 the model bench and the map. The model bench printed the same figures, codes and cards before
 and after the move (typical, `build/trim_map/model_before` and `model_after`).
@@ -603,7 +626,12 @@ From `signoff sim` of the settling bench at the two corners (`build/datasheet/se
 extracted core). On the schematic the slow figure is 933 ns at code 23. The bench takes about
 40 s a corner.
 
-**Missed at slow.** At slow the target is 1 us and the extracted core takes 1292 ns. At code 23
+**With the range bank.** On the redrawn core with the bank (end-tapped strips, 48 pH coil, bank
+out) the figures are 1425 ns at slow and 233 ns at hot_low_supply, string codes 23 and 31
+(`make datasheet-runs`, `build/datasheet/settling`). The tone check was not rerun on it.
+
+**Missed at slow.** At slow the target is 1 us and the extracted core took 1292 ns before the
+bank. At code 23
 the new off island charges to about 0.6 V, where both devices of each transmission gate of the
 tap tree are close to off at ss, -40 C and 1.08 V. At 1 us the drop from the string to the tap
 is still 0.08 V, four times the drop across the 30 kohm feeds or the steering gate. At code 31
@@ -637,7 +665,11 @@ from the chain in every state at every code or from stage files named as the tri
 them. On the trim bench's stage files at typical (`build/datasheet/trim`, extracted core) it
 gave the bench's 64 codes and its trim-point figure, 0.1785 deg RMS. `tests/production.test`
 holds it to a synthetic die whose codes are known, read from both kinds of file and out of a
-band sweep.
+band sweep. With the range bank it reads 64 codes a state, and with `channels` it picks a table
+for every channel from 26 to 30 GHz. On the typical trim bench's files with the bank
+(`build/lead/trim_typ64`, extracted core) it gave the bench's codes.csv and codes_channels.csv
+exactly, 0.0648 deg RMS at 28 GHz, and it reads each stage file once, so a 64 by 64 trim takes
+about 1 s.
 
 ## Trim reach
 
@@ -858,9 +890,11 @@ corners, because the drift of each channel differs (trim bench at the five corne
 
 The extra channels cost CPU. The stage sweep went from 5 to 9 frequencies and the
 180-degree stage from 32 to 64 codes, and the channel chains add four decks of 64 points. On
-this machine a trim bench run at typical took 46 s before (5 frequencies, 32 codes), 101 s with
-the channel tables, and 136 s with the range bank as well (wall time, one thread, other runs
-going at the same time).
+this machine a trim bench run at typical took 43 s of CPU before (5 frequencies, 32 codes), 95 s
+with the channel tables, and 128 s with the range bank as well (46, 101 and 136 s of wall time,
+one thread, other runs going at the same time). Most of the added time is the stage sweep of
+stages 4 to 6 (79 s against 13 s before), then the four channel decks (29 s) and the cascades of
+the nine channel tables (10 s), from the file times of one run (`build/lead/trim_typ64`).
 
 ### Card reader
 
@@ -931,3 +965,12 @@ sign-off runs equals the previous landing's, as the README gives them. The settl
 about 40 s a corner with two ngspice runs at a time. Outside CI, `make trim-map` took 50 s on
 three cores, an evaluation of `make sizing` about 20 s, and `make datasheet-runs` about 2.5
 minutes.
+
+With the range bank, the channel tables and the 64-code trim, `.ci/run` on a clean clone with an
+empty HOME took 1631 s on 8 cores (commit b157fcd). The spec check of
+signoff/phase_shifter.toml took 1291 s of it and its three planted faults 224 s, and the rf_core
+configuration under a minute. The trim bench now takes about 130 s of CPU at typical against
+43 s before, and it runs 45 times in the spec check (five corners and 40 mismatch samples), which
+is most of the growth. The model bench takes 55 s at typical and up to 145 s at the other
+corners (two stage sets of 130 runs), `make trim-map` about 130 s on three cores, and an
+evaluation of `make sizing` 60 to 80 s on three cores.
