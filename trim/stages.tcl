@@ -21,9 +21,12 @@ namespace eval phasetrim::stages {
     variable tap_options "option reltol=1e-6 vntol=1e-10"
 
     # ngspice's .sp time grows steeply past six ports (9 ports 4 s, 10 ports 35 s a
-    # point), so the stages are measured three at a time.
+    # point), so the stages are measured a few at a time. The 180-degree stage has a deck
+    # of its own, because it runs once a code and its two ports are far cheaper a run than
+    # six.
     variable low_stages {1 2 3}
-    variable high_stages {4 5 6}
+    variable middle_stages {4 5}
+    variable high_stages {6}
 }
 
 proc phasetrim::stages::Refuse {message} {
@@ -291,10 +294,14 @@ proc phasetrim::stages::stage_sweep {runs run port_stages stage count} {
 # voltage at the middle code where tap_net is given.
 proc phasetrim::stages::measure {dir prefix header_path netlist_path chain_path vdd freqs codes {tap_net ""}} {
     variable low_stages
+    variable middle_stages
     variable high_stages
     set count [llength $freqs]
     set low_runs [stage_deck $dir ${prefix}_low $header_path $netlist_path $chain_path $vdd \
         $low_stages {{bit0 0 0} {bit1 63 0}} $freqs]
+    set first [lindex $codes 0]
+    set middle_runs [stage_deck $dir ${prefix}_middle $header_path $netlist_path $chain_path $vdd \
+        $middle_stages [list [list bit0 0 $first] [list bit1 63 $first]] $freqs]
     set runs {}
     foreach select {0 1} {
         foreach code $codes {
@@ -309,8 +316,8 @@ proc phasetrim::stages::measure {dir prefix header_path netlist_path chain_path 
         foreach stage $low_stages {
             dict set result $stage,$bit [stage_sweep $low_runs bit$bit $low_stages $stage $count]
         }
-        foreach stage {4 5} {
-            dict set result $stage,$bit [stage_sweep $high_runs s${bit}c[lindex $codes 0] $high_stages $stage $count]
+        foreach stage $middle_stages {
+            dict set result $stage,$bit [stage_sweep $middle_runs bit$bit $middle_stages $stage $count]
         }
         foreach code $codes {
             dict set result 6,$bit,$code [stage_sweep $high_runs s${bit}c$code $high_stages 6 $count]
