@@ -33,16 +33,42 @@ proc phasetrim::cascade_state {matrices state code} {
 
 # Phase of S21 (deg, wrapped) and loss (dB) of every state at every code,
 # each a list of 64 rows of 64
+# The product of the first five stages is kept for each combination of their bits, so a
+# state at a code costs one product. The products are taken in the order of cascade, so
+# the figures are the same to the last bit.
 proc phasetrim::cascade_table {matrices} {
     variable state_count
     variable code_count
+    for {set low 0} {$low < 32} {incr low} {
+        set t {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+        for {set stage 1} {$stage <= 5} {incr stage} {
+            set key $stage,[expr {($low >> ($stage - 1)) & 1}]
+            if {![dict exists $matrices $key]} {
+                throw {PHASETRIM CASCADE} "no two-port of stage $stage, bit [lindex [split $key ,] 1]"
+            }
+            if {![info exists stage_t($key)]} {
+                set stage_t($key) [s_to_t [dict get $matrices $key]]
+            }
+            set t [MatrixProduct $t $stage_t($key)]
+        }
+        set low_t($low) $t
+    }
+
     set phases {}
     set losses {}
     for {set state 0} {$state < $state_count} {incr state} {
+        set select [expr {($state >> 5) & 1}]
         set phase_row {}
         set loss_row {}
         for {set code 0} {$code < $code_count} {incr code} {
-            set s [cascade_state $matrices $state $code]
+            set key 6,$select,$code
+            if {![info exists stage_t($key)]} {
+                if {![dict exists $matrices $key]} {
+                    throw {PHASETRIM CASCADE} "no two-port of stage 6 at select $select, code $code"
+                }
+                set stage_t($key) [s_to_t [dict get $matrices $key]]
+            }
+            set s [t_to_s [MatrixProduct $low_t([expr {$state & 31}]) $stage_t($key)]]
             lappend phase_row [s21_phase_deg $s]
             lassign [lindex $s 1] re im
             lappend loss_row [expr {-[db [expr {hypot($re, $im)}]]}]
