@@ -23,8 +23,8 @@ xrfb_minus bias_minus isl_minus_b vss rhigh w=0.5u l=10u   $ mirrors the plus ar
 
 * range bank on the common node
 * With bank high the MIM is grounded and the trim window lags by 5 to 8 deg in the chain, so
-* the two windows overlap by more than 1 deg and together reach about 11 deg.
-xcbank out bank_plate cap_cmim w=5.5u l=5.5u   $ 50 fF
+* the two windows overlap by 0.7 to 2.6 deg and together reach 11.4 to 12.6 deg.
+xcbank out bank_plate cap_cmim w=5.5u l=5.5u   $ 50 fF, where 41 fF reached only 10.7 deg at the ss trim point
 xbank bank_plate g_bank vss vss sg13_lv_nmos w=20u l=0.13u ng=10   $ 33 ohm on, under a third of the MIM's 114 ohm; off, about 9 fF in series with the MIM
 xrbank bank_plate vss vss rhigh w=0.5u l=10u   $ holds the bottom plate at 0 V with the switch off
 xrg_bank bank g_bank vss rhigh w=0.5u l=10u   $ as xrg_ser_plus

@@ -146,7 +146,7 @@ margin, the 45-degree bit's move, S11 and the settling at slow). With the range 
 stay inside their reach at the trim points but for 1 at ss and 6 at ff, so the error after trim
 is mostly drift, and the 2.5 deg design target is met at every corner (`doc/design_notes.md`,
 Trim reach). The whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite,
-layout, Magic DRC, extraction and both sign-off runs) took 1631 s, about 27 minutes, on 8 cores.
+layout, Magic DRC, extraction and both sign-off runs) took 1616 s, about 27 minutes, on 8 cores.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.

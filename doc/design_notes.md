@@ -892,9 +892,14 @@ The extra channels cost CPU. The stage sweep went from 5 to 9 frequencies and th
 180-degree stage from 32 to 64 codes, and the channel chains add four decks of 64 points. On
 this machine a trim bench run at typical took 43 s of CPU before (5 frequencies, 32 codes), 95 s
 with the channel tables, and 128 s with the range bank as well (46, 101 and 136 s of wall time,
-one thread, other runs going at the same time). Most of the added time is the stage sweep of
+one thread, other runs going at the same time). Most of the added time was the stage sweep of
 stages 4 to 6 (79 s against 13 s before), then the four channel decks (29 s) and the cascades of
-the nine channel tables (10 s), from the file times of one run (`build/lead/trim_typ64`).
+the nine channel tables (10 s), from the file times of one run (`build/lead/trim_typ64`). Two
+changes then brought the run to 86 s of CPU (`build/lead/trim_fast`, every figure and table the
+same as before them). The 180-degree stage got a stage deck of its own, with two ports a run
+instead of six, which sweeps its 128 runs in 45 s. The cascade table keeps the product of the
+first five stages for each combination of their bits, which cascades the nine channel tables in
+2 s instead of 13 s and gives the same figures to the last bit.
 
 ### Card reader
 
@@ -967,10 +972,12 @@ three cores, an evaluation of `make sizing` about 20 s, and `make datasheet-runs
 minutes.
 
 With the range bank, the channel tables and the 64-code trim, `.ci/run` on a clean clone with an
-empty HOME took 1631 s on 8 cores (commit b157fcd). The spec check of
-signoff/phase_shifter.toml took 1291 s of it and its three planted faults 224 s, and the rf_core
-configuration under a minute. The trim bench now takes about 130 s of CPU at typical against
-43 s before, and it runs 45 times in the spec check (five corners and 40 mismatch samples), which
-is most of the growth. The model bench takes 55 s at typical and up to 145 s at the other
+empty HOME took 1631 s on 8 cores (commit b157fcd), and 1855 s on the next commit, which changed
+only text, so the run time varies by about 15 % from run to run on this machine. After the split
+stage deck and the faster cascade table it took 1619 s and then 1616 s (commit aaab4d4). In the
+last run the spec check of signoff/phase_shifter.toml took 1239 s, its three planted faults
+292 s, and the rf_core configuration under a minute. The trim bench takes about 86 s of CPU at
+typical against 43 s before the channel tables and the bank, and it runs 45 times in the spec
+check (five corners and 40 mismatch samples), which is most of the growth. The model bench takes 55 s at typical and up to 145 s at the other
 corners (two stage sets of 130 runs), `make trim-map` about 130 s on three cores, and an
 evaluation of `make sizing` 60 to 80 s on three cores.
