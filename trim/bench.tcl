@@ -61,13 +61,14 @@ proc phasetrim::bench::netlist {bench dir} {
     if {![info exists ::env(SIGNOFF_COIL_SCALE)]} {
         return $path
     }
+    # The scale is written into the copy, not printed, because it is a condition of the
+    # run and not a figure of it.
     set scaled [file join $dir cells_coil_scale.spice]
     if {[catch {
-        ::phasetrim::ngspice::write_text $scaled \
-            [::phasetrim::scale_inductors [::phasetrim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
+        set text [::phasetrim::scale_inductors [::phasetrim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
+        ::phasetrim::ngspice::write_text $scaled "* every inductor scaled by $::env(SIGNOFF_COIL_SCALE)\n$text"
     } message]} {
         fail $bench $message
     }
-    puts [format "coil_scale = %.4f" $::env(SIGNOFF_COIL_SCALE)]
     return $scaled
 }
