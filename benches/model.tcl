@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set trim_temp 27
 set trim_vdd 1.2
@@ -17,8 +20,8 @@ set residual_limit_deg 0.02
 set identity_limit_deg 0.01
 set pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}
 
-interp alias {} fail {} phasetrim::bench::fail model
-interp alias {} env_value {} phasetrim::bench::env_value model
+interp alias {} fail {} phasesim::bench::fail model
+interp alias {} env_value {} phasesim::bench::env_value model
 
 # Model decks
 proc pin_sources {vdd} {
@@ -46,10 +49,10 @@ proc print_lines {port_pairs} {
 
 proc run_deck {name lines runs} {
     set path [file join $::dir $name.sp]
-    phasetrim::ngspice::write_text $path "[join $lines \n]\n"
-    set result [phasetrim::ngspice::parse_runs [phasetrim::ngspice::run $path]]
+    phasesim::ngspice::write_text $path "[join $lines \n]\n"
+    set result [phasesim::ngspice::parse_runs [phasesim::ngspice::run $path]]
     foreach run $runs {
-        set printed [lindex [phasetrim::ngspice::value $result $run frequency] 0]
+        set printed [lindex [phasesim::ngspice::value $result $run frequency] 0]
         if {abs($printed - $::freq) > 1e-6 * $::freq} {
             throw {PHASETRIM MODEL} "$name run $run simulated $printed Hz, not $::freq Hz"
         }
@@ -80,8 +83,8 @@ proc model_stages {name cards_path stages runs vdd} {
     set labels {}
     foreach run $runs {
         lassign $run label state code
-        lappend lines [phasetrim::stages::pin_alters $state $code $vdd]
-        lappend lines [phasetrim::stages::sweep [list $::freq]] "echo RUN $label" {*}[print_lines $pairs]
+        lappend lines [phasesim::stages::pin_alters $state $code $vdd]
+        lappend lines [phasesim::stages::sweep [list $::freq]] "echo RUN $label" {*}[print_lines $pairs]
         lappend labels $label
     }
     lappend lines ".endc" ".end"
@@ -102,23 +105,23 @@ try {
     set modules [dict create]
     foreach module $module_names {
         set va_path [file join $root model $module.va]
-        lappend osdi_paths [phasetrim::model::compile $va_path $dir]
-        dict set modules {*}[phasetrim::model::module_parameters $va_path]
+        lappend osdi_paths [phasemodel::compile $va_path $dir]
+        dict set modules {*}[phasemodel::module_parameters $va_path]
     }
 
     # transistor stages at the trim point and at the corner
-    set corner_text [phasetrim::ngspice::read_text $corner_header]
-    set trim_text [phasetrim::stages::header_at $corner_text $trim_temp $trim_vdd]
+    set corner_text [phasesim::ngspice::read_text $corner_header]
+    set trim_text [phasesim::stages::header_at $corner_text $trim_temp $trim_vdd]
     set trim_header [file join $dir trim_header.spice]
-    phasetrim::ngspice::write_text $trim_header $trim_text
-    set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
+    phasesim::ngspice::write_text $trim_header $trim_text
+    set trim_sweeps [phasesim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
         $trim_vdd $freqs [phasetrim::codes]]
 
     # The typical corner is its own trim point, so its stages are not simulated twice.
     if {$trim_text eq $corner_text && $corner_vdd == $trim_vdd} {
         set corner_sweeps $trim_sweeps
     } else {
-        set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
+        set corner_sweeps [phasesim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
             $corner_vdd $freqs [phasetrim::codes]]
     }
     set trim_matrices [phasetrim::at_point $trim_sweeps $freq_index]
@@ -133,15 +136,15 @@ try {
     set residual 0.0
     foreach set_name {trim_point corner} matrices [list $trim_matrices $corner_matrices] \
         condition [list "27 C and 1.2 V" "its own supply ($corner_vdd V) and temperature"] {
-        set fit [phasetrim::model::fit_cards $matrices $freq]
+        set fit [phasemodel::fit_cards $matrices $freq]
         set path [file join $dir cards_$set_name.spice]
-        phasetrim::model::write_cards $path \
+        phasemodel::write_cards $path \
             "Stage model cards fitted at 28 GHz, corner $corner_name at $condition" [dict get $fit cards]
-        set cards($set_name) [phasetrim::model::read_cards $path $modules]
-        set residual [expr {max($residual, [phasetrim::model::phase_error $cards($set_name) $matrices $freq])}]
+        set cards($set_name) [phasemodel::read_cards $path $modules]
+        set residual [expr {max($residual, [phasemodel::phase_error $cards($set_name) $matrices $freq])}]
     }
-    set band_26 [phasetrim::model::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 0] [lindex $freqs 0]]
-    set band_30 [phasetrim::model::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 2] [lindex $freqs 2]]
+    set band_26 [phasemodel::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 0] [lindex $freqs 0]]
+    set band_30 [phasemodel::phase_error $cards(trim_point) [phasetrim::at_point $trim_sweeps 2] [lindex $freqs 2]]
 
     # model stages with the trim-point cards
     set cards_path [file join $dir cards_trim_point.spice]
@@ -157,16 +160,16 @@ try {
     set model_matrices [dict create]
     foreach bit {0 1} {
         foreach stage {1 2 3} ports {{1 2} {3 4} {5 6}} {
-            dict set model_matrices $stage,$bit [phasetrim::ngspice::two_port $low_runs bit$bit {*}$ports]
+            dict set model_matrices $stage,$bit [phasesim::ngspice::two_port $low_runs bit$bit {*}$ports]
         }
         foreach stage {4 5} ports {{1 2} {3 4}} {
-            dict set model_matrices $stage,$bit [phasetrim::ngspice::two_port $high_runs s${bit}c0 {*}$ports]
+            dict set model_matrices $stage,$bit [phasesim::ngspice::two_port $high_runs s${bit}c0 {*}$ports]
         }
         foreach code [phasetrim::codes] {
-            dict set model_matrices 6,$bit,$code [phasetrim::ngspice::two_port $high_runs s${bit}c$code 5 6]
+            dict set model_matrices 6,$bit,$code [phasesim::ngspice::two_port $high_runs s${bit}c$code 5 6]
         }
     }
-    set identity [phasetrim::model::phase_error $cards(trim_point) $model_matrices $freq]
+    set identity [phasemodel::phase_error $cards(trim_point) $model_matrices $freq]
 
     set model_codes [phasetrim::pick_codes $model_matrices]
     phasetrim::write_codes [file join $dir model_codes.csv] $model_codes
@@ -183,15 +186,15 @@ try {
         ".control" {*}[osdi_lines] "set num_threads=1"]
     set labels {}
     for {set state 0} {$state < 64} {incr state} {
-        lappend lines [phasetrim::stages::pin_alters $state [lindex $model_codes $state] $corner_vdd]
-        lappend lines [phasetrim::stages::sweep [list $freq]] "echo RUN p$state" {*}[print_lines {{1 2}}]
+        lappend lines [phasesim::stages::pin_alters $state [lindex $model_codes $state] $corner_vdd]
+        lappend lines [phasesim::stages::sweep [list $freq]] "echo RUN p$state" {*}[print_lines {{1 2}}]
         lappend labels p$state
     }
     lappend lines ".endc" ".end"
     set chain_runs [run_deck model_chain $lines $labels]
     set model_phases {}
     foreach label $labels {
-        lappend model_phases [phasetrim::s21_phase_deg [phasetrim::ngspice::two_port $chain_runs $label 1 2]]
+        lappend model_phases [phasetrim::s21_phase_deg [phasesim::ngspice::two_port $chain_runs $label 1 2]]
     }
     set model_rms [phasetrim::rms_phase_error $model_phases]
 

@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set freq 28e9
 set chain_path [file join $root design/phase_shifter.spice]
@@ -43,14 +46,14 @@ set directions {rise {0 1} fall {1 0}}
 # Two ngspice runs at a time
 set parallel 2
 
-interp alias {} fail {} phasetrim::bench::fail settling
-interp alias {} env_value {} phasetrim::bench::env_value settling
+interp alias {} fail {} phasesim::bench::fail settling
+interp alias {} env_value {} phasesim::bench::env_value settling
 
 # Lines of the 180-degree stage from the chain, between s6_in and s6_out
 proc stage_lines {chain_path} {
-    set names [lindex $phasetrim::stages::stage_groups end 2]
+    set names [lindex $phasesim::stages::stage_groups end 2]
     set lines {}
-    foreach line [split [phasetrim::stages::stage_netlist $chain_path] "\n"] {
+    foreach line [split [phasesim::stages::stage_netlist $chain_path] "\n"] {
         if {[lindex $line 0] in $names} {
             lappend lines $line
         }
@@ -84,12 +87,12 @@ proc sp_lines {label} {
 }
 
 proc write_deck {name lines} {
-    phasetrim::ngspice::write_text [file join $::dir $name.sp] [join [concat $lines {.endc .end}] "\n"]
+    phasesim::ngspice::write_text [file join $::dir $name.sp] [join [concat $lines {.endc .end}] "\n"]
     return $name
 }
 
 # Decks run $parallel at a time, each log checked for the faults that
-# phasetrim::ngspice::run looks for; returns a dict of name -> printed runs
+# phasesim::ngspice::run looks for; returns a dict of name -> printed runs
 proc run_decks {names} {
     set results [dict create]
     for {set first 0} {$first < [llength $names]} {incr first $::parallel} {
@@ -110,14 +113,14 @@ proc run_decks {names} {
         }
         foreach name $batch {
             set base [file join $::dir $name]
-            set log [phasetrim::ngspice::read_text $base.log]
-            set text "$log\n[phasetrim::ngspice::read_text $base.err]"
-            foreach pattern $phasetrim::ngspice::fault_patterns {
+            set log [phasesim::ngspice::read_text $base.log]
+            set text "$log\n[phasesim::ngspice::read_text $base.err]"
+            foreach pattern $phasesim::ngspice::fault_patterns {
                 if {[regexp -line $pattern $text match]} {
                     fail "ngspice reported '[string trim $match]' on $name.sp"
                 }
             }
-            dict set results $name [phasetrim::ngspice::parse_runs $log]
+            dict set results $name [phasesim::ngspice::parse_runs $log]
         }
     }
     return $results
@@ -125,11 +128,11 @@ proc run_decks {names} {
 
 # S21 phase of one run, its frequency checked
 proc run_phase {runs label} {
-    set printed [lindex [phasetrim::ngspice::value $runs $label frequency] 0]
+    set printed [lindex [phasesim::ngspice::value $runs $label frequency] 0]
     if {abs($printed - $::freq) > 1e-6 * $::freq} {
         fail "run $label simulated $printed Hz"
     }
-    phasetrim::s21_phase_deg [phasetrim::ngspice::two_port $runs $label 1 2]
+    phasetrim::s21_phase_deg [phasesim::ngspice::two_port $runs $label 1 2]
 }
 
 # Plain .sp of the stage in both states at every code, no bias tee
@@ -174,7 +177,7 @@ proc held_levels {waves time_ns} {
         if {![dict exists $waves $key]} {
             fail "the transient wrote no $key"
         }
-        dict set levels $path [phasetrim::settling::value_at [dict get $waves time] [dict get $waves $key] $at]
+        dict set levels $path [phasesim::settling::value_at [dict get $waves time] [dict get $waves $key] $at]
     }
     return $levels
 }
@@ -220,10 +223,10 @@ proc setup {} {
     foreach {variable name} {dir SIGNOFF_DIR header_path SIGNOFF_HEADER netlist_path SIGNOFF_NETLIST vdd SIGNOFF_VDD} {
         set ::$variable [env_value $name]
     }
-    set netlist [phasetrim::ngspice::read_text $::netlist_path]
+    set netlist [phasesim::ngspice::read_text $::netlist_path]
     set ::held [dict create]
     foreach path $::held_paths {
-        dict set ::held $path [phasetrim::inner_net $netlist rf_core $path]
+        dict set ::held $path [phasesim::inner_net $netlist rf_core $path]
     }
     set ::stage [stage_lines $::chain_path]
 }
@@ -253,13 +256,13 @@ try {
     foreach case $cases {
         lassign $case code direction old new
         set key c${code}_$direction
-        set waves($key) [phasetrim::settling::read_waveforms [file join $dir transient_$key.txt]]
+        set waves($key) [phasesim::settling::read_waveforms [file join $dir transient_$key.txt]]
         set old_phase($key) [run_phase $plain c${code}s$old]
         set final($key) [run_phase $plain c${code}s$new]
     }
 
     # coarse instants
-    set coarse [phasetrim::settling::instants $window_ns $instant_step_ns $dense_ns $tail_count]
+    set coarse [phasesim::settling::instants $window_ns $instant_step_ns $dense_ns $tail_count]
     set names {}
     foreach case $cases {
         lassign $case code direction old new
@@ -279,7 +282,7 @@ try {
         lassign $case code direction old new
         set key c${code}_$direction
         set extra($key) {}
-        catch {set extra($key) [phasetrim::settling::refine $points($key) $final($key) $refine_count]}
+        catch {set extra($key) [phasesim::settling::refine $points($key) $final($key) $refine_count]}
         if {[llength $extra($key)]} {
             lappend names [held_deck refined_$key $code $waves($key) $new $extra($key)]
         }
@@ -304,10 +307,10 @@ try {
         set key c${code}_$direction
         foreach point $points($key) {
             lassign $point time phase
-            dict lappend csv_rows $code [list $time $direction $phase [phasetrim::settling::error_deg $phase $final($key)]]
+            dict lappend csv_rows $code [list $time $direction $phase [phasesim::settling::error_deg $phase $final($key)]]
         }
-        set start [phasetrim::settling::error_deg [lindex $points($key) 0 1] $old_phase($key)]
-        set end [phasetrim::settling::error_deg [lindex $points($key) end 1] $final($key)]
+        set start [phasesim::settling::error_deg [lindex $points($key) 0 1] $old_phase($key)]
+        set end [phasesim::settling::error_deg [lindex $points($key) end 1] $final($key)]
         puts [format "start_difference_code%d_%s_deg = %.4f" $code $direction $start]
         puts [format "end_difference_code%d_%s_deg = %.4f" $code $direction $end]
         dict for {path level} [held_levels $waves($key) [lindex $points($key) end 0]] {
@@ -316,10 +319,10 @@ try {
                     [expr {$level * 1e3}]]
             }
         }
-        if {[catch {phasetrim::settling::end_points $points($key) $old_phase($key) $final($key)} message]} {
+        if {[catch {phasesim::settling::end_points $points($key) $old_phase($key) $final($key)} message]} {
             lappend refusals "code $code, $direction: $message"
         }
-        if {[catch {phasetrim::settling::settling_time $points($key) $final($key)} time]} {
+        if {[catch {phasesim::settling::settling_time $points($key) $final($key)} time]} {
             lappend refusals "code $code, $direction: $time"
             continue
         }
@@ -336,23 +339,23 @@ try {
             append all [format "%.3f,%s,%d,%.4f,%.4f\n" $time $direction $code $phase $error]
         }
     }
-    phasetrim::ngspice::write_text [file join $dir settling_codes.csv] $all
+    phasesim::ngspice::write_text [file join $dir settling_codes.csv] $all
     if {[llength $refusals]} {
         fail [join $refusals "; "]
     }
 
     foreach direction [dict keys $directions] {
         set times [dict filter $by_case script {key time} {expr {$key in [dict get $by_direction $direction]}}]
-        lassign [phasetrim::settling::worst $times] key time
+        lassign [phasesim::settling::worst $times] key time
         puts [format "settling_%s_ns = %.2f" $direction $time]
     }
-    lassign [phasetrim::settling::worst $by_case] key time
+    lassign [phasesim::settling::worst $by_case] key time
     set worst_code [string range [lindex [split $key _] 0] 1 end]
     set slowest "time_ns,direction,phase_deg,error_deg\n"
     foreach row [dict get $csv_rows $worst_code] {
         append slowest [format "%.3f,%s,%.4f,%.4f\n" {*}$row]
     }
-    phasetrim::ngspice::write_text [file join $dir settling.csv] $slowest
+    phasesim::ngspice::write_text [file join $dir settling.csv] $slowest
     puts "settling_worst_code = $worst_code"
     puts [format "settling_ns = %.2f" $time]
 } trap PHASETRIM message {

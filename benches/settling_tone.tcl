@@ -41,11 +41,11 @@ proc tone_deck {name instant_ns} {
 # S21 phase and dB of a tone run over the read window, and the largest difference
 # of a held node's mean there from the bias transient
 proc tone_reading {name instant_ns start stop} {
-    set tone [phasetrim::settling::read_waveforms [file join $::dir $name.txt]]
+    set tone [phasesim::settling::read_waveforms [file join $::dir $name.txt]]
     set times [dict get $tone time]
-    lassign [phasetrim::settling::tone_phase $times [dict get $tone v(source)] $::freq $start $stop] \
+    lassign [phasesim::settling::tone_phase $times [dict get $tone v(source)] $::freq $start $stop] \
         source_phase source_amplitude
-    lassign [phasetrim::settling::tone_phase $times [dict get $tone v(s6_out)] $::freq $start $stop] \
+    lassign [phasesim::settling::tone_phase $times [dict get $tone v(s6_out)] $::freq $start $stop] \
         output_phase output_amplitude
 
     # The source's open voltage is twice the incident wave.
@@ -55,7 +55,7 @@ proc tone_reading {name instant_ns start stop} {
     set largest 0.0
     set levels [held_levels $::waves [expr {$instant_ns + 0.5 * ($start + $stop) * 1e9}]]
     dict for {path net} $::held {
-        set mean [phasetrim::settling::window_mean $times [dict get $tone [string tolower "v(xcore.$net)"]] $start $stop]
+        set mean [phasesim::settling::window_mean $times [dict get $tone [string tolower "v(xcore.$net)"]] $start $stop]
         set largest [expr {max($largest, abs($mean - [dict get $levels $path]))}]
     }
     list $phase $db $largest
@@ -68,7 +68,7 @@ try {
     # bias transient and the quasi-static phase on the search grid
     set results [run_decks [list [transient_deck $code $direction $old $new] [plain_deck]]]
     set final [run_phase [dict get $results plain] c${code}s$new]
-    set waves [phasetrim::settling::read_waveforms [file join $dir transient_c${code}_$direction.txt]]
+    set waves [phasesim::settling::read_waveforms [file join $dir transient_c${code}_$direction.txt]]
     lassign $search_ns from to step
     set grid {}
     for {set index 0} {$from + $index * $step <= $to} {incr index} {
@@ -78,7 +78,7 @@ try {
     set instant ""
     foreach point [held_points [dict get $results grid] $grid] {
         lassign $point time phase
-        set error [expr {abs([phasetrim::settling::error_deg $phase $final])}]
+        set error [expr {abs([phasesim::settling::error_deg $phase $final])}]
         if {$error <= $largest_error_deg && $error >= $least_error_deg} {
             set instant $time
             break
@@ -113,7 +113,7 @@ try {
     puts [format "tone_read_middle_ns = %.3f" [lindex $middles 0]]
     puts [format "final_phase_deg = %.4f" $final]
     puts [format "quasi_static_phase_deg = %.4f" [lindex $quasi_static 1]]
-    puts [format "quasi_static_error_from_final_deg = %.4f" [phasetrim::settling::error_deg [lindex $quasi_static 1] $final]]
+    puts [format "quasi_static_error_from_final_deg = %.4f" [phasesim::settling::error_deg [lindex $quasi_static 1] $final]]
     puts [format "tone_phase_deg = %.4f" $tone_phase]
     puts [format "tone_early_phase_deg = %.4f" $early_phase]
     puts [format "tone_s21_db = %.3f" $tone_db]

@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set freq 28e9
 set trim_vdd 1.2
@@ -53,20 +56,20 @@ proc run_deck {name point items} {
     }
     lappend lines ".control" {*}[lmap path $::osdi_paths {string cat "pre_osdi " $path}] "set num_threads=1"
     foreach {run level} [list bit0 0 bit1 $::trim_vdd] {
-        lappend lines "alter vbit dc = $level" [phasetrim::stages::sweep [list $::freq]] "echo RUN $run"
-        lappend lines {*}[phasetrim::stages::PrintFrequencies 1]
+        lappend lines "alter vbit dc = $level" [phasesim::stages::sweep [list $::freq]] "echo RUN $run"
+        lappend lines {*}[phasesim::stages::PrintFrequencies 1]
         for {set slot 1} {$slot <= [llength $items]} {incr slot} {
-            lappend lines {*}[phasetrim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] 1]
+            lappend lines {*}[phasesim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] 1]
         }
     }
     lappend lines ".endc" ".end"
-    set runs [phasetrim::stages::RunDeck [file join $::out $name.sp] $lines {bit0 bit1} [list $::freq]]
+    set runs [phasesim::stages::RunDeck [file join $::out $name.sp] $lines {bit0 bit1} [list $::freq]]
     set result {}
     for {set slot 1} {$slot <= [llength $items]} {incr slot} {
         set a [expr {2 * $slot - 1}]
         set b [expr {2 * $slot}]
-        lappend result [list [phasetrim::ngspice::two_port $runs bit0 $a $b] \
-            [phasetrim::ngspice::two_port $runs bit1 $a $b]]
+        lappend result [list [phasesim::ngspice::two_port $runs bit0 $a $b] \
+            [phasesim::ngspice::two_port $runs bit1 $a $b]]
     }
     return $result
 }
@@ -84,12 +87,12 @@ proc measure {label point candidates} {
 }
 
 proc bit45_step {point pair} {
-    set matrices [phasetrim::bit45::with_stage4 [dict get $::matrices $point] {*}$pair]
-    lindex [phasetrim::chain_steps [phasetrim::bit45::at_code $matrices $::phasetrim::mid_code]] 3
+    set matrices [phasesim::bit45::with_stage4 [dict get $::matrices $point] {*}$pair]
+    lindex [phasesim::chain_steps [phasesim::bit45::at_code $matrices $::phasetrim::mid_code]] 3
 }
 
 proc landed_sizes {} {
-    lassign [phasetrim::stages::chain_instances $::chain_path] ports instances
+    lassign [phasesim::stages::chain_instances $::chain_path] ports instances
     foreach instance $instances {
         lassign $instance name nodes rest
         if {$name ne "xs4"} continue
@@ -100,11 +103,11 @@ proc landed_sizes {} {
             }
         }
         if {[dict size $sizes] != 4} {
-            phasetrim::bit45::Refuse "xs4 in $::chain_path lacks one of lval, cw, wbyp and wsh"
+            phasesim::bit45::Refuse "xs4 in $::chain_path lacks one of lval, cw, wbyp and wsh"
         }
         return $sizes
     }
-    phasetrim::bit45::Refuse "no xs4 in $::chain_path"
+    phasesim::bit45::Refuse "no xs4 in $::chain_path"
 }
 
 # Main
@@ -116,13 +119,13 @@ set out [file normalize $out]
 try {
     # The kit's compact models, loaded as the sign-off command's own .spiceinit does
     if {![info exists env(PDK_ROOT)]} {
-        phasetrim::bit45::Refuse "PDK_ROOT is not set"
+        phasesim::bit45::Refuse "PDK_ROOT is not set"
     }
     set osdi_paths {}
     foreach name {psp103 psp103_nqs r3_cmc mosvar} {
         set path [file join $env(PDK_ROOT) ihp-sg13g2/libs.tech/ngspice/osdi $name.osdi]
         if {![file readable $path]} {
-            phasetrim::bit45::Refuse "$path is missing"
+            phasesim::bit45::Refuse "$path is missing"
         }
         lappend osdi_paths $path
     }
@@ -136,10 +139,10 @@ try {
         dict set netlists $point [file normalize [file join $dir cells.spice]]
         foreach path [list [dict get $headers $point] [dict get $netlists $point]] {
             if {![file readable $path]} {
-                phasetrim::bit45::Refuse "$path is missing, run the trim bench at $corner first"
+                phasesim::bit45::Refuse "$path is missing, run the trim bench at $corner first"
             }
         }
-        dict set matrices $point [phasetrim::bit45::read_trim_point $dir $freq]
+        dict set matrices $point [phasesim::bit45::read_trim_point $dir $freq]
     }
 
     # These decks must give the trim bench's own stage 4
@@ -150,17 +153,17 @@ try {
             set bench [dict get $matrices $point 4,$bit]
             set phase [expr {abs([phasetrim::wrap [expr {[phasetrim::s21_phase_deg $simulated]
                 - [phasetrim::s21_phase_deg $bench]}]])}]
-            set db [expr {abs([phasetrim::bit45::MagnitudeDb [lindex $simulated 1]]
-                - [phasetrim::bit45::MagnitudeDb [lindex $bench 1]])}]
+            set db [expr {abs([phasesim::bit45::MagnitudeDb [lindex $simulated 1]]
+                - [phasesim::bit45::MagnitudeDb [lindex $bench 1]])}]
             if {$phase > 0.01 || $db > 0.01} {
-                phasetrim::bit45::Refuse [format "landed xs4 at %s, bit %d: %.4f deg and %.4f dB from the trim bench" \
+                phasesim::bit45::Refuse [format "landed xs4 at %s, bit %d: %.4f deg and %.4f dB from the trim bench" \
                     $point $bit $phase $db]
             }
         }
     }
     set baseline [dict create]
     foreach {point corner} $trim_points {
-        dict set baseline $point [phasetrim::bit45::figures [dict get $matrices tt] [dict get $matrices $point]]
+        dict set baseline $point [phasesim::bit45::figures [dict get $matrices tt] [dict get $matrices $point]]
     }
     set s11_limit [expr {0.5 + max([dict get $baseline tt s11_worst_db], [dict get $baseline ss s11_worst_db],
         [dict get $baseline ff s11_worst_db])}]
@@ -212,12 +215,12 @@ try {
     set index 0
     foreach sizes $candidates {
         set candidate [dict create sizes $sizes]
-        dict set candidate alone [phasetrim::bit45::alone {*}[lindex [dict get $pairs tt] $index]]
+        dict set candidate alone [phasesim::bit45::alone {*}[lindex [dict get $pairs tt] $index]]
         foreach {point corner} $trim_points {
             set stage4 [lindex [dict get $pairs $point] $index]
-            set point_matrices [phasetrim::bit45::with_stage4 [dict get $matrices $point] {*}$stage4]
-            set typical_matrices [phasetrim::bit45::with_stage4 [dict get $matrices tt] {*}[lindex [dict get $pairs tt] $index]]
-            dict set candidate $point [phasetrim::bit45::figures $typical_matrices $point_matrices]
+            set point_matrices [phasesim::bit45::with_stage4 [dict get $matrices $point] {*}$stage4]
+            set typical_matrices [phasesim::bit45::with_stage4 [dict get $matrices tt] {*}[lindex [dict get $pairs tt] $index]]
+            dict set candidate $point [phasesim::bit45::figures $typical_matrices $point_matrices]
         }
         lappend judged $candidate
         incr index
@@ -229,7 +232,7 @@ try {
         | cascade S11 worst | cascade loss worst |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     set rows [list [list $landed \
-        [phasetrim::bit45::alone [dict get $matrices tt 4,0] [dict get $matrices tt 4,1]] $baseline]]
+        [phasesim::bit45::alone [dict get $matrices tt 4,0] [dict get $matrices tt 4,1]] $baseline]]
     foreach candidate $judged {
         lappend rows [list [dict get $candidate sizes] [dict get $candidate alone] \
             [dict filter $candidate key tt ss ff]]
@@ -249,10 +252,10 @@ try {
             [dict get $figures tt reach_margin_deg] [dict get $figures ss reach_margin_deg] \
             [dict get $figures ff reach_margin_deg] [dict get $figures tt untrimmed_rms_deg] $s11 $loss]
     }
-    phasetrim::ngspice::write_text [file join $out candidates.md] "[join $table \n]\n"
+    phasesim::ngspice::write_text [file join $out candidates.md] "[join $table \n]\n"
     puts [join $table \n]
 
-    set best [phasetrim::bit45::pick $judged $move_limit $step_tolerance $s11_limit]
+    set best [phasesim::bit45::pick $judged $move_limit $step_tolerance $s11_limit]
     puts ""
     puts [format "pick (move at most %.1f deg, step within %.1f deg, cascade S11 at most %.2f dB): xs4 %s" \
         $move_limit $step_tolerance $s11_limit [instance_text [dict get $best sizes]]]

@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set corners {typical slow fast cold_high_supply hot_low_supply}
 set config benches/sizing.toml
@@ -48,7 +51,7 @@ proc fail {message} {
 
 proc sizes_of {x} {
     set sizes [dict create]
-    foreach name $phasetrim::sizing::names value $x {
+    foreach name $phasesim::sizing::names value $x {
         dict set sizes $name [expr {exp($value)}]
     }
     return $sizes
@@ -56,7 +59,7 @@ proc sizes_of {x} {
 
 # Numbers written by the sizing bench at one corner
 proc read_run {path corner sizes} {
-    if {[catch {phasetrim::ngspice::read_text $path} text]} {
+    if {[catch {phasesim::ngspice::read_text $path} text]} {
         fail "$path: cannot be read"
     }
     set data [dict create]
@@ -70,7 +73,7 @@ proc read_run {path corner sizes} {
                 if {[lindex $tokens 1] ne $corner} { fail "$path is of corner [lindex $tokens 1], not $corner" }
             }
             perturbation {
-                if {[lindex $tokens 1] != $phasetrim::sizing::perturbation} {
+                if {[lindex $tokens 1] != $phasesim::sizing::perturbation} {
                     fail "$path was perturbed by [lindex $tokens 1]"
                 }
             }
@@ -99,7 +102,7 @@ proc read_run {path corner sizes} {
 # Stage matrices of one condition with one size perturbed, or none (base), the
 # 180-degree stage at the middle code or at an end of its codes (code_low, code_high)
 proc matrices {data condition label {end ""}} {
-    set changed [expr {$label eq "base" ? 0 : [phasetrim::sizing::stage_of $label]}]
+    set changed [expr {$label eq "base" ? 0 : [phasesim::sizing::stage_of $label]}]
     set result [dict create]
     for {set stage 1} {$stage <= 6} {incr stage} {
         foreach bit {0 1} {
@@ -117,10 +120,10 @@ proc conditions {runs label} {
     foreach corner $::corners {
         set data [dict get $runs $corner]
         dict set result $corner [dict create \
-            corner [phasetrim::sizing::chain_states [matrices $data corner $label]] \
-            trim [phasetrim::sizing::chain_states [matrices $data trim $label]] \
-            trim_low [phasetrim::sizing::chain_states [matrices $data trim $label code_low]] \
-            trim_high [phasetrim::sizing::chain_states [matrices $data trim $label code_high]]]
+            corner [phasesim::sizing::chain_states [matrices $data corner $label]] \
+            trim [phasesim::sizing::chain_states [matrices $data trim $label]] \
+            trim_low [phasesim::sizing::chain_states [matrices $data trim $label code_low]] \
+            trim_high [phasesim::sizing::chain_states [matrices $data trim $label code_high]]]
     }
     return $result
 }
@@ -146,7 +149,7 @@ proc evaluate {x} {
     incr ::evaluation
     set sizes [sizes_of $x]
     set size_path [file join $::out sizes_$::evaluation.txt]
-    phasetrim::sizing::write_sizes $size_path $sizes "evaluation $::evaluation"
+    phasesim::sizing::write_sizes $size_path $sizes "evaluation $::evaluation"
     set run_dir [file join $::out iteration_$::evaluation]
     set log_path $run_dir.log
     puts "evaluation $::evaluation: signoff sim into $run_dir"
@@ -162,18 +165,18 @@ proc evaluate {x} {
     check_trim_points $runs
 
     set base_conditions [conditions $runs base]
-    set base [phasetrim::sizing::residuals $base_conditions $::objective]
+    set base [phasesim::sizing::residuals $base_conditions $::objective]
     set perturbed [dict create]
-    foreach name $phasetrim::sizing::names {
-        dict set perturbed $name [dict get [phasetrim::sizing::residuals [conditions $runs $name] $::objective] values]
+    foreach name $phasesim::sizing::names {
+        dict set perturbed $name [dict get [phasesim::sizing::residuals [conditions $runs $name] $::objective] values]
     }
     set values [dict get $base values]
     set ::record($::evaluation) [dict create sizes $sizes groups [dict get $base groups] \
-        objective [phasetrim::sizing::sum_of_squares $values] \
-        figures [phasetrim::sizing::figures $base_conditions]]
+        objective [phasesim::sizing::sum_of_squares $values] \
+        figures [phasesim::sizing::figures $base_conditions]]
     puts [format "evaluation %d: objective %.2f" $::evaluation [dict get $::record($::evaluation) objective]]
     dict create residuals $values \
-        jacobian [phasetrim::sizing::jacobian $values $perturbed $phasetrim::sizing::perturbation]
+        jacobian [phasesim::sizing::jacobian $values $perturbed $phasesim::sizing::perturbation]
 }
 
 # Tables
@@ -239,29 +242,29 @@ set evaluation 0
 
 try {
     if {$start_path eq ""} {
-        set start [phasetrim::sizing::chain_sizes [phasetrim::ngspice::read_text $chain_path]]
+        set start [phasesim::sizing::chain_sizes [phasesim::ngspice::read_text $chain_path]]
         set start_label "sizes of $chain_path"
     } else {
-        set start [phasetrim::sizing::read_sizes $start_path]
+        set start [phasesim::sizing::read_sizes $start_path]
         set start_label "sizes of $start_path"
     }
-    set x0 [lmap name $phasetrim::sizing::names { expr {log([dict get $start $name])} }]
-    set result [phasetrim::sizing::solve ::evaluate $x0 {*}$search]
+    set x0 [lmap name $phasesim::sizing::names { expr {log([dict get $start $name])} }]
+    set result [phasesim::sizing::solve ::evaluate $x0 {*}$search]
 } trap PHASETRIM message {
     fail $message
 }
 
 set best [dict get $result best_evaluation]
 set sizes [dict get $::record($best) sizes]
-phasetrim::sizing::write_sizes [file join $out sizes.txt] $sizes \
+phasesim::sizing::write_sizes [file join $out sizes.txt] $sizes \
     "sizing search from the $start_label, evaluation $best of [dict get $result evaluations] (benches/size_bits.tcl)"
 
 set size_rows {}
-foreach name $phasetrim::sizing::names {
+foreach name $phasesim::sizing::names {
     set before [dict get $start $name]
     set after [dict get $sizes $name]
-    lappend size_rows [list $name [phasetrim::sizing::netlist_value $name $before] \
-        [phasetrim::sizing::netlist_value $name $after] [format %+.1f%% [expr {100.0 * ($after / $before - 1.0)}]]]
+    lappend size_rows [list $name [phasesim::sizing::netlist_value $name $before] \
+        [phasesim::sizing::netlist_value $name $after] [format %+.1f%% [expr {100.0 * ($after / $before - 1.0)}]]]
 }
 set history_rows {}
 foreach entry [dict get $result history] {
@@ -274,6 +277,6 @@ set report [join [list \
     "" [table {Size Start End Change} $size_rows] \
     "" [table {Figure Corner Start End} [figure_rows 1 $best]] \
     "" [table {Evaluation Objective Accepted Damping} $history_rows]] "\n"]
-phasetrim::ngspice::write_text [file join $out figures.md] "$report\n"
+phasesim::ngspice::write_text [file join $out figures.md] "$report\n"
 puts $report
 puts "sizes: [file join $out sizes.txt], figures: [file join $out figures.md]"

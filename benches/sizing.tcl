@@ -3,31 +3,34 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set trim_temp 27
 set trim_vdd 1.2
 set freqs {28e9}
-set code $phasetrim::sizing::trim_code
+set code $phasesim::sizing::trim_code
 set chain_path [file join $root design/phase_shifter.spice]
 
 # Three two-ports a deck keeps .sp at six ports
 set slots_per_deck 3
 
-interp alias {} fail {} phasetrim::bench::fail sizing
-interp alias {} env_value {} phasetrim::bench::env_value sizing
+interp alias {} fail {} phasesim::bench::fail sizing
+interp alias {} env_value {} phasesim::bench::env_value sizing
 
 # Instance lines of one stage between ports p<slot>_in and p<slot>_out, with its sizes
 proc two_port_lines {stage slot sizes} {
-    lassign [lindex $phasetrim::stages::stage_groups [expr {$stage - 1}]] in_net out_net names
+    lassign [lindex $phasesim::stages::stage_groups [expr {$stage - 1}]] in_net out_net names
     set lines {}
     foreach name $names {
         lassign [dict get $::instances $name] nodes rest
-        set mapped [phasetrim::stages::port_nodes $nodes $in_net $out_net p${slot}_in p${slot}_out]
+        set mapped [phasesim::stages::port_nodes $nodes $in_net $out_net p${slot}_in p${slot}_out]
         set tokens {}
         foreach token $rest {
             if {[regexp {^([a-z]+)=} $token -> parameter] && [dict exists $sizes $name.$parameter]} {
-                set token "$parameter=[phasetrim::sizing::netlist_value $name.$parameter [dict get $sizes $name.$parameter]]"
+                set token "$parameter=[phasesim::sizing::netlist_value $name.$parameter [dict get $sizes $name.$parameter]]"
             }
             lappend tokens $token
         }
@@ -46,7 +49,7 @@ proc run_deck {name header vdd items {code ""}} {
         incr slot
         lappend lines {*}[two_port_lines [lindex $item 1] $slot [lindex $item 2]]
     }
-    lappend lines [phasetrim::stages::pin_sources $vdd]
+    lappend lines [phasesim::stages::pin_sources $vdd]
     for {set slot 1} {$slot <= [llength $items]} {incr slot} {
         set a [expr {2 * $slot - 1}]
         set b [expr {2 * $slot}]
@@ -55,15 +58,15 @@ proc run_deck {name header vdd items {code ""}} {
     }
     lappend lines ".control" "set num_threads=1"
     foreach {run state} {bit0 0 bit1 63} {
-        lappend lines [phasetrim::stages::pin_alters $state $code $vdd]
-        lappend lines [phasetrim::stages::sweep $::freqs] "echo RUN $run"
-        lappend lines {*}[phasetrim::stages::PrintFrequencies [llength $::freqs]]
+        lappend lines [phasesim::stages::pin_alters $state $code $vdd]
+        lappend lines [phasesim::stages::sweep $::freqs] "echo RUN $run"
+        lappend lines {*}[phasesim::stages::PrintFrequencies [llength $::freqs]]
         for {set slot 1} {$slot <= [llength $items]} {incr slot} {
-            lappend lines {*}[phasetrim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] [llength $::freqs]]
+            lappend lines {*}[phasesim::stages::PrintPorts [expr {2 * $slot - 1}] [expr {2 * $slot}] [llength $::freqs]]
         }
     }
     lappend lines ".endc" ".end"
-    set runs [phasetrim::stages::RunDeck [file join $::dir $name.sp] $lines {bit0 bit1} $::freqs]
+    set runs [phasesim::stages::RunDeck [file join $::dir $name.sp] $lines {bit0 bit1} $::freqs]
 
     set result {}
     set slot 0
@@ -71,7 +74,7 @@ proc run_deck {name header vdd items {code ""}} {
         incr slot
         foreach bit {0 1} {
             lappend result [list [lindex $item 0] [lindex $item 1] $bit \
-                [phasetrim::ngspice::two_port $runs bit$bit [expr {2 * $slot - 1}] [expr {2 * $slot}]]]
+                [phasesim::ngspice::two_port $runs bit$bit [expr {2 * $slot - 1}] [expr {2 * $slot}]]]
         }
     }
     return $result
@@ -113,13 +116,13 @@ if {[llength $argv] != 1} {
 }
 
 try {
-    set sizes [phasetrim::sizing::read_sizes [lindex $argv 0]]
+    set sizes [phasesim::sizing::read_sizes [lindex $argv 0]]
 
     # chain with these sizes
     set sized_path [file join $dir phase_shifter_sized.spice]
-    phasetrim::ngspice::write_text $sized_path \
-        [phasetrim::sizing::sized_chain [phasetrim::ngspice::read_text $chain_path] $sizes]
-    lassign [phasetrim::stages::chain_instances $sized_path] ports chain
+    phasesim::ngspice::write_text $sized_path \
+        [phasesim::sizing::sized_chain [phasesim::ngspice::read_text $chain_path] $sizes]
+    lassign [phasesim::stages::chain_instances $sized_path] ports chain
     set instances [dict create]
     foreach instance $chain {
         lassign $instance name nodes rest
@@ -131,17 +134,17 @@ try {
     for {set stage 1} {$stage <= 6} {incr stage} {
         lappend items [list base $stage $sizes]
     }
-    set factor [expr {exp($phasetrim::sizing::perturbation)}]
-    foreach name $phasetrim::sizing::names {
+    set factor [expr {exp($phasesim::sizing::perturbation)}]
+    foreach name $phasesim::sizing::names {
         set perturbed $sizes
         dict set perturbed $name [expr {[dict get $sizes $name] * $factor}]
-        lappend items [list $name [phasetrim::sizing::stage_of $name] $perturbed]
+        lappend items [list $name [phasesim::sizing::stage_of $name] $perturbed]
     }
 
     # corner, and the trim point unless the corner is its own
     set trim_header [file join $dir trim_header.spice]
-    phasetrim::ngspice::write_text $trim_header \
-        [phasetrim::stages::header_at [phasetrim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
+    phasesim::ngspice::write_text $trim_header \
+        [phasesim::stages::header_at [phasesim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
     set measured(corner) [measure corner $corner_header $corner_vdd $items]
     if {$corner_temp == $trim_temp && $corner_vdd == $trim_vdd} {
         set measured(trim) $measured(corner)
@@ -157,8 +160,8 @@ try {
 
     # numbers for the search
     set lines [list "# stage two-ports at 28 GHz, code $code, written by benches/sizing.tcl" \
-        "corner $corner_name" "perturbation $phasetrim::sizing::perturbation"]
-    foreach name $phasetrim::sizing::names {
+        "corner $corner_name" "perturbation $phasesim::sizing::perturbation"]
+    foreach name $phasesim::sizing::names {
         lappend lines [format "size %s %.9g" $name [dict get $sizes $name]]
     }
     foreach condition {corner trim} {
@@ -168,12 +171,12 @@ try {
         }
     }
     lappend lines "end"
-    phasetrim::ngspice::write_text [file join $dir sizing_stages.txt] "[join $lines \n]\n"
+    phasesim::ngspice::write_text [file join $dir sizing_stages.txt] "[join $lines \n]\n"
 
     # figures of the unperturbed sizes
-    set corner_states [phasetrim::sizing::chain_states [base_matrices $measured(corner)]]
+    set corner_states [phasesim::sizing::chain_states [base_matrices $measured(corner)]]
     set trim_matrices [base_matrices $measured(trim)]
-    set trim_states [phasetrim::sizing::chain_states $trim_matrices]
+    set trim_states [phasesim::sizing::chain_states $trim_matrices]
     set pair [dict create corner $corner_states trim $trim_states]
     foreach {key label} {trim_low code_low trim_high code_high} {
         set matrices $trim_matrices
@@ -181,9 +184,9 @@ try {
             lassign $entry entry_label stage bit s
             if {$entry_label eq $label} { dict set matrices 6,$bit $s }
         }
-        dict set pair $key [phasetrim::sizing::chain_states $matrices]
+        dict set pair $key [phasesim::sizing::chain_states $matrices]
     }
-    set figures [dict get [phasetrim::sizing::figures [dict create $corner_name $pair]] $corner_name]
+    set figures [dict get [phasesim::sizing::figures [dict create $corner_name $pair]] $corner_name]
     puts [format "untrimmed_code16_rms_deg = %.4f" [dict get $figures untrimmed_rms_deg]]
     puts [format "untrimmed_code16_peak_deg = %.4f" [dict get $figures untrimmed_peak_deg]]
     puts [format "untrimmed_code16_spread_deg = %.4f" [dict get $figures spread_deg]]

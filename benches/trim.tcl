@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set trim_temp 27
 set trim_vdd 1.2
@@ -21,8 +24,8 @@ set corner_index [lsearch -exact $corner_band $freq]
 set channel_figures {26e9 27e9 29e9 30e9}
 set chain_path [file join $root design/phase_shifter.spice]
 
-interp alias {} fail {} phasetrim::bench::fail trim
-interp alias {} env_value {} phasetrim::bench::env_value trim
+interp alias {} fail {} phasesim::bench::fail trim
+interp alias {} env_value {} phasesim::bench::env_value trim
 
 proc magnitude_db {value} {
     lassign $value re im
@@ -56,23 +59,23 @@ proc cascade_state {state code} {
 
 # Main
 set dir [env_value SIGNOFF_DIR]
-set netlist_path [phasetrim::bench::netlist trim $dir]
+set netlist_path [phasesim::bench::netlist trim $dir]
 set corner_header [env_value SIGNOFF_HEADER]
 set corner_vdd [env_value SIGNOFF_VDD]
 
 # Refusals of the package end the run with their message
 try {
     # Tap name in the core as simulated, schematic or extracted
-    set tap_net [phasetrim::inner_net [phasetrim::ngspice::read_text $netlist_path] rf_core xbias.tap]
+    set tap_net [phasesim::inner_net [phasesim::ngspice::read_text $netlist_path] rf_core xbias.tap]
 
     set trim_header [file join $dir trim_header.spice]
-    phasetrim::ngspice::write_text $trim_header \
-        [phasetrim::stages::header_at [phasetrim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
+    phasesim::ngspice::write_text $trim_header \
+        [phasesim::stages::header_at [phasesim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
 
     # stage two-ports at the trim point
     set all_codes [phasetrim::codes]
     set mid_code $phasetrim::mid_code
-    set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
+    set trim_sweeps [phasesim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
         $trim_vdd $band $all_codes $tap_net]
     set band_sweeps [dict create]
     foreach bit {0 1} {
@@ -137,9 +140,9 @@ try {
     # reach: least trim range over the states, both windows, against the spread at the middle code
     set phase_rows {}
     for {set state 0} {$state < 64} {incr state} { lappend phase_rows [dict get $phases $state] }
-    set errors [phasetrim::map_errors $phase_rows $mid_code]
-    set least_range [phasetrim::least_trim_range $errors]
-    set spread [dict get [phasetrim::code_spread $errors $mid_code] spread_deg]
+    set errors [phasesim::map_errors $phase_rows $mid_code]
+    set least_range [phasesim::least_trim_range $errors]
+    set spread [dict get [phasesim::code_spread $errors $mid_code] spread_deg]
 
     # cascade after trim at the trim point
     set trim_point_phase {}
@@ -151,16 +154,16 @@ try {
     set check_states [list 0 45]
     set points {}
     foreach state $check_states { lappend points [list $state [lindex $codes $state]] }
-    set check_runs [phasetrim::stages::chain_deck $dir identity $trim_header $netlist_path $chain_path \
+    set check_runs [phasesim::stages::chain_deck $dir identity $trim_header $netlist_path $chain_path \
         $trim_vdd $points $freqs $tap_net]
     set tap_stage [dict get $trim_sweeps tap]
-    set tap_chain [phasetrim::ngspice::value $check_runs tap v(x1.xcore.$tap_net)]
+    set tap_chain [phasesim::ngspice::value $check_runs tap v(x1.xcore.$tap_net)]
     set tap_difference_uv [expr {abs($tap_stage - $tap_chain) * 1e6}]
     set phase_difference 0.0
     set db_difference 0.0
     foreach state $check_states {
         set code [lindex $codes $state]
-        set chain_s [phasetrim::ngspice::two_port $check_runs p$state 1 2]
+        set chain_s [phasesim::ngspice::two_port $check_runs p$state 1 2]
         set cascade_s $cascaded($state,$code)
         set delta [expr {abs([phasetrim::wrap [expr {[phasetrim::s21_phase_deg $chain_s] - [phasetrim::s21_phase_deg $cascade_s]}]])}]
         set phase_difference [expr {max($phase_difference, $delta)}]
@@ -171,13 +174,13 @@ try {
     # whole chain at the corner with the picked codes
     set points {}
     for {set state 0} {$state < 64} {incr state} { lappend points [list $state [lindex $codes $state]] }
-    set corner_runs [phasetrim::stages::chain_deck $dir corner $corner_header $netlist_path $chain_path \
+    set corner_runs [phasesim::stages::chain_deck $dir corner $corner_header $netlist_path $chain_path \
         $corner_vdd $points $corner_band]
     set chain_phase {}
     set chain_s21_db {}
     set chain_s11_db {}
     for {set state 0} {$state < 64} {incr state} {
-        set s [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $corner_index [llength $corner_band]]
+        set s [phasesim::ngspice::two_port $corner_runs p$state 1 2 $corner_index [llength $corner_band]]
         lappend chain_phase [phasetrim::s21_phase_deg $s]
         lappend chain_s21_db [magnitude_db [lindex $s 1]]
         lappend chain_s11_db [magnitude_db [lindex $s 0]]
@@ -191,7 +194,7 @@ try {
         set phases {}
         for {set state 0} {$state < 64} {incr state} {
             lappend phases [phasetrim::s21_phase_deg \
-                [phasetrim::ngspice::two_port $corner_runs p$state 1 2 $index [llength $corner_band]]]
+                [phasesim::ngspice::two_port $corner_runs p$state 1 2 $index [llength $corner_band]]]
         }
         lappend band_rms [phasetrim::rms_phase_error $phases]
     }
@@ -206,17 +209,17 @@ try {
             incr state
         }
         set name channel_[format %.1f [expr {$channel / 1e9}]]ghz
-        set channel_runs [phasetrim::stages::chain_deck $dir [string map {. _} $name] $corner_header \
+        set channel_runs [phasesim::stages::chain_deck $dir [string map {. _} $name] $corner_header \
             $netlist_path $chain_path $corner_vdd $channel_points [list $channel]]
         set phases {}
         for {set state 0} {$state < 64} {incr state} {
-            lappend phases [phasetrim::s21_phase_deg [phasetrim::ngspice::two_port $channel_runs p$state 1 2]]
+            lappend phases [phasetrim::s21_phase_deg [phasesim::ngspice::two_port $channel_runs p$state 1 2]]
         }
         dict set channel_rms $channel [phasetrim::rms_phase_error $phases]
     }
 
     # stage two-ports at the corner's own supply and temperature
-    set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
+    set corner_sweeps [phasesim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
         $corner_vdd $freqs [list $mid_code]]
     foreach bit {0 1} {
         for {set stage 1} {$stage <= 5} {incr stage} {
@@ -259,14 +262,14 @@ try {
 
     # Step of each bit in the cascade at this trim point against the typical trim point,
     # every other bit in its reference state and the middle code
-    set trim_header_text [phasetrim::ngspice::read_text $trim_header]
-    set typical_text [phasetrim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
+    set trim_header_text [phasesim::ngspice::read_text $trim_header]
+    set typical_text [phasesim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
     if {$typical_text eq $trim_header_text} {
         set typical_matrices $trim_point_matrices
     } else {
         set typical_header [file join $dir typical_trim_header.spice]
-        phasetrim::ngspice::write_text $typical_header $typical_text
-        set typical_sweeps [phasetrim::stages::measure $dir typical_stages $typical_header $netlist_path \
+        phasesim::ngspice::write_text $typical_header $typical_text
+        set typical_sweeps [phasesim::stages::measure $dir typical_stages $typical_header $netlist_path \
             $chain_path $trim_vdd $freqs [list $mid_code]]
         set typical_matrices [dict create]
         for {set stage 1} {$stage <= 6} {incr stage} {
@@ -276,7 +279,7 @@ try {
             }
         }
     }
-    set step_moves [phasetrim::step_moves $typical_matrices $trim_point_matrices]
+    set step_moves [phasesim::step_moves $typical_matrices $trim_point_matrices]
 
     # code table with phase error and loss
     set table "state,code,phase_error_deg,loss_db\n"
@@ -285,7 +288,7 @@ try {
         set error [phasetrim::wrap [expr {[lindex $chain_phase $state] - $reference + $state * 5.625}]]
         append table [format "%d,%d,%.3f,%.3f\n" $state [lindex $codes $state] $error [expr {-[lindex $chain_s21_db $state]}]]
     }
-    phasetrim::ngspice::write_text [file join $dir trim_table.csv] $table
+    phasesim::ngspice::write_text [file join $dir trim_table.csv] $table
 
     puts [format "rms_phase_error_deg = %.4f" $rms]
     puts [format "insertion_loss_worst_db = %.4f" [phasetrim::worst_loss_db $chain_s21_db]]

@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set trim_temp 27
 set trim_vdd 1.2
@@ -13,8 +16,8 @@ set model_limit_deg 0.5
 set chain_path [file join $root design/phase_shifter.spice]
 set module_names {line_stage_model filter_stage_model stage180_model}
 
-interp alias {} fail {} phasetrim::bench::fail trim_map
-interp alias {} env_value {} phasetrim::bench::env_value trim_map
+interp alias {} fail {} phasesim::bench::fail trim_map
+interp alias {} env_value {} phasesim::bench::env_value trim_map
 
 # 180-degree stage alone, phase over the 64 codes, one list a select
 # Select 1 is written as a lag (code 0 between -360 and 0 deg), so that its curves
@@ -37,18 +40,18 @@ set corner_name [env_value SIGNOFF_CORNER]
 # Refusals of the package end the run with their message
 try {
     # transistor stages at the trim point and at the corner
-    set corner_text [phasetrim::ngspice::read_text $corner_header]
-    set trim_text [phasetrim::stages::header_at $corner_text $trim_temp $trim_vdd]
+    set corner_text [phasesim::ngspice::read_text $corner_header]
+    set trim_text [phasesim::stages::header_at $corner_text $trim_temp $trim_vdd]
     set trim_header [file join $dir trim_header.spice]
-    phasetrim::ngspice::write_text $trim_header $trim_text
-    set trim_sweeps [phasetrim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
+    phasesim::ngspice::write_text $trim_header $trim_text
+    set trim_sweeps [phasesim::stages::measure $dir stages $trim_header $netlist_path $chain_path \
         $trim_vdd [list $freq] [phasetrim::codes]]
 
     # The typical corner is its own trim point, so its stages are not simulated twice.
     if {$trim_text eq $corner_text && $corner_vdd == $trim_vdd} {
         set corner_sweeps $trim_sweeps
     } else {
-        set corner_sweeps [phasetrim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
+        set corner_sweeps [phasesim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
             $corner_vdd [list $freq] [phasetrim::codes]]
     }
     set matrices(trim_point) [phasetrim::at_point $trim_sweeps 0]
@@ -57,17 +60,17 @@ try {
     # model cards, read back before use
     set modules [dict create]
     foreach module $module_names {
-        dict set modules {*}[phasetrim::model::module_parameters [file join $root model $module.va]]
+        dict set modules {*}[phasemodel::module_parameters [file join $root model $module.va]]
     }
     set residual 0.0
     foreach set_name {trim_point corner} condition [list "27 C and 1.2 V" "its own supply ($corner_vdd V) and temperature"] {
-        set fit [phasetrim::model::fit_cards $matrices($set_name) $freq]
+        set fit [phasemodel::fit_cards $matrices($set_name) $freq]
         set path [file join $dir cards_$set_name.spice]
-        phasetrim::model::write_cards $path \
+        phasemodel::write_cards $path \
             "Stage model cards fitted at 28 GHz, corner $corner_name at $condition" [dict get $fit cards]
-        set cards [phasetrim::model::read_cards $path $modules]
-        set residual [expr {max($residual, [phasetrim::model::phase_error $cards $matrices($set_name) $freq])}]
-        set model_matrices($set_name) [phasetrim::card_matrices $cards $freq]
+        set cards [phasemodel::read_cards $path $modules]
+        set residual [expr {max($residual, [phasemodel::phase_error $cards $matrices($set_name) $freq])}]
+        set model_matrices($set_name) [phasesim::card_matrices $cards $freq]
     }
 
     # cascades over every state and code
@@ -95,25 +98,25 @@ try {
     set worst_difference 0.0
     set model_misses [dict create]
     foreach set_name {trim_point corner} {
-        set errors($set_name) [phasetrim::map_errors [dict get $table($set_name) phases] $code0]
-        set model_errors($set_name) [phasetrim::map_errors [dict get $model_table($set_name) phases] $code0]
-        phasetrim::write_map [file join $dir ${set_name}_map.csv] $errors($set_name) \
+        set errors($set_name) [phasesim::map_errors [dict get $table($set_name) phases] $code0]
+        set model_errors($set_name) [phasesim::map_errors [dict get $model_table($set_name) phases] $code0]
+        phasesim::write_map [file join $dir ${set_name}_map.csv] $errors($set_name) \
             [dict get $table($set_name) losses] $model_errors($set_name) [dict get $model_table($set_name) losses]
-        set differences [phasetrim::model_differences $errors($set_name) $model_errors($set_name) $model_limit_deg]
+        set differences [phasesim::model_differences $errors($set_name) $model_errors($set_name) $model_limit_deg]
         set difference($set_name) [dict get $differences worst_deg]
         set worst_difference [expr {max($worst_difference, $difference($set_name))}]
         dict set model_misses $set_name [dict get $differences misses]
     }
 
     # reach and spread at the trim point
-    set reach [phasetrim::reach_misses $errors(trim_point)]
+    set reach [phasesim::reach_misses $errors(trim_point)]
     set reach_worst 0.0
     foreach miss $reach {
         set reach_worst [expr {max($reach_worst, abs([lindex $miss 1]))}]
     }
-    set spread [phasetrim::code_spread $errors(trim_point) $spread_code]
-    set least_range [phasetrim::least_trim_range $errors(trim_point)]
-    phasetrim::write_misses [file join $dir misses.txt] $reach $model_misses
+    set spread [phasesim::code_spread $errors(trim_point) $spread_code]
+    set least_range [phasesim::least_trim_range $errors(trim_point)]
+    phasesim::write_misses [file join $dir misses.txt] $reach $model_misses
 
     # held codes at the corner
     foreach set_name {trim_point corner} {
@@ -132,7 +135,7 @@ try {
             lappend lines [format "%d,%d,%.4f,%.4f" $select $code $trim_phase $corner_phase]
         }
     }
-    phasetrim::ngspice::write_text [file join $dir stage180_phase.csv] "[join $lines \n]\n"
+    phasesim::ngspice::write_text [file join $dir stage180_phase.csv] "[join $lines \n]\n"
 
     set model_miss_count 0
     dict for {set_name misses} $model_misses {
@@ -157,7 +160,7 @@ try {
         [format "model_misses = %d" $model_miss_count] \
         [format "model_code_differences = %d" $code_differences] \
         [format "fit_residual_worst_deg = %.4f" $residual]]
-    phasetrim::ngspice::write_text [file join $dir figures.txt] "[join $figures \n]\n"
+    phasesim::ngspice::write_text [file join $dir figures.txt] "[join $figures \n]\n"
     puts [join $figures \n]
 } trap PHASETRIM message {
     fail $message

@@ -3,7 +3,10 @@
 
 set root [pwd]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 set listed_cells {line_stage filter_stage marchand_balun rf_core}
 set inner_paths {xbias.tap xspdt.isl_plus_a xspdt.isl_plus_b xspdt.isl_minus_a xspdt.isl_minus_b}
@@ -25,13 +28,13 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         fail "environment variable $name is not set"
     }
 }
-set netlist_path [phasetrim::bench::netlist trim_range $env(SIGNOFF_DIR)]
+set netlist_path [phasesim::bench::netlist trim_range $env(SIGNOFF_DIR)]
 set netlist [read_file $netlist_path]
 
 # inner net names
 set names {}
 foreach path $inner_paths {
-    if {[catch {phasetrim::inner_net $netlist rf_core $path} name]} {
+    if {[catch {phasesim::inner_net $netlist rf_core $path} name]} {
         fail $name
     }
     lappend names $path $name

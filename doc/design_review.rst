@@ -133,7 +133,7 @@ process against the stage files of a clean run, and found five faults in its fir
        the coil fault.
      - serious
      - Every bench that probes the core reads the names from the netlist it simulates
-       (``phasetrim::inner_net``): a path through instances on the schematic, the path
+       (``phasesim::inner_net``): a path through instances on the schematic, the path
        joined by underscores on the extraction. ``trim_range`` became a command bench that
        runs ``benches/trim_range.sp`` with the names put in. The tap and the four islands
        are labelled in the layout's top cell.
@@ -263,8 +263,8 @@ process against the stage files of a clean run, and found five faults in its fir
        need it too.
      - moderate
      - Headers at other conditions, stage netlists, decks, runs and their reading are in the
-       trim package (``trim/stages.tcl``, ``trim/ngspice.tcl``).
-     - The ``trim``, ``model`` and ``trim_map`` benches call ``phasetrim::stages::measure``
+       simulation package (``sim/stages.tcl``, ``sim/ngspice.tcl``).
+     - The ``trim``, ``model`` and ``trim_map`` benches call ``phasesim::stages::measure``
        and ``chain_deck``. The ``trim`` bench gave the same figures, tables and Touchstone
        files, byte for byte, before and after the move (typical). The cascade and pick of the
        model bench moved into ``trim/cascade.tcl`` for the trim map, and the model bench

@@ -4,7 +4,10 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $project trim]
+lappend auto_path [file join $project model]
+lappend auto_path [file join $project sim]
 package require phasetrim
+package require phasesim
 
 proc Near {expected actual} {
     if {[llength $expected] != [llength $actual]} {
@@ -56,46 +59,46 @@ set typical [Chain]
 set slow [Chain 0.0 -2.0]
 
 test bit45-alone-1 {step, match and loss of the bit alone} -body {
-    set figures [phasetrim::bit45::alone [Line -10 0.5 0.1] [Line -55 0.25 0.01]]
+    set figures [phasesim::bit45::alone [Line -10 0.5 0.1] [Line -55 0.25 0.01]]
     lmap key {step_deg s11_reference_db s11_delay_db loss_reference_db loss_delay_db} {
         dict get $figures $key
     }
 } -match near -result {-45 -20 -40 6.020599913 12.04119983}
 
 test bit45-figures-1 {exact steps leave no spread and both windows as range} -body {
-    set figures [phasetrim::bit45::figures $typical $typical]
+    set figures [phasesim::bit45::figures $typical $typical]
     lmap key {spread_deg least_range_deg reach_margin_deg process_spread_deg untrimmed_rms_deg} {
         dict get $figures $key
     }
 } -match near -result {0 10.7 10.7 0 0}
 
 test bit45-figures-2 {steps in the cascade carry their sign} -body {
-    dict get [phasetrim::bit45::figures $typical $slow] steps
+    dict get [phasesim::bit45::figures $typical $slow] steps
 } -match near -result {-5.625 -11.25 -22.5 -47 -90 -180}
 
 test bit45-figures-3 {a bit slipping by 2 deg moves, spreads and takes reach} -body {
-    set figures [phasetrim::bit45::figures $typical $slow]
+    set figures [phasesim::bit45::figures $typical $slow]
     concat [dict get $figures moves] [lmap key {spread_deg reach_margin_deg process_spread_deg untrimmed_rms_deg untrimmed_peak_deg} {
         dict get $figures $key
     }]
 } -match near -result [list 0 0 0 -2 0 0 2 8.7 2 [expr {2.0 * sqrt(32.0 / 63.0)}] 2]
 
 test bit45-figures-4 {the slip the other way round changes sign} -body {
-    dict get [phasetrim::bit45::figures $slow $typical] moves
+    dict get [phasesim::bit45::figures $slow $typical] moves
 } -match near -result {0 0 0 2 0 0}
 
 test bit45-figures-5 {process spread leaves out the error already at typical} -body {
-    set figures [phasetrim::bit45::figures [Chain 1.0] [Chain 1.0 -2.0]]
+    set figures [phasesim::bit45::figures [Chain 1.0] [Chain 1.0 -2.0]]
     list [dict get $figures spread_deg] [dict get $figures process_spread_deg]
 } -match near -result {3 2}
 
 test bit45-figures-6 {worst S11 and loss over the 64 states} -body {
-    set figures [phasetrim::bit45::figures $typical $typical]
+    set figures [phasesim::bit45::figures $typical $typical]
     list [dict get $figures s11_worst_db] [dict get $figures loss_worst_db]
 } -match near -result [list -20 [expr {-20.0 * log10(0.45)}]]
 
 test bit45-figures-7 {a missing stage is refused} -body {
-    phasetrim::bit45::figures $typical [dict remove $slow 6,1,48]
+    phasesim::bit45::figures $typical [dict remove $slow 6,1,48]
 } -returnCodes error -errorCode {PHASETRIM CASCADE} -match glob -result {no two-port of stage 6*}
 
 test bit45-figures-8 {the untrimmed figures are taken at the middle code, 48} -body {
@@ -104,7 +107,7 @@ test bit45-figures-8 {the untrimmed figures are taken at the middle code, 48} -b
     for {set code 0} {$code < 64} {incr code} {
         dict set point 6,1,$code [Line [expr {-241 + [Window $code] + 0.05 * ($code - 48)}]]
     }
-    set figures [phasetrim::bit45::figures $point $point]
+    set figures [phasesim::bit45::figures $point $point]
     list [dict get $figures untrimmed_rms_deg] [dict get $figures untrimmed_peak_deg]
 } -match near -result [list [expr {sqrt(32.0 / 63.0)}] 1.0]
 
@@ -122,41 +125,41 @@ set narrow [Candidate narrow -45.2 {0 1.5 -1.8} {0 1.5 0.5}]
 set wide [Candidate wide -44.9 {0 -1.0 1.2} {0 1.0 2.0}]
 
 test bit45-pick-1 {the least worst process spread wins} -body {
-    dict get [phasetrim::bit45::pick [list $narrow $wide] 2.0 1.0 -4.5] sizes
+    dict get [phasesim::bit45::pick [list $narrow $wide] 2.0 1.0 -4.5] sizes
 } -result narrow
 
 test bit45-pick-2 {the order of the candidates does not matter} -body {
-    dict get [phasetrim::bit45::pick [list $wide $narrow] 2.0 1.0 -4.5] sizes
+    dict get [phasesim::bit45::pick [list $wide $narrow] 2.0 1.0 -4.5] sizes
 } -result narrow
 
 test bit45-pick-3 {a move past the limit at ff rules a candidate out} -body {
-    dict get [phasetrim::bit45::pick [list $narrow $wide] 1.7 1.0 -4.5] sizes
+    dict get [phasesim::bit45::pick [list $narrow $wide] 1.7 1.0 -4.5] sizes
 } -result wide
 
 test bit45-pick-4 {a step off 45 deg rules a candidate out} -body {
-    dict get [phasetrim::bit45::pick [list [Candidate off -47.5 {0 0.1 0.1} {0 0.1 0.1}] $wide] 2.0 1.0 -4.5] sizes
+    dict get [phasesim::bit45::pick [list [Candidate off -47.5 {0 0.1 0.1} {0 0.1 0.1}] $wide] 2.0 1.0 -4.5] sizes
 } -result wide
 
 test bit45-pick-5 {a cascade S11 above the limit rules a candidate out} -body {
-    dict get [phasetrim::bit45::pick [list [Candidate loud -45.0 {0 0.1 0.1} {0 0.1 0.1} -4.0] $wide] 2.0 1.0 -4.5] sizes
+    dict get [phasesim::bit45::pick [list [Candidate loud -45.0 {0 0.1 0.1} {0 0.1 0.1} -4.0] $wide] 2.0 1.0 -4.5] sizes
 } -result wide
 
 test bit45-pick-6 {no candidate left is refused} -body {
-    phasetrim::bit45::pick [list $narrow $wide] 0.5 1.0 -4.5
+    phasesim::bit45::pick [list $narrow $wide] 0.5 1.0 -4.5
 } -returnCodes error -errorCode {PHASETRIM BIT45} -match glob -result {no candidate meets*}
 
 test bit45-pick-7 {a candidate without its ff figures is refused} -body {
-    phasetrim::bit45::pick [list [dict remove $narrow ff]] 2.0 1.0 -4.5
+    phasesim::bit45::pick [list [dict remove $narrow ff]] 2.0 1.0 -4.5
 } -returnCodes error -errorCode {PHASETRIM BIT45} -match glob -result {*no figures at ff}
 
 test bit45-pick-8 {a garbled limit is refused} -body {
-    phasetrim::bit45::pick [list $narrow] two 1.0 -4.5
+    phasesim::bit45::pick [list $narrow] two 1.0 -4.5
 } -returnCodes error -errorCode {PHASETRIM VALUE} -match glob -result {*not a number}
 
 test bit45-read-1 {a run folder without its stage files is refused} -setup {
     set folder [makeDirectory bit45_empty]
 } -body {
-    phasetrim::bit45::read_trim_point $folder 28e9
+    phasesim::bit45::read_trim_point $folder 28e9
 } -cleanup {
     removeDirectory bit45_empty
 } -returnCodes error -errorCode {PHASETRIM TOUCHSTONE} -match glob -result {*cannot be opened*}

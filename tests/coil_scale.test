@@ -3,7 +3,10 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] model]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sim]
 package require phasetrim
+package require phasesim
 
 set netlist [join {
     {.subckt coil a b ind=100p}
@@ -18,7 +21,7 @@ set netlist [join {
 } \n]
 
 test coil-scale-1 {every inductor is scaled, couplings and resistors are not} -body {
-    phasetrim::scale_inductors $netlist 1.03
+    phasesim::scale_inductors $netlist 1.03
 } -result [join {
     {.subckt coil a b ind=100p}
     {l1 a mid {(ind)*1.03}   $ value set by each instance}
@@ -32,23 +35,23 @@ test coil-scale-1 {every inductor is scaled, couplings and resistors are not} -b
 } \n]
 
 test coil-scale-2 {the lower point scales down} -body {
-    lindex [split [phasetrim::scale_inductors $netlist 0.97] \n] 5
+    lindex [split [phasesim::scale_inductors $netlist 0.97] \n] 5
 } -result {Lp1 in p1 {(182p)*0.97}}
 
 test coil-scale-3 {a netlist without inductors is refused} -body {
-    phasetrim::scale_inductors "r1 a b 50\nc1 b 0 1p" 1.03
+    phasesim::scale_inductors "r1 a b 50\nc1 b 0 1p" 1.03
 } -returnCodes error -result {netlist holds no inductor to scale}
 
 test coil-scale-4 {a scale that is not a number is refused} -body {
-    phasetrim::scale_inductors $netlist 3%
+    phasesim::scale_inductors $netlist 3%
 } -returnCodes error -match glob -result {*'3%' is not a number}
 
 test coil-scale-5 {a scale of zero is refused} -body {
-    phasetrim::scale_inductors $netlist 0
+    phasesim::scale_inductors $netlist 0
 } -returnCodes error -result {inductance scale 0 is not above zero}
 
 test coil-scale-6 {an inductor given by a parameter name alone is refused} -body {
-    phasetrim::scale_inductors "l1 a b ind=100p" 1.03
+    phasesim::scale_inductors "l1 a b ind=100p" 1.03
 } -returnCodes error -match glob -result {*has no value to scale}
 
 cleanupTests

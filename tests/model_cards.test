@@ -4,10 +4,12 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] trim]
+lappend auto_path [file join [file dirname $here] model]
 package require phasetrim
+package require phasemodel
 
 set folder [makeDirectory model_cards]
-set model_directory $phasetrim::model::module_directory
+set model_directory $phasemodel::module_directory
 set cases_path [file join $here cases model_stages.spice]
 set module_names {line_stage_model filter_stage_model stage180_model}
 
@@ -30,15 +32,15 @@ proc ReadText {path} {
 
 set modules [dict create]
 foreach module $module_names {
-    dict set modules {*}[phasetrim::model::module_parameters [file join $model_directory $module.va]]
+    dict set modules {*}[phasemodel::module_parameters [file join $model_directory $module.va]]
 }
 set case_text [ReadText $cases_path]
-set case_cards [phasetrim::model::read_cards $cases_path $modules]
+set case_cards [phasemodel::read_cards $cases_path $modules]
 
 # Result of a read that must fail: "refused: fault" when the reader raised
 # its own error naming the file, or what happened instead.
 proc ReadFault {path} {
-    if {![catch {phasetrim::model::read_cards $path $::modules} message options]} {
+    if {![catch {phasemodel::read_cards $path $::modules} message options]} {
         return "accepted"
     }
     set code [dict get $options -errorcode]
@@ -83,21 +85,21 @@ set line_card {
 
 # Module parameters
 test model_cards-1.1 {line stage module declares the reference parameters} -body {
-    lassign [phasetrim::model::module_parameters [file join $model_directory line_stage_model.va]] \
+    lassign [phasemodel::module_parameters [file join $model_directory line_stage_model.va]] \
         module names
-    list $module [expr {$names eq [phasetrim::model::parameter_names line_stage_model]}]
+    list $module [expr {$names eq [phasemodel::parameter_names line_stage_model]}]
 } -result {line_stage_model 1}
 
 test model_cards-1.2 {filter stage module declares the reference parameters} -body {
-    lassign [phasetrim::model::module_parameters [file join $model_directory filter_stage_model.va]] \
+    lassign [phasemodel::module_parameters [file join $model_directory filter_stage_model.va]] \
         module names
-    list $module [expr {$names eq [phasetrim::model::parameter_names filter_stage_model]}]
+    list $module [expr {$names eq [phasemodel::parameter_names filter_stage_model]}]
 } -result {filter_stage_model 1}
 
 test model_cards-1.3 {180-degree stage module declares the reference parameters} -body {
-    lassign [phasetrim::model::module_parameters [file join $model_directory stage180_model.va]] \
+    lassign [phasemodel::module_parameters [file join $model_directory stage180_model.va]] \
         module names
-    list $module [llength $names] [expr {$names eq [phasetrim::model::parameter_names stage180_model]}]
+    list $module [llength $names] [expr {$names eq [phasemodel::parameter_names stage180_model]}]
 } -result {stage180_model 436 1}
 
 test model_cards-1.4 {a parameter list across lines, with a range and comments} -body {
@@ -111,13 +113,13 @@ test model_cards-1.4 {a parameter list across lines, with a range and comments} 
         {    parameter integer fifth = 5;}
         {endmodule}
     } \n]\n]
-    phasetrim::model::module_parameters $path
+    phasemodel::module_parameters $path
 } -result {listed {first third fourth fifth}}
 
 # Writer
 test model_cards-2.1 {written text of one card} -body {
     set path [file join $folder one.spice]
-    phasetrim::model::write_cards $path "line stage at the trim point\ntypical" \
+    phasemodel::write_cards $path "line stage at the trim point\ntypical" \
         [dict create stage1 [list line_stage_model $line_card]]
     ReadText $path
 } -result {* line stage at the trim point
@@ -137,8 +139,8 @@ test model_cards-2.2 {read-back of written cards is exact} -body {
     set cards [dict create stage1 [list line_stage_model $line_card] \
         stage6 [dict get $case_cards stage6]]
     set path [file join $folder back.spice]
-    phasetrim::model::write_cards $path "" $cards
-    set back [phasetrim::model::read_cards $path $modules]
+    phasemodel::write_cards $path "" $cards
+    set back [phasemodel::read_cards $path $modules]
     set mismatches {}
     foreach name {stage1 stage6} {
         lassign [dict get $cards $name] module parameters
@@ -158,32 +160,32 @@ test model_cards-2.2 {read-back of written cards is exact} -body {
 
 test model_cards-2.3 {the case file rewritten from its cards is the same text} -body {
     set path [file join $folder rewritten.spice]
-    phasetrim::model::write_cards $path \
+    phasemodel::write_cards $path \
         [string range [lindex [split $case_text \n] 0] 2 end] $case_cards
     expr {[ReadText $path] eq $case_text}
 } -result 1
 
 test model_cards-2.4 {values are written to 12 digits} -body {
     set path [file join $folder digits.spice]
-    phasetrim::model::write_cards $path "" [dict create stage1 \
+    phasemodel::write_cards $path "" [dict create stage1 \
         [list line_stage_model [dict replace $line_card r_thru_s0 [expr {1.0 / 3.0}] c_in_s0 1e-14]]]
     regexp -inline {r_thru_s0=\S+} [ReadText $path]
 } -result {r_thru_s0=0.333333333333}
 
 test model_cards-2.5 {writer refuses a value that is not a number} -body {
-    list [catch {phasetrim::model::write_cards [file join $folder bad.spice] "" \
+    list [catch {phasemodel::write_cards [file join $folder bad.spice] "" \
         [dict create stage1 [list line_stage_model [dict replace $line_card l_in_s0 1p]]]} \
         message options] [dict get $options -errorcode]
 } -result {1 {PHASETRIM VALUE}}
 
 test model_cards-2.6 {writer refuses a comment that reads as the end line} -body {
-    list [catch {phasetrim::model::write_cards [file join $folder bad.spice] \
+    list [catch {phasemodel::write_cards [file join $folder bad.spice] \
         "cards\nend of model cards" [dict create stage1 [list line_stage_model $line_card]]} \
         message options] [dict get $options -errorcode]
 } -result {1 {PHASETRIM VALUE}}
 
 test model_cards-2.7 {writer refuses two card names that differ only in case} -body {
-    list [catch {phasetrim::model::write_cards [file join $folder bad.spice] "" \
+    list [catch {phasemodel::write_cards [file join $folder bad.spice] "" \
         [dict create stage1 [list line_stage_model $line_card] \
             Stage1 [list line_stage_model $line_card]]} message options] \
         [dict get $options -errorcode]
@@ -230,7 +232,7 @@ test model_cards-3.6 {text after the end line} -body {
 
 test model_cards-3.7 {blank lines after the end line are accepted} -body {
     set path [WriteText blank_after.spice "$case_text\n\n"]
-    dict keys [phasetrim::model::read_cards $path $modules]
+    dict keys [phasemodel::read_cards $path $modules]
 } -result {stage1 stage2 stage3 stage4 stage5 stage6}
 
 test model_cards-3.8 {180-degree card with one parameter dropped} -body {
@@ -287,7 +289,7 @@ test model_cards-3.17 {parameters on the head line, a bare plus and comments ins
         lappend lines "+$first=[dict get $line_card $first] $second=[dict get $line_card $second]" "* inside"
     }
     lappend lines "* end of model cards" ""
-    set back [phasetrim::model::read_cards [WriteText hand.spice [join $lines \n]] $modules]
+    set back [phasemodel::read_cards [WriteText hand.spice [join $lines \n]] $modules]
     expr {[dict get $back stage1] eq [list line_stage_model [dict create {*}$line_card]]}
 } -result 1
 
@@ -319,7 +321,7 @@ test model_cards-4.1 {negative elements of a two-state card} -body {
 
 test model_cards-4.2 {zero elements of a two-state card are read} -body {
     set path [WriteText zero_elements.spice [Replaced r_thru_s0 0 c_in_s0 0 l_thru_s1 0.0]]
-    dict get [lindex [dict get [phasetrim::model::read_cards $path $modules] stage1] 1] r_thru_s0
+    dict get [lindex [dict get [phasemodel::read_cards $path $modules] stage1] 1] r_thru_s0
 } -result 0
 
 test model_cards-4.3 {transformer ratios other than 1 and -1} -body {
@@ -332,7 +334,7 @@ test model_cards-4.3 {transformer ratios other than 1 and -1} -body {
 
 test model_cards-4.4 {ratios written as 1 and -1 in other forms are read} -body {
     set path [WriteText ratio_forms.spice [Replaced n_s0 +1 n_s1 -1.0]]
-    dict keys [phasetrim::model::read_cards $path $modules]
+    dict keys [phasemodel::read_cards $path $modules]
 } -result {stage1 stage2 stage3 stage4 stage5 stage6}
 
 test model_cards-4.5 {knots that are not integers from 1 to 30} -body {
@@ -349,14 +351,14 @@ test model_cards-4.6 {knots out of order or equal} -body {
 
 test model_cards-4.7 {knots at 1 and 30 are read} -body {
     set path [WriteText knot_ends.spice [Replaced knot1 1 knot2 30]]
-    dict keys [phasetrim::model::read_cards $path $modules]
+    dict keys [phasemodel::read_cards $path $modules]
 } -result {stage1 stage2 stage3 stage4 stage5 stage6}
 
 # 55.79 - 7.4 x is 3.99 at x = 7 and -3.41 at x = 8, so it holds on string codes
 # 0 to 7 and fails at string code 8 (code 40) once the first segment runs that far.
 test model_cards-4.8 {a cubic is checked up to its own knot and no further} -body {
     set path [WriteText knot8.spice [Replaced r_thru_s0_w1_g1_p1 -7.4 r_thru_s0_w1_g1_p2 0]]
-    list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
+    list [dict exists [phasemodel::read_cards $path $modules] stage6] \
         [CubicFault knot9.spice r_thru_s0_w1_g1_p1 -7.4 r_thru_s0_w1_g1_p2 0 knot1 9]
 } -result {1 {refused: line 76: card stage6: r_thru_s0_w1 is -3.41 at code 40 (segment 1), below zero}}
 
@@ -374,7 +376,7 @@ test model_cards-4.10 {an inductance below zero at the last code only} -body {
 # down to 1e-6 of that where the exact value is zero.
 test model_cards-4.11 {rounding below zero of a capacitance is read, three times more is not} -body {
     set path [WriteText rounding.spice [Replaced c_out_s0_w1_g3_p0 -1.1e-21]]
-    list [dict exists [phasetrim::model::read_cards $path $modules] stage6] \
+    list [dict exists [phasemodel::read_cards $path $modules] stage6] \
         [CubicFault rounding3.spice c_out_s0_w1_g3_p0 -3.3e-21] \
         [CubicFault rounding3_first.spice c_out_s0_w1_g1_p0 -3.3e-21]
 } -result {1 {refused: line 93: card stage6: c_out_s0_w1 is -3.3e-21 at code 55 (segment 3), below zero} {refused: line 91: card stage6: c_out_s0_w1 is -3.3e-21 at code 32 (segment 1), below zero}}
@@ -417,24 +419,24 @@ proc FitMatrices {} {
         }
     }
     foreach state {0 1} name {stage6_select0_code16 stage6_select1_code16} {
-        lassign [phasetrim::model::exact_fit [FitCase $name]] n fitted
+        lassign [phasemodel::exact_fit [FitCase $name]] n fitted
         for {set code 0} {$code < 64} {incr code} {
             set branches $fitted
             lset branches 0 2 [expr {5e-14 + 6e-14 / sqrt(1.0 + [GradedVolts [expr {$code % 32}]] / 0.7)}]
             if {$code < 32} {
                 lset branches 2 2 [expr {[lindex $branches 2 2] + 3e-14}]
             }
-            dict set matrices 6,$state,$code [phasetrim::model::network_s $n $branches 28e9]
+            dict set matrices 6,$state,$code [phasemodel::network_s $n $branches 28e9]
         }
     }
     return $matrices
 }
 
 test model_cards-5.1 {cards fitted to the committed fit cases read back unchanged} -body {
-    set cards [dict get [phasetrim::model::fit_cards [FitMatrices]] cards]
+    set cards [dict get [phasemodel::fit_cards [FitMatrices]] cards]
     set path [file join $folder fitted.spice]
-    phasetrim::model::write_cards $path "fitted" $cards
-    set back [phasetrim::model::read_cards $path $modules]
+    phasemodel::write_cards $path "fitted" $cards
+    set back [phasemodel::read_cards $path $modules]
     set changed {}
     dict for {name card} $cards {
         lassign $card module parameters

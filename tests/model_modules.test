@@ -4,10 +4,12 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] trim]
+lappend auto_path [file join [file dirname $here] model]
 package require phasetrim
+package require phasemodel
 
 set folder [makeDirectory model_modules]
-set model_directory $phasetrim::model::module_directory
+set model_directory $phasemodel::module_directory
 set cards_path [file join $here cases model_stages.spice]
 set phase_tolerance_deg 0.01
 set gain_tolerance_db 0.001
@@ -31,7 +33,7 @@ set osdi [dict create]
 proc Osdi {module} {
     if {![dict exists $::osdi $module]} {
         set source [file join $::model_directory $module.va]
-        dict set ::osdi $module [phasetrim::model::compile $source $::folder]
+        dict set ::osdi $module [phasemodel::compile $source $::folder]
     }
     dict get $::osdi $module
 }
@@ -39,13 +41,13 @@ proc Osdi {module} {
 proc Modules {} {
     set modules [dict create]
     foreach module {line_stage_model filter_stage_model stage180_model} {
-        dict set modules {*}[phasetrim::model::module_parameters [file join $::model_directory $module.va]]
+        dict set modules {*}[phasemodel::module_parameters [file join $::model_directory $module.va]]
     }
     return $modules
 }
 
 proc Card {name} {
-    dict get [phasetrim::model::read_cards $::cards_path [Modules]] $name
+    dict get [phasemodel::read_cards $::cards_path [Modules]] $name
 }
 
 # One ngspice deck, one .sp analysis a run. A run is a dict of control pin
@@ -141,7 +143,7 @@ proc Misses {label rows expected_of} {
 }
 
 proc StageS {module parameters state code freq} {
-    phasetrim::model::network_s {*}[phasetrim::model::card_state $module $parameters $state $code] $freq
+    phasemodel::network_s {*}[phasemodel::card_state $module $parameters $state $code] $freq
 }
 
 # Cascade of the six cards at one state and code
@@ -208,26 +210,26 @@ test model_modules-1.4 {ddt under a condition on a voltage is refused} -body {
         {    end}
         {endmodule}
     } \n]\n
-    lassign [Refusal {phasetrim::model::compile $source $folder}] code message
+    lassign [Refusal {phasemodel::compile $source $folder}] code message
     list $code [string match "*not allowed in conditions*" $message] \
         [file exists [file join $folder conditional_capacitor.osdi]]
 } -result {{PHASETRIM MODEL} 1 0}
 
 test model_modules-1.5 {a missing compiler is named} -setup {
-    set saved $phasetrim::model::openvaf
-    set phasetrim::model::openvaf openvaf_missing_for_test
+    set saved $phasemodel::openvaf
+    set phasemodel::openvaf openvaf_missing_for_test
 } -body {
-    lassign [Refusal {phasetrim::model::compile [file join $model_directory line_stage_model.va] $folder}] \
+    lassign [Refusal {phasemodel::compile [file join $model_directory line_stage_model.va] $folder}] \
         code message
     list $code [string match "openvaf is not installed*" $message]
 } -cleanup {
-    set phasetrim::model::openvaf $saved
+    set phasemodel::openvaf $saved
 } -result {{PHASETRIM MODEL} 1}
 
 test model_modules-1.6 {a source with an error is refused with the compiler's message} -body {
     set source [file join $folder broken_stage.va]
     WriteText $source "`include \"disciplines.vams\"\nmodule broken_stage (a);\n    electrical a;\n    analog I(a) <+ missing_name;\nendmodule\n"
-    lassign [Refusal {phasetrim::model::compile $source $folder}] code message
+    lassign [Refusal {phasemodel::compile $source $folder}] code message
     list $code [string match "openvaf refused*missing_name*" $message] \
         [regexp {\x1b} $message]
 } -result {{PHASETRIM MODEL} 1 0}
@@ -312,7 +314,7 @@ test model_modules-2.8 {stage6 case tells the windows apart at every code} -body
 
 # Chain of six models against the cascade of their networks
 test model_modules-3.1 {phase_shifter_model chains the six cards in order} -body {
-    set cards [phasetrim::model::read_cards $cards_path [Modules]]
+    set cards [phasemodel::read_cards $cards_path [Modules]]
     set controls {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}
     set netlist [join [list ".include [file join $model_directory phase_shifter_model.spice]" \
         "x1 rf_in rf_out $controls vdd 0 phase_shifter_model"] \n]

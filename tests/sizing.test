@@ -4,7 +4,10 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 set project [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $project trim]
+lappend auto_path [file join $project model]
+lappend auto_path [file join $project sim]
 package require phasetrim
+package require phasesim
 
 set cases [file join $project tests cases]
 
@@ -46,30 +49,30 @@ proc Linear {x} {
 
 test sizing-1.1 {undamped step solves a linear model exactly} -body {
     set point [Linear {0.0 0.0}]
-    phasetrim::sizing::damped_step [dict get $point jacobian] [dict get $point residuals] 0.0
+    phasesim::sizing::damped_step [dict get $point jacobian] [dict get $point residuals] 0.0
 } -match close -result $target
 
 test sizing-1.2 {damping shortens the step, not its direction on a diagonal model} -body {
-    phasetrim::sizing::damped_step {{2.0 0.0} {0.0 4.0}} {-2.0 -4.0} 1.0
+    phasesim::sizing::damped_step {{2.0 0.0} {0.0 4.0}} {-2.0 -4.0} 1.0
 } -match close -result {0.5 0.5}
 
 test sizing-1.3 {search reaches the linear minimum} -body {
-    set result [phasetrim::sizing::solve Linear {10.0 10.0} max_evaluations 20 max_step 100.0 min_step 1e-12]
+    set result [phasesim::sizing::solve Linear {10.0 10.0} max_evaluations 20 max_step 100.0 min_step 1e-12]
     dict get $result x
 } -match near -result $target
 
 test sizing-1.4 {search stops on its evaluation count} -body {
-    set result [phasetrim::sizing::solve Linear {10.0 10.0} max_evaluations 3 max_step 1.0]
+    set result [phasesim::sizing::solve Linear {10.0 10.0} max_evaluations 3 max_step 1.0]
     list [dict get $result evaluations] [dict get $result reason]
 } -result {3 {evaluation limit (3)}}
 
 test sizing-1.5 {search stops on a small step} -body {
-    set result [phasetrim::sizing::solve Linear $target max_evaluations 20 min_step 1e-6]
+    set result [phasesim::sizing::solve Linear $target max_evaluations 20 min_step 1e-6]
     list [dict get $result evaluations] [string match "step below*" [dict get $result reason]]
 } -result {1 1}
 
 test sizing-1.6 {step capped at max_step in its largest component} -body {
-    set result [phasetrim::sizing::solve Linear {0.0 0.0} max_evaluations 2 max_step 0.5 lambda 0.0]
+    set result [phasesim::sizing::solve Linear {0.0 0.0} max_evaluations 2 max_step 0.5 lambda 0.0]
     set x [dict get [lindex [dict get $result history] 1] x]
     format %.6f [tcl::mathfunc::max {*}[lmap value $x { expr {abs($value)} }]]
 } -result 0.500000
@@ -83,12 +86,12 @@ proc Valley {x} {
 }
 
 test sizing-2.1 {damped steps reach the minimum of a curved valley} -body {
-    set result [phasetrim::sizing::solve Valley {-1.2 1.0} max_evaluations 200 max_step 1.0 min_step 1e-10]
+    set result [phasesim::sizing::solve Valley {-1.2 1.0} max_evaluations 200 max_step 1.0 min_step 1e-10]
     dict get $result x
 } -match near -result {1.0 1.0}
 
 test sizing-2.2 {no accepted step raises the objective} -body {
-    set result [phasetrim::sizing::solve Valley {-1.2 1.0} max_evaluations 60 max_step 1.0]
+    set result [phasesim::sizing::solve Valley {-1.2 1.0} max_evaluations 60 max_step 1.0]
     set last ""
     set rises 0
     foreach entry [dict get $result history] {
@@ -100,49 +103,49 @@ test sizing-2.2 {no accepted step raises the objective} -body {
 } -result 0
 
 test sizing-2.3 {a zero Jacobian is refused} -body {
-    Refusal { phasetrim::sizing::damped_step {{0.0 0.0} {0.0 0.0}} {1.0 2.0} 0.1 }
+    Refusal { phasesim::sizing::damped_step {{0.0 0.0} {0.0 0.0}} {1.0 2.0} 0.1 }
 } -result {PHASETRIM SIZING}
 
 test sizing-2.4 {a Jacobian of another length is refused} -body {
-    Refusal { phasetrim::sizing::damped_step {{1.0 0.0} {0.0 1.0}} {1.0 2.0 3.0} 0.1 }
+    Refusal { phasesim::sizing::damped_step {{1.0 0.0} {0.0 1.0}} {1.0 2.0 3.0} 0.1 }
 } -result {PHASETRIM SIZING}
 
 test sizing-2.5 {forward-difference Jacobian, one column a size} -body {
     set base {1.0 2.0}
     set perturbed [dict create]
     set index 0
-    foreach name $phasetrim::sizing::names {
+    foreach name $phasesim::sizing::names {
         incr index
         dict set perturbed $name [list [expr {1.0 + 0.02 * $index}] [expr {2.0 - 0.04 * $index}]]
     }
-    set jacobian [phasetrim::sizing::jacobian $base $perturbed 0.02]
+    set jacobian [phasesim::sizing::jacobian $base $perturbed 0.02]
     list [llength $jacobian] [llength [lindex $jacobian 0]] \
         [format %.6f [lindex $jacobian 0 2]] [format %.6f [lindex $jacobian 1 2]]
 } -result {2 15 3.000000 -6.000000}
 
 # One-sided terms
 test sizing-3.1 {max term is zero below its limit} -body {
-    list [phasetrim::sizing::one_sided -7.0 -6.4 max] [phasetrim::sizing::one_sided -6.4 -6.4 max]
+    list [phasesim::sizing::one_sided -7.0 -6.4 max] [phasesim::sizing::one_sided -6.4 -6.4 max]
 } -result {0.0 0.0}
 
 test sizing-3.2 {max term grows past its limit} -body {
-    list [phasetrim::sizing::one_sided -5.4 -6.4 max] [phasetrim::sizing::one_sided -4.4 -6.4 max]
+    list [phasesim::sizing::one_sided -5.4 -6.4 max] [phasesim::sizing::one_sided -4.4 -6.4 max]
 } -match close -result {1.0 2.0}
 
 test sizing-3.3 {min term is zero above its limit} -body {
-    list [phasetrim::sizing::one_sided 5.0 4.0 min] [phasetrim::sizing::one_sided 4.0 4.0 min]
+    list [phasesim::sizing::one_sided 5.0 4.0 min] [phasesim::sizing::one_sided 4.0 4.0 min]
 } -result {0.0 0.0}
 
 test sizing-3.4 {min term grows below its limit} -body {
-    list [phasetrim::sizing::one_sided 3.5 4.0 min] [phasetrim::sizing::one_sided 2.0 4.0 min]
+    list [phasesim::sizing::one_sided 3.5 4.0 min] [phasesim::sizing::one_sided 2.0 4.0 min]
 } -match close -result {0.5 2.0}
 
 test sizing-3.5 {unknown side is refused} -body {
-    Refusal { phasetrim::sizing::one_sided 1.0 2.0 above }
+    Refusal { phasesim::sizing::one_sided 1.0 2.0 above }
 } -result {PHASETRIM SIZING}
 
 test sizing-3.6 {non-number is refused} -body {
-    Refusal { phasetrim::sizing::one_sided nan -6.4 max }
+    Refusal { phasesim::sizing::one_sided nan -6.4 max }
 } -result {PHASETRIM VALUE}
 
 # Residuals on ideal stages
@@ -174,26 +177,26 @@ set objective {
     loss_max {typical 14.0 slow 5.0}
     amplitude_max 1.0
 }
-set exact [phasetrim::sizing::chain_states [IdealMatrices 0.0]]
-set drifted [phasetrim::sizing::chain_states [IdealMatrices 1.0]]
+set exact [phasesim::sizing::chain_states [IdealMatrices 0.0]]
+set drifted [phasesim::sizing::chain_states [IdealMatrices 1.0]]
 set conditions [dict create typical [dict create corner $exact trim $exact] \
     slow [dict create corner $drifted trim $exact]]
 
 test sizing-4.1 {exact stages leave no phase residual} -body {
-    set groups [dict get [phasetrim::sizing::residuals $conditions $objective] groups]
+    set groups [dict get [phasesim::sizing::residuals $conditions $objective] groups]
     lmap group {untrimmed spread_slow drift_typical s11_typical loss_typical amplitude_typical} {
         format %.6f [dict get $groups $group]
     }
 } -result {0.000000 0.000000 0.000000 0.000000 0.000000 0.000000}
 
 test sizing-4.2 {a 1 deg lag in stage 3 drifts the 32 states that use it} -body {
-    set result [phasetrim::sizing::residuals $conditions $objective]
+    set result [phasesim::sizing::residuals $conditions $objective]
     set groups [dict get $result groups]
     format %.4f [dict get $groups drift_slow]
 } -result 32.0000
 
 test sizing-4.3 {drift has the sign of the lag, state by state} -body {
-    set values [dict get [phasetrim::sizing::residuals $conditions $objective] values]
+    set values [dict get [phasesim::sizing::residuals $conditions $objective] values]
     # untrimmed 63 and spread 64, then typical's drift 63, S11 and loss 2 x 64 and
     # amplitude 1, then slow's drift
     set first [expr {63 + 64 + 63 + 128 + 1}]
@@ -203,7 +206,7 @@ test sizing-4.3 {drift has the sign of the lag, state by state} -body {
 
 test sizing-4.4 {loss past its line counts at ten per dB in every state} -body {
     # six stages at 0.9 give 5.4909 dB, 0.4909 dB past the 5 dB line of slow
-    set groups [dict get [phasetrim::sizing::residuals $conditions $objective] groups]
+    set groups [dict get [phasesim::sizing::residuals $conditions $objective] groups]
     list [format %.1f [dict get $groups loss_slow]] [format %.1f [dict get $groups loss_typical]]
 } -result [list [format %.1f [expr {64 * pow(10.0 * (-120.0 * log10(0.9) - 5.0), 2)}]] 0.0]
 
@@ -211,12 +214,12 @@ test sizing-4.5 {spread is taken about the mean} -body {
     # the stage 3 lag at the slow trim point puts 32 states at -1 and 32 at 0
     set moved [dict create typical [dict create corner $exact trim $exact] \
         slow [dict create corner $drifted trim $drifted]]
-    set groups [dict get [phasetrim::sizing::residuals $moved $objective] groups]
+    set groups [dict get [phasesim::sizing::residuals $moved $objective] groups]
     format %.4f [dict get $groups spread_slow]
 } -result 16.0000
 
 test sizing-4.6 {figures of the drifted corner} -body {
-    set figures [phasetrim::sizing::figures $conditions]
+    set figures [phasesim::sizing::figures $conditions]
     lmap key {untrimmed_rms_deg drift_rms_deg loss_worst_db amplitude_rms_db} {
         format %.4f [dict get $figures slow $key]
     }
@@ -233,56 +236,56 @@ proc ShiftedMatrices {extra_deg shift_deg} {
 }
 
 proc ReachPair {extra_deg} {
-    dict create corner [phasetrim::sizing::chain_states [IdealMatrices $extra_deg]] \
-        trim [phasetrim::sizing::chain_states [IdealMatrices $extra_deg]] \
-        trim_low [phasetrim::sizing::chain_states [ShiftedMatrices $extra_deg -3.0]] \
-        trim_high [phasetrim::sizing::chain_states [ShiftedMatrices $extra_deg 3.0]]
+    dict create corner [phasesim::sizing::chain_states [IdealMatrices $extra_deg]] \
+        trim [phasesim::sizing::chain_states [IdealMatrices $extra_deg]] \
+        trim_low [phasesim::sizing::chain_states [ShiftedMatrices $extra_deg -3.0]] \
+        trim_high [phasesim::sizing::chain_states [ShiftedMatrices $extra_deg 3.0]]
 }
 
 test sizing-6.1 {reach of exact stages is the whole range} -body {
-    set reach [phasetrim::sizing::reach [ReachPair 0.0]]
+    set reach [phasesim::sizing::reach [ReachPair 0.0]]
     lmap key {least_range_deg spread_deg margin_deg} { format %.4f [dict get $reach $key] }
 } -result {6.0000 0.0000 6.0000}
 
 test sizing-6.2 {a 1 deg lag in half the states takes 1 deg of margin} -body {
-    format %.4f [dict get [phasetrim::sizing::reach [ReachPair 1.0]] margin_deg]
+    format %.4f [dict get [phasesim::sizing::reach [ReachPair 1.0]] margin_deg]
 } -result 5.0000
 
 test sizing-6.3 {a lead takes margin as a lag does} -body {
-    format %.4f [dict get [phasetrim::sizing::reach [ReachPair -2.0]] margin_deg]
+    format %.4f [dict get [phasesim::sizing::reach [ReachPair -2.0]] margin_deg]
 } -result 4.0000
 
 test sizing-6.4 {reach term is one-sided at its weight} -body {
     set with_reach [dict merge $objective {reach {typical slow} reach_min 5.5}]
     dict set with_reach weights reach 4.0
     set pairs [dict create typical [ReachPair 0.0] slow [ReachPair 1.0]]
-    set groups [dict get [phasetrim::sizing::residuals $pairs $with_reach] groups]
+    set groups [dict get [phasesim::sizing::residuals $pairs $with_reach] groups]
     list [format %.4f [dict get $groups reach_typical]] [format %.4f [dict get $groups reach_slow]]
 } -result {0.0000 4.0000}
 
 test sizing-6.5 {a trim point without its end codes is refused} -body {
-    Refusal { phasetrim::sizing::reach [dict remove [ReachPair 0.0] trim_high] }
+    Refusal { phasesim::sizing::reach [dict remove [ReachPair 0.0] trim_high] }
 } -result {PHASETRIM SIZING}
 
 test sizing-6.6 {figures carry the reach where the end codes are given} -body {
-    set figures [phasetrim::sizing::figures [dict create slow [ReachPair 1.0]]]
+    set figures [phasesim::sizing::figures [dict create slow [ReachPair 1.0]]]
     list [format %.4f [dict get $figures slow least_range_deg]] [format %.4f [dict get $figures slow reach_margin_deg]]
 } -result {6.0000 5.0000}
 
 # Bit move and drift RMS terms
 test sizing-7.1 {a 1 deg lag of stage 3 at the slow trim point moves bit 2 by -1 deg} -body {
-    format %.4f [phasetrim::sizing::bit_move $exact $drifted 2]
+    format %.4f [phasesim::sizing::bit_move $exact $drifted 2]
 } -result -1.0000
 
 test sizing-7.2 {the other bits do not move} -body {
-    lmap bit {0 1 3 4} { format %.4f [phasetrim::sizing::bit_move $exact $drifted $bit] }
+    lmap bit {0 1 3 4} { format %.4f [phasesim::sizing::bit_move $exact $drifted $bit] }
 } -result {0.0000 0.0000 0.0000 0.0000}
 
 test sizing-7.3 {the 45-degree bit's move is one-sided at its weight} -body {
     proc Moved {extra_deg} {
         set matrices [IdealMatrices 0.0]
         dict set matrices 4,1 [Stage [expr {-20.0 - 45.0 - $extra_deg}]]
-        phasetrim::sizing::chain_states $matrices
+        phasesim::sizing::chain_states $matrices
     }
     set with_move [dict merge $objective {move_max 2.0}]
     dict set with_move weights move 10.0
@@ -290,23 +293,23 @@ test sizing-7.3 {the 45-degree bit's move is one-sided at its weight} -body {
         slow [dict create corner [Moved 3.0] trim [Moved 3.0]]]
     set small [dict create typical [dict create corner $exact trim $exact] \
         slow [dict create corner [Moved -1.5] trim [Moved -1.5]]]
-    list [format %.4f [dict get [phasetrim::sizing::residuals $moved $with_move] groups move_slow]] \
-        [format %.4f [dict get [phasetrim::sizing::residuals $small $with_move] groups move_slow]]
+    list [format %.4f [dict get [phasesim::sizing::residuals $moved $with_move] groups move_slow]] \
+        [format %.4f [dict get [phasesim::sizing::residuals $small $with_move] groups move_slow]]
 } -result {100.0000 0.0000}
 
 test sizing-7.4 {drift RMS past its line counts at its weight} -body {
     # stage 3 lags 1 deg in 32 of 63 states, sqrt(32/63) = 0.7127 deg RMS
     set with_drift [dict merge $objective {drift_max 0.5}]
     dict set with_drift weights drift_rms 10.0
-    set groups [dict get [phasetrim::sizing::residuals $conditions $with_drift] groups]
+    set groups [dict get [phasesim::sizing::residuals $conditions $with_drift] groups]
     list [format %.4f [dict get $groups drift_rms_slow]] [format %.4f [dict get $groups drift_rms_typical]]
 } -result [list [format %.4f [expr {pow(10.0 * (sqrt(32.0 / 63.0) - 0.5), 2)}]] 0.0000]
 
 # Size files
 test sizing-5.1 {size file read in the search's order} -body {
-    set sizes [phasetrim::sizing::read_sizes [file join $cases sizing_good.txt]]
+    set sizes [phasesim::sizing::read_sizes [file join $cases sizing_good.txt]]
     list [dict keys $sizes] [dict get $sizes xs4.wsh]
-} -result [list [list {*}$phasetrim::sizing::names] 0.001133]
+} -result [list [list {*}$phasesim::sizing::names] 0.001133]
 
 foreach {number name} {
     2 sizing_missing.txt
@@ -318,41 +321,41 @@ foreach {number name} {
     8 sizing_absent.txt
 } {
     test sizing-5.$number "size file $name is refused" -body {
-        Refusal { phasetrim::sizing::read_sizes [file join $cases $name] }
+        Refusal { phasesim::sizing::read_sizes [file join $cases $name] }
     } -result {PHASETRIM SIZING}
 }
 
 test sizing-5.9 {written sizes read back} -body {
-    set sizes [phasetrim::sizing::read_sizes [file join $cases sizing_good.txt]]
+    set sizes [phasesim::sizing::read_sizes [file join $cases sizing_good.txt]]
     set path [makeFile "" sizing_written.txt]
-    phasetrim::sizing::write_sizes $path $sizes "round trip"
-    expr {[phasetrim::sizing::read_sizes $path] eq $sizes}
+    phasesim::sizing::write_sizes $path $sizes "round trip"
+    expr {[phasesim::sizing::read_sizes $path] eq $sizes}
 } -result 1
 
 # Chain netlist
-set chain_text [phasetrim::ngspice::read_text [file join $cases sizing_chain.spice]]
+set chain_text [phasesim::ngspice::read_text [file join $cases sizing_chain.spice]]
 
 test sizing-6.1 {sizes of a chain netlist} -body {
-    set sizes [phasetrim::sizing::chain_sizes $chain_text]
+    set sizes [phasesim::sizing::chain_sizes $chain_text]
     lmap name {xs1.lval xs4.wsh xs5.cw} { format %.5g [dict get $sizes $name] }
 } -result {7.838e-11 0.001133 2.997e-06}
 
 test sizing-6.2 {sizes put into the chain, fixed bypasses untouched} -body {
-    set sizes [phasetrim::sizing::chain_sizes $chain_text]
+    set sizes [phasesim::sizing::chain_sizes $chain_text]
     dict set sizes xs3.cw 1.2e-05
     dict set sizes xs1.lval 9.5e-11
-    set text [phasetrim::sizing::sized_chain $chain_text $sizes]
+    set text [phasesim::sizing::sized_chain $chain_text $sizes]
     list [lindex [regexp -inline -line {^xs3 .*$} $text] 0] [lindex [regexp -inline -line {^xs1 .*$} $text] 0]
 } -result [list "xs3 n2 n3 state2 vdd vss filter_stage lval=142.4p cw=12u wbyp=1u wsh=266u" \
     "xs1 rf_in n1 state0 vdd vss line_stage lval=95p wsw=88.64u   \$ 5.625 deg"]
 
 test sizing-6.3 {a chain without a sized parameter is refused} -body {
-    set sizes [phasetrim::sizing::chain_sizes $chain_text]
-    Refusal { phasetrim::sizing::sized_chain [string map {wsh=21.48u w=21.48u} $chain_text] $sizes }
+    set sizes [phasesim::sizing::chain_sizes $chain_text]
+    Refusal { phasesim::sizing::sized_chain [string map {wsh=21.48u w=21.48u} $chain_text] $sizes }
 } -result {PHASETRIM SIZING}
 
 test sizing-6.4 {a chain without an instance is refused} -body {
-    Refusal { phasetrim::sizing::chain_sizes [regsub -line {^xs2 .*$} $chain_text ""] }
+    Refusal { phasesim::sizing::chain_sizes [regsub -line {^xs2 .*$} $chain_text ""] }
 } -result {PHASETRIM SIZING}
 
 cleanupTests

@@ -3,7 +3,10 @@
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] model]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sim]
 package require phasetrim
+package require phasesim
 
 proc NumbersMatch {expected actual} {
     if {[llength $expected] != [llength $actual]} {
@@ -42,19 +45,19 @@ set typical [Stages $references {-15.625 -23.25 -42.5 -75 -130 -240}]
 set moved [Stages $references {-16.625 -21.25 -42.5 -80.5 -130.25 -240}]
 
 test step-moves-1 {steps of matched lines are their phase differences} -body {
-    phasetrim::chain_steps $typical
+    phasesim::chain_steps $typical
 } -match numbers -result {-5.625 -11.25 -22.5 -45 -90 -180}
 
 test step-moves-2 {moves carry their sign, bit by bit} -body {
-    phasetrim::step_moves $typical $moved
+    phasesim::step_moves $typical $moved
 } -match numbers -result {-1 2 0 -5.5 -0.25 0}
 
 test step-moves-3 {moves the other way round change sign} -body {
-    phasetrim::step_moves $moved $typical
+    phasesim::step_moves $moved $typical
 } -match numbers -result {1 -2 0 5.5 0.25 0}
 
 test step-moves-4 {a missing stage is refused} -body {
-    phasetrim::chain_steps [dict remove $typical 4,1]
+    phasesim::chain_steps [dict remove $typical 4,1]
 } -returnCodes error -match glob -result {no two-port of stage 4, bit 1}
 
 # Corner header as the sign-off command writes it
@@ -73,7 +76,7 @@ set slow_header [join {
 } \n]
 
 test header-typical-1 {process and passives go to typical, temperature and supply to the trim point} -body {
-    phasetrim::stages::header_typical $slow_header 27 1.2
+    phasesim::stages::header_typical $slow_header 27 1.2
 } -result [join {
     {* slow}
     {.lib /kit/models/cornerMOSlv.lib mos_tt}
@@ -90,28 +93,28 @@ test header-typical-1 {process and passives go to typical, temperature and suppl
 
 test header-typical-2 {a mismatch section keeps its draws} -body {
     set header [string map {{cornerMOSlv.lib mos_ss} {cornerMOSlv.lib mos_ff_mismatch}} $slow_header]
-    lindex [split [phasetrim::stages::header_typical $header 27 1.2] \n] 1
+    lindex [split [phasesim::stages::header_typical $header 27 1.2] \n] 1
 } -result {.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch}
 
 test header-typical-3 {an unknown section is refused} -body {
     set header [string map {cap_wcs cap_nokit} $slow_header]
-    phasetrim::stages::header_typical $header 27 1.2
+    phasesim::stages::header_typical $header 27 1.2
 } -returnCodes error -match glob -result {section cap_nokit of cornerCAP.lib has no typical counterpart}
 
 test header-typical-4 {an unknown corner library is refused} -body {
     set header [string map {cornerHBT.lib cornerNOKIT.lib} $slow_header]
-    phasetrim::stages::header_typical $header 27 1.2
+    phasesim::stages::header_typical $header 27 1.2
 } -returnCodes error -match glob -result {library cornerNOKIT.lib is not one of the kit's corner libraries}
 
 test header-typical-5 {a header without the capacitor library is refused} -body {
     set header [join [lsearch -all -inline -not [split $slow_header \n] {*cornerCAP*}] \n]
-    phasetrim::stages::header_typical $header 27 1.2
+    phasesim::stages::header_typical $header 27 1.2
 } -returnCodes error -match glob -result {header loads no cornerCAP.lib*}
 
 test header-typical-6 {the typical header is unchanged at typical} -body {
     set header [string map {mos_ss mos_tt res_wcs res_typ cap_wcs cap_typ hbt_wcs hbt_typ dio_ss dio_tt} $slow_header]
-    set trim [phasetrim::stages::header_at $header 27 1.2]
-    expr {[phasetrim::stages::header_typical $header 27 1.2] eq $trim}
+    set trim [phasesim::stages::header_at $header 27 1.2]
+    expr {[phasesim::stages::header_typical $header 27 1.2] eq $trim}
 } -result 1
 
 cleanupTests

@@ -5,7 +5,10 @@ namespace import -force ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root trim]
+lappend auto_path [file join $root model]
+lappend auto_path [file join $root sim]
 package require phasetrim
+package require phasesim
 
 proc NumbersMatch {expected actual} {
     set expected [concat {*}[concat {*}$expected]]
@@ -120,115 +123,115 @@ test trim_map-1.7 {at_point takes the asked point of every sweep} -body {
 
 # Errors over the map
 test trim_map-2.1 {error adds k x 5.625 and takes state 0 at its code as reference} -body {
-    set errors [phasetrim::map_errors [Table {5 2.0} {}] 48]
+    set errors [phasesim::map_errors [Table {5 2.0} {}] 48]
     list [lindex $errors 0 48] [lindex $errors 5 52] [lindex $errors 5 20] [lindex $errors 63 48]
 } -match numbers -result {0.0 3.0 -3.0 0.0}
 
 test trim_map-2.2 {another code of state 0 moves every error} -body {
-    set errors [phasetrim::map_errors [Table {5 2.0} {}] 50]
+    set errors [phasesim::map_errors [Table {5 2.0} {}] 50]
     list [lindex $errors 5 52] [lindex $errors 5 20]
 } -match numbers -result {2.5 -3.5}
 
 test trim_map-2.3 {error is wrapped} -body {
-    lindex [phasetrim::map_errors [Table {7 179.0} {}] 48] 7 56
+    lindex [phasesim::map_errors [Table {7 179.0} {}] 48] 7 56
 } -match numbers -result -179.0
 
 # Reach
 test trim_map-3.1 {a state wholly above zero and one wholly below are out of reach, by their nearer end} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {3 15.0 7 -5.0 9 3.0} {}] 48]
+    phasesim::reach_misses [phasesim::map_errors [Table {3 15.0 7 -5.0 9 3.0} {}] 48]
 } -match numbers -result {{3 5.0} {7 -1.25}}
 
 test trim_map-3.2 {a state whose error straddles zero is in reach} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {9 3.0 10 -3.5} {}] 48]
+    phasesim::reach_misses [phasesim::map_errors [Table {9 3.0 10 -3.5} {}] 48]
 } -result {}
 
 test trim_map-3.3 {reach holds across the wrap at 180 deg} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {11 177.0} {}] 48]
+    phasesim::reach_misses [phasesim::map_errors [Table {11 177.0} {}] 48]
 } -match numbers -result {{11 167.0}}
 
 # State 9 spans 3 to 10.75 deg with the bank out and -3 to 4.75 deg with it in;
 # state 10 spans -6 to 1.75 deg with the bank out and -12 to -4.25 deg with it in.
 test trim_map-3.4 {reach is over the union of the windows} -body {
-    phasetrim::reach_misses [phasetrim::map_errors [Table {9 7.0 10 -2.0} {}] 48]
+    phasesim::reach_misses [phasesim::map_errors [Table {9 7.0 10 -2.0} {}] 48]
 } -result {}
 
 test trim_map-4.1 {least trim range over both windows, narrow state first} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.2 50 0.3}] 48]
+    phasesim::least_trim_range [phasesim::map_errors [Table {} {12 0.2 50 0.3}] 48]
 } -match numbers -result 12.2
 
 test trim_map-4.2 {least trim range over both windows, narrow state last} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {} {12 0.3 50 0.2}] 48]
+    phasesim::least_trim_range [phasesim::map_errors [Table {} {12 0.3 50 0.2}] 48]
 } -match numbers -result 12.2
 
 test trim_map-4.3 {trim range of a state that wraps is its own span} -body {
-    phasetrim::least_trim_range [phasetrim::map_errors [Table {20 178.0} {}] 48]
+    phasesim::least_trim_range [phasesim::map_errors [Table {20 178.0} {}] 48]
 } -match numbers -result 13.75
 
 # Spread at one code
 test trim_map-5.1 {spread and RMS at code 48} -body {
-    set spread [phasetrim::code_spread [phasetrim::map_errors [Table {5 2.0 9 -3.0} {}] 48] 48]
+    set spread [phasesim::code_spread [phasesim::map_errors [Table {5 2.0 9 -3.0} {}] 48] 48]
     list [dict get $spread rms_deg] [dict get $spread spread_deg]
 } -match numbers -result [list [expr {sqrt(13.0 / 63)}] 5.0]
 
 test trim_map-5.2 {state 0 counts at zero in the spread} -body {
     set offsets [dict create]
     for {set k 1} {$k < 64} {incr k} { dict set offsets $k 2.0 }
-    dict get [phasetrim::code_spread [phasetrim::map_errors [Table $offsets {}] 48] 48] spread_deg
+    dict get [phasesim::code_spread [phasesim::map_errors [Table $offsets {}] 48] 48] spread_deg
 } -match numbers -result 2.0
 
 test trim_map-5.3 {spread is taken at the asked code, against state 0 at that code} -body {
-    set errors [phasetrim::map_errors [Table {5 2.0} {5 0.5}] 10]
-    list [dict get [phasetrim::code_spread $errors 52] spread_deg] [dict get [phasetrim::code_spread $errors 8] spread_deg]
+    set errors [phasesim::map_errors [Table {5 2.0} {5 0.5}] 10]
+    list [dict get [phasesim::code_spread $errors 52] spread_deg] [dict get [phasesim::code_spread $errors 8] spread_deg]
 } -match numbers -result {3.0 0.0}
 
 # Model against transistors
 test trim_map-6.1 {worst difference and misses, larger first} -body {
     set model [SetPoint [SetPoint [SetPoint [Zeros] 3 4 0.9] 10 20 -0.7] 11 0 0.4]
-    set differences [phasetrim::model_differences [Zeros] $model 0.5]
+    set differences [phasesim::model_differences [Zeros] $model 0.5]
     list [dict get $differences worst_deg] {*}[dict get $differences misses]
 } -match numbers -result {0.9 {3 4 0.9} {10 20 -0.7}}
 
 test trim_map-6.2 {worst difference and misses, larger last} -body {
     set model [SetPoint [SetPoint [SetPoint [Zeros] 3 4 0.7] 10 20 -0.9] 11 0 0.4]
-    dict get [phasetrim::model_differences [Zeros] $model 0.5] worst_deg
+    dict get [phasesim::model_differences [Zeros] $model 0.5] worst_deg
 } -match numbers -result 0.9
 
 test trim_map-6.3 {difference is model less transistors, wrapped} -body {
     set transistors [SetPoint [Zeros] 2 2 179.8]
     set model [SetPoint [Zeros] 2 2 -179.6]
-    dict get [phasetrim::model_differences $transistors $model 0.5] misses
+    dict get [phasesim::model_differences $transistors $model 0.5] misses
 } -match numbers -result {{2 2 0.6}}
 
 # Refusals
 test trim_map-7.1 {a table short of a state is refused} -body {
-    Refusal {phasetrim::map_errors [lrange [Table {} {}] 0 62] 48}
+    Refusal {phasesim::map_errors [lrange [Table {} {}] 0 62] 48}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.2 {a table short of a code is refused} -body {
     set table [Table {} {}]
     lset table 40 [lrange [lindex $table 40] 0 62]
-    Refusal {phasetrim::reach_misses $table}
+    Refusal {phasesim::reach_misses $table}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.3 {a value that is not a number is refused} -body {
-    Refusal {phasetrim::least_trim_range [SetPoint [Zeros] 17 9 nan]}
+    Refusal {phasesim::least_trim_range [SetPoint [Zeros] 17 9 nan]}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.4 {a reference code beyond both windows is refused} -body {
-    Refusal {phasetrim::map_errors [Table {} {}] 64}
+    Refusal {phasesim::map_errors [Table {} {}] 64}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.7 {a table of one window is refused} -body {
-    Refusal {phasetrim::reach_misses [lmap row [Table {} {}] {lrange $row 32 end}]}
+    Refusal {phasesim::reach_misses [lmap row [Table {} {}] {lrange $row 32 end}]}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.5 {a model table short of a state is refused} -body {
-    Refusal {phasetrim::model_differences [Zeros] [lrange [Zeros] 1 end] 0.5}
+    Refusal {phasesim::model_differences [Zeros] [lrange [Zeros] 1 end] 0.5}
 } -result {PHASETRIM MAP}
 
 test trim_map-7.6 {a garbled loss table is not written} -body {
     set path [makeFile {} trim_map_refused.csv]
-    Refusal {phasetrim::write_map $path [Zeros] [SetPoint [Zeros] 0 0 1.2.3] [Zeros] [Zeros]}
+    Refusal {phasesim::write_map $path [Zeros] [SetPoint [Zeros] 0 0 1.2.3] [Zeros] [Zeros]}
 } -result {PHASETRIM MAP}
 
 # Files
@@ -236,24 +239,24 @@ test trim_map-8.1 {map file has a header and one row a point} -body {
     set path [makeFile {} trim_map.csv]
     set errors [SetPoint [Zeros] 63 63 -1.25]
     set losses [SetPoint [Zeros] 63 63 12.5]
-    phasetrim::write_map $path $errors $losses [SetPoint $errors 63 63 -1.5] [SetPoint $losses 63 63 12.0]
+    phasesim::write_map $path $errors $losses [SetPoint $errors 63 63 -1.5] [SetPoint $losses 63 63 12.0]
     set lines [split [string trim [viewFile trim_map.csv]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
 } -result {4097 state,code,phase_error_deg,loss_db,model_phase_error_deg,model_loss_db 63,63,-1.2500,12.5000,-1.5000,12.0000}
 
 test trim_map-8.2 {misses file lists reach and model misses} -body {
     set path [makeFile {} trim_map_misses.txt]
-    phasetrim::write_misses $path {{3 6.0} {7 -1.25}} [dict create trim_point {} corner {{10 20 -0.7}}]
+    phasesim::write_misses $path {{3 6.0} {7 -1.25}} [dict create trim_point {} corner {{10 20 -0.7}}]
     lsearch -all -inline -not [split [string trim [viewFile trim_map_misses.txt]] \n] #*
 } -result {{out_of_reach 3 6.0000} {out_of_reach 7 -1.2500} {model_miss corner 10 20 -0.7000}}
 
 test trim_map-8.3 {card networks give a two-port a stage state and a 180-degree code} -body {
     set modules [dict create]
     foreach module {line_stage_model filter_stage_model stage180_model} {
-        dict set modules {*}[phasetrim::model::module_parameters [file join $root model $module.va]]
+        dict set modules {*}[phasemodel::module_parameters [file join $root model $module.va]]
     }
-    set cards [phasetrim::model::read_cards [file join $here cases model_stages.spice] $modules]
-    dict size [phasetrim::card_matrices $cards 28e9]
+    set cards [phasemodel::read_cards [file join $here cases model_stages.spice] $modules]
+    dict size [phasesim::card_matrices $cards 28e9]
 } -result 138
 
 # Summary of five runs

@@ -71,3 +71,13 @@ proc phasetrim::read_codes {path} {
     }
     return $codes
 }
+
+# The trim codes in order
+proc phasetrim::codes {} {
+    variable code_count
+    set codes {}
+    for {set code 0} {$code < $code_count} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}

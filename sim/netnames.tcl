@@ -3,7 +3,7 @@
 # A schematic core keeps its instances (xbias, xspdt) and a probe walks down them
 # with dots. An extracted core is one flat subcircuit whose inner nets carry the
 # schematic path joined by underscores, so xbias.tap becomes xbias_tap.
-proc phasetrim::CellBody {text cell} {
+proc phasesim::CellBody {text cell} {
     set bodies {}
     set body {}
     set inside 0
@@ -44,7 +44,7 @@ proc phasetrim::CellBody {text cell} {
 }
 
 # Nets named on one line of a body, its element name and parameters left out
-proc phasetrim::LineNets {line} {
+proc phasesim::LineNets {line} {
     set nets {}
     foreach token [lrange [regexp -all -inline {\S+} [string tolower $line]] 1 end] {
         if {[string first = $token] >= 0} break
@@ -54,7 +54,7 @@ proc phasetrim::LineNets {line} {
 }
 
 # Probe name of an inner net, given as its schematic path under the cell (xbias.tap)
-proc phasetrim::inner_net {text cell path} {
+proc phasesim::inner_net {text cell path} {
     set body [CellBody $text $cell]
     set parts [split [string tolower $path] .]
     if {[llength $parts] == 1} {

@@ -1,6 +1,6 @@
 # ngspice batch runs and their printed values
 
-namespace eval phasetrim::ngspice {
+namespace eval phasesim::ngspice {
     variable fault_patterns {
         {(?i)\merror\M}
         {(?i)timestep too small}
@@ -11,18 +11,18 @@ namespace eval phasetrim::ngspice {
     }
 }
 
-proc phasetrim::ngspice::Refuse {message} {
+proc phasesim::ngspice::Refuse {message} {
     throw {PHASETRIM NGSPICE} $message
 }
 
-proc phasetrim::ngspice::read_text {path} {
+proc phasesim::ngspice::read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
 }
 
-proc phasetrim::ngspice::write_text {path text} {
+proc phasesim::ngspice::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -30,7 +30,7 @@ proc phasetrim::ngspice::write_text {path text} {
 
 # Batch run, returns the log
 # stderr is kept apart, because ngspice's notes would land inside printed values.
-proc phasetrim::ngspice::run {deck_path} {
+proc phasesim::ngspice::run {deck_path} {
     variable fault_patterns
     set log_path [file rootname $deck_path].log
     set error_path [file rootname $deck_path].err
@@ -50,7 +50,7 @@ proc phasetrim::ngspice::run {deck_path} {
 # Printed values by run
 # A deck echoes "RUN label" before each run's prints. ngspice prints a complex
 # scalar as "name = re,im" and a real one as "name = value".
-proc phasetrim::ngspice::parse_runs {log} {
+proc phasesim::ngspice::parse_runs {log} {
     set runs {}
     set current ""
     foreach line [split $log "\n"] {
@@ -65,7 +65,7 @@ proc phasetrim::ngspice::parse_runs {log} {
     return $runs
 }
 
-proc phasetrim::ngspice::value {runs run name} {
+proc phasesim::ngspice::value {runs run name} {
     if {![dict exists $runs $run $name]} {
         Refuse "run $run printed no $name"
     }
@@ -74,7 +74,7 @@ proc phasetrim::ngspice::value {runs run name} {
 
 # Name of one point of a printed vector
 # ngspice keeps a one-point analysis as scalars, which cannot be indexed.
-proc phasetrim::ngspice::point_name {name index count} {
+proc phasesim::ngspice::point_name {name index count} {
     if {$count == 1} {
         return $name
     }
@@ -82,7 +82,7 @@ proc phasetrim::ngspice::point_name {name index count} {
 }
 
 # S matrix {s11 s21 s12 s22} of ports (a, b) at one point of a sweep of count points
-proc phasetrim::ngspice::two_port {runs run a b {index 0} {count 1}} {
+proc phasesim::ngspice::two_port {runs run a b {index 0} {count 1}} {
     lmap pair [list "$a $a" "$b $a" "$a $b" "$b $b"] {
         value $runs $run [point_name s_[join $pair _] $index $count]
     }

@@ -3,7 +3,7 @@
 # Typical trim point of a corner's header
 # The process and passive sections of the kit's corner libraries go to their typical
 # ones, mismatch sections included, so a sample keeps its own draws.
-namespace eval phasetrim::stages {
+namespace eval phasesim::stages {
     variable typical_sections {
         cornerMOSlv.lib {mos_(tt|ss|ff|sf|fs)} mos_tt
         cornerMOShv.lib {mos_(tt|ss|ff|sf|fs)} mos_tt
@@ -14,7 +14,7 @@ namespace eval phasetrim::stages {
     }
 }
 
-proc phasetrim::stages::header_typical {header temp vdd} {
+proc phasesim::stages::header_typical {header temp vdd} {
     variable typical_sections
     set lines {}
     set seen {}
@@ -47,7 +47,7 @@ proc phasetrim::stages::header_typical {header temp vdd} {
 
 # Step of each bit in the cascade, every other bit in its reference state
 # matrices: dict stage,bit of the six stages, the 180-degree stage at one code
-proc phasetrim::chain_steps {matrices} {
+proc phasesim::chain_steps {matrices} {
     set steps {}
     for {set stage 1} {$stage <= 6} {incr stage} {
         set reference {}
@@ -67,7 +67,7 @@ proc phasetrim::chain_steps {matrices} {
 }
 
 # Change of each bit's step between two trim points, wrapped
-proc phasetrim::step_moves {from_matrices to_matrices} {
+proc phasesim::step_moves {from_matrices to_matrices} {
     lmap from [chain_steps $from_matrices] to [chain_steps $to_matrices] {
         Wrap [expr {$to - $from}]
     }

@@ -1,33 +1,23 @@
 # Shared steps of the command benches
 
-namespace eval phasetrim::bench {}
+namespace eval phasesim::bench {}
 
 # Message on stderr and a non-zero exit, which signoff reads as a failed run
-proc phasetrim::bench::fail {bench message} {
+proc phasesim::bench::fail {bench message} {
     puts stderr "$bench: $message"
     exit 1
 }
 
-proc phasetrim::bench::env_value {bench name} {
+proc phasesim::bench::env_value {bench name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail $bench "environment variable $name is not set"
     }
     return $::env($name)
 }
 
-# The trim codes in order
-proc phasetrim::codes {} {
-    variable code_count
-    set codes {}
-    for {set code 0} {$code < $code_count} {incr code} {
-        lappend codes $code
-    }
-    return $codes
-}
-
 # Every inductor of a netlist scaled, for the coil tolerance of the crossings run
 # Mutual couplings keep their k, so a transformer scales with its windings.
-proc phasetrim::scale_inductors {text scale} {
+proc phasesim::scale_inductors {text scale} {
     CheckNumbers "inductance scale" [list $scale] 1
     if {$scale <= 0.0} {
         throw {PHASETRIM VALUE} "inductance scale $scale is not above zero"
@@ -56,7 +46,7 @@ proc phasetrim::scale_inductors {text scale} {
 }
 
 # Netlist of a command bench, its inductors scaled where the corner sets coil_scale
-proc phasetrim::bench::netlist {bench dir} {
+proc phasesim::bench::netlist {bench dir} {
     set path [env_value $bench SIGNOFF_NETLIST]
     if {![info exists ::env(SIGNOFF_COIL_SCALE)]} {
         return $path
@@ -65,8 +55,8 @@ proc phasetrim::bench::netlist {bench dir} {
     # run and not a figure of it.
     set scaled [file join $dir cells_coil_scale.spice]
     if {[catch {
-        set text [::phasetrim::scale_inductors [::phasetrim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
-        ::phasetrim::ngspice::write_text $scaled "* every inductor scaled by $::env(SIGNOFF_COIL_SCALE)\n$text"
+        set text [::phasesim::scale_inductors [::phasesim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
+        ::phasesim::ngspice::write_text $scaled "* every inductor scaled by $::env(SIGNOFF_COIL_SCALE)\n$text"
     } message]} {
         fail $bench $message
     }

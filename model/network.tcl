@@ -5,7 +5,7 @@
 # to vss, thru on to rf_out, out from rf_out to vss. n is +1, or -1 where the stage
 # needs its inversion written apart to keep every element positive.
 
-namespace eval phasetrim::model {
+namespace eval phasemodel {
     variable z0 50.0
     variable branch_names {in thru out}
     variable element_names {r l c}
@@ -13,26 +13,26 @@ namespace eval phasetrim::model {
     variable window_count 2
 }
 
-proc phasetrim::model::CheckBranch {what branch} {
+proc phasemodel::CheckBranch {what branch} {
     if {[llength $branch] != 3} {
         throw {PHASETRIM MODEL} "$what: a branch is {r l c}, got '$branch'"
     }
     ::phasetrim::CheckNumbers $what $branch 3
 }
 
-proc phasetrim::model::CheckState {n branches} {
+proc phasemodel::CheckState {n branches} {
     if {$n != 1 && $n != -1} {
         throw {PHASETRIM MODEL} "transformer ratio '$n' is neither 1 nor -1"
     }
     if {[llength $branches] != 3} {
         throw {PHASETRIM MODEL} "a pi has three branches {in thru out}, got [llength $branches]"
     }
-    foreach branch $branches name $::phasetrim::model::branch_names {
+    foreach branch $branches name $::phasemodel::branch_names {
         CheckBranch "branch $name" $branch
     }
 }
 
-proc phasetrim::model::branch_admittance {branch freq} {
+proc phasemodel::branch_admittance {branch freq} {
     lassign $branch r l c
     set w [expr {2.0 * $::phasetrim::pi * $freq}]
     if {$r == 0.0 && $l == 0.0} {
@@ -43,7 +43,7 @@ proc phasetrim::model::branch_admittance {branch freq} {
 }
 
 # S matrix {s11 s21 s12 s22} of one state at one frequency
-proc phasetrim::model::network_s {n branches freq} {
+proc phasemodel::network_s {n branches freq} {
     variable z0
     CheckState $n $branches
     lassign [lmap branch $branches {branch_admittance $branch $freq}] y_in y_thru y_out
@@ -77,7 +77,7 @@ proc phasetrim::model::network_s {n branches freq} {
 # {r,l,c}_{in,thru,out}_s{0,1}_w{0,1}_g{1,2,3}_p{0..3}, because the string is graded
 # and the phase bends at its segment ends (knot1, knot2). Window 0 holds codes 0 to
 # 31 (range bank in) and window 1 codes 32 to 63 (bank out).
-proc phasetrim::model::parameter_names {module} {
+proc phasemodel::parameter_names {module} {
     variable branch_names
     variable element_names
     variable window_count
@@ -116,7 +116,7 @@ proc phasetrim::model::parameter_names {module} {
 }
 
 # Segment of a trim code and the code's offset in it
-proc phasetrim::model::segment {code knot1 knot2} {
+proc phasemodel::segment {code knot1 knot2} {
     if {$code < $knot1} {
         return [list 1 $code]
     } elseif {$code < $knot2} {
@@ -126,7 +126,7 @@ proc phasetrim::model::segment {code knot1 knot2} {
 }
 
 # Window of a trim code and its string code
-proc phasetrim::model::window {code} {
+proc phasemodel::window {code} {
     variable string_code_count
     variable window_count
     if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code >= $string_code_count * $window_count} {
@@ -137,7 +137,7 @@ proc phasetrim::model::window {code} {
 }
 
 # {n branches} of one state and code, from a card's parameter dict
-proc phasetrim::model::card_state {module parameters state code} {
+proc phasemodel::card_state {module parameters state code} {
     variable branch_names
     variable element_names
     if {$state ni {0 1}} {

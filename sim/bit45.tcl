@@ -1,15 +1,15 @@
 # Candidates for the 45-degree bit, judged in the stage cascade at the three trim points
 
-namespace eval phasetrim::bit45 {
+namespace eval phasesim::bit45 {
     variable bit 3
 }
 
-proc phasetrim::bit45::Refuse {message} {
+proc phasesim::bit45::Refuse {message} {
     throw {PHASETRIM BIT45} $message
 }
 
 # Stage matrices of one trim point, from the files of a trim bench run
-proc phasetrim::bit45::read_trim_point {dir freq} {
+proc phasesim::bit45::read_trim_point {dir freq} {
     set matrices [dict create]
     foreach bit {0 1} {
         for {set stage 1} {$stage <= 5} {incr stage} {
@@ -24,20 +24,20 @@ proc phasetrim::bit45::read_trim_point {dir freq} {
     return $matrices
 }
 
-proc phasetrim::bit45::with_stage4 {matrices reference delay} {
+proc phasesim::bit45::with_stage4 {matrices reference delay} {
     ::phasetrim::CheckMatrix "reference state of stage 4" $reference
     ::phasetrim::CheckMatrix "delay state of stage 4" $delay
     dict set matrices 4,0 $reference
     dict set matrices 4,1 $delay
 }
 
-proc phasetrim::bit45::MagnitudeDb {value} {
+proc phasesim::bit45::MagnitudeDb {value} {
     lassign $value re im
     ::phasetrim::db [expr {hypot($re, $im)}]
 }
 
 # The bit alone between 50-ohm ports
-proc phasetrim::bit45::alone {reference delay} {
+proc phasesim::bit45::alone {reference delay} {
     dict create \
         step_deg [::phasetrim::step_deg $reference $delay] \
         s11_reference_db [MagnitudeDb [lindex $reference 0]] \
@@ -47,7 +47,7 @@ proc phasetrim::bit45::alone {reference delay} {
 }
 
 # Six stages with the 180-degree stage at one code, as chain_steps takes them
-proc phasetrim::bit45::at_code {matrices code} {
+proc phasesim::bit45::at_code {matrices code} {
     set result [dict create]
     for {set stage 1} {$stage <= 6} {incr stage} {
         foreach bit {0 1} {
@@ -65,12 +65,12 @@ proc phasetrim::bit45::at_code {matrices code} {
 # The process spread is the spread over the 64 states of each state's error at the
 # middle code less its error at the typical trim point, the part of the reach that
 # centring at typical cannot take back.
-proc phasetrim::bit45::figures {typical point} {
+proc phasesim::bit45::figures {typical point} {
     set code $::phasetrim::mid_code
     set table [::phasetrim::cascade_table $point]
-    set errors [::phasetrim::map_errors [dict get $table phases] $code]
-    set least_range [::phasetrim::least_trim_range $errors]
-    set spread [dict get [::phasetrim::code_spread $errors $code] spread_deg]
+    set errors [::phasesim::map_errors [dict get $table phases] $code]
+    set least_range [::phasesim::least_trim_range $errors]
+    set spread [dict get [::phasesim::code_spread $errors $code] spread_deg]
 
     set typical_phases {}
     set phases {}
@@ -90,8 +90,8 @@ proc phasetrim::bit45::figures {typical point} {
 
     set at_code [at_code $point $code]
     dict create \
-        steps [::phasetrim::chain_steps $at_code] \
-        moves [::phasetrim::step_moves [at_code $typical $code] $at_code] \
+        steps [::phasesim::chain_steps $at_code] \
+        moves [::phasesim::step_moves [at_code $typical $code] $at_code] \
         spread_deg $spread \
         least_range_deg $least_range \
         reach_margin_deg [expr {$least_range - $spread}] \
@@ -106,7 +106,7 @@ proc phasetrim::bit45::figures {typical point} {
 # A candidate is kept when its move is within move_limit at ss and ff, its step in the
 # cascade at tt within step_tolerance of 45 deg, and its worst cascade S11 at or below
 # s11_limit. The least worst process spread wins.
-proc phasetrim::bit45::pick {candidates move_limit step_tolerance s11_limit} {
+proc phasesim::bit45::pick {candidates move_limit step_tolerance s11_limit} {
     variable bit
     ::phasetrim::CheckNumbers "pick limits" [list $move_limit $step_tolerance $s11_limit] 3
     set best ""

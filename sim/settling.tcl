@@ -1,16 +1,16 @@
 # Settling of the 180-degree stage after a state5 change, measured in phase
 
-namespace eval phasetrim::settling {
+namespace eval phasesim::settling {
     variable tolerance_deg 0.5
     variable end_point_deg 0.02
 }
 
-proc phasetrim::settling::Refuse {message} {
+proc phasesim::settling::Refuse {message} {
     throw {PHASETRIM SETTLING} $message
 }
 
 # Points are {time phase} pairs in increasing time
-proc phasetrim::settling::CheckPoints {points {least 2}} {
+proc phasesim::settling::CheckPoints {points {least 2}} {
     if {[catch {llength $points} count]} {
         Refuse "points are not a list"
     }
@@ -31,11 +31,11 @@ proc phasetrim::settling::CheckPoints {points {least 2}} {
     }
 }
 
-proc phasetrim::settling::CheckPhase {what value} {
+proc phasesim::settling::CheckPhase {what value} {
     ::phasetrim::CheckNumbers $what [list $value] 1
 }
 
-proc phasetrim::settling::error_deg {phase final} {
+proc phasesim::settling::error_deg {phase final} {
     CheckPhase "phase" $phase
     CheckPhase "final phase" $final
     ::phasetrim::Wrap [expr {$phase - $final}]
@@ -46,7 +46,7 @@ proc phasetrim::settling::error_deg {phase final} {
 # and the phase can swing past the tolerance and back within a few tens of ns, then
 # tail_count more spaced geometrically to the window's end, because the bias settles
 # roughly exponentially there.
-proc phasetrim::settling::instants {window_ns step_ns dense_ns tail_count} {
+proc phasesim::settling::instants {window_ns step_ns dense_ns tail_count} {
     ::phasetrim::CheckNumbers "instant spacing" [list $window_ns $step_ns $dense_ns] 3
     if {![string is integer -strict $tail_count] || $tail_count < 1} {
         Refuse "need at least 1 instant after the dense part, got '$tail_count'"
@@ -69,7 +69,7 @@ proc phasetrim::settling::instants {window_ns step_ns dense_ns tail_count} {
 }
 
 # Last instant out of tolerance, as an index, or -1 when none is
-proc phasetrim::settling::LastOut {points final tolerance} {
+proc phasesim::settling::LastOut {points final tolerance} {
     set last -1
     set index 0
     foreach point $points {
@@ -85,7 +85,7 @@ proc phasetrim::settling::LastOut {points final tolerance} {
 # The time at which the error's magnitude crosses the tolerance is interpolated
 # linearly between the last instant out of tolerance and the next one. A phase
 # still out of tolerance at the last instant has not settled and is refused.
-proc phasetrim::settling::settling_time {points final {tolerance ""}} {
+proc phasesim::settling::settling_time {points final {tolerance ""}} {
     variable tolerance_deg
     if {$tolerance eq ""} {
         set tolerance $tolerance_deg
@@ -109,7 +109,7 @@ proc phasetrim::settling::settling_time {points final {tolerance ""}} {
 }
 
 # Instants that split the bracket of the crossing into count + 1 equal parts
-proc phasetrim::settling::refine {points final count {tolerance ""}} {
+proc phasesim::settling::refine {points final count {tolerance ""}} {
     variable tolerance_deg
     if {$tolerance eq ""} {
         set tolerance $tolerance_deg
@@ -138,7 +138,7 @@ proc phasetrim::settling::refine {points final count {tolerance ""}} {
 # End points
 # The first instant must hold the old state's phase and the last the new state's,
 # each from a plain .sp of the stage. Returns {start_deg end_deg}, the differences.
-proc phasetrim::settling::end_points {points old_phase new_phase {tolerance ""}} {
+proc phasesim::settling::end_points {points old_phase new_phase {tolerance ""}} {
     variable end_point_deg
     if {$tolerance eq ""} {
         set tolerance $end_point_deg
@@ -156,7 +156,7 @@ proc phasetrim::settling::end_points {points old_phase new_phase {tolerance ""}}
 }
 
 # Worst of a dict of direction -> settling time, returned as {direction time}
-proc phasetrim::settling::worst {times} {
+proc phasesim::settling::worst {times} {
     if {[catch {dict size $times} size] || $size == 0} {
         Refuse "no settling times to compare"
     }
@@ -173,8 +173,8 @@ proc phasetrim::settling::worst {times} {
 
 # Waveforms of a wrdata file written with wr_singlescale and wr_vecnames,
 # as a dict of vector name -> values, the scale under "time"
-proc phasetrim::settling::read_waveforms {path} {
-    if {[catch {::phasetrim::ngspice::read_text $path} text]} {
+proc phasesim::settling::read_waveforms {path} {
+    if {[catch {::phasesim::ngspice::read_text $path} text]} {
         Refuse "cannot read waveforms: $text"
     }
     set lines [split [string trim $text] "\n"]
@@ -223,7 +223,7 @@ proc phasetrim::settling::read_waveforms {path} {
 
 # Value of a waveform at one time, linear between its points
 # A simulator writes a breakpoint twice, so equal times are passed over.
-proc phasetrim::settling::value_at {times values at} {
+proc phasesim::settling::value_at {times values at} {
     ::phasetrim::CheckNumbers "time" [list $at] 1
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         Refuse "waveform has [llength $times] times and [llength $values] values"
@@ -260,7 +260,7 @@ proc phasetrim::settling::value_at {times values at} {
 # The window from start to stop must hold a whole number of periods, and its ends are
 # interpolated. Returns {phase_deg amplitude} of v = amplitude cos(2 pi freq t + phase),
 # by the trapezoid rule on the waveform's own points, which need not be evenly spaced.
-proc phasetrim::settling::tone_phase {times values freq start stop} {
+proc phasesim::settling::tone_phase {times values freq start stop} {
     ::phasetrim::CheckNumbers "tone window" [list $freq $start $stop] 3
     if {[llength $times] != [llength $values]} {
         Refuse "tone has [llength $times] times and [llength $values] values"
@@ -298,7 +298,7 @@ proc phasetrim::settling::tone_phase {times values freq start stop} {
 }
 
 # Mean of a waveform over a window, its ends interpolated
-proc phasetrim::settling::window_mean {times values start stop} {
+proc phasesim::settling::window_mean {times values start stop} {
     ::phasetrim::CheckNumbers "window" [list $start $stop] 2
     if {$stop <= $start} {
         Refuse "window of $start to $stop s is empty"

@@ -1,14 +1,14 @@
 # Model modules and their card files
 
-namespace eval phasetrim::model {
-    variable module_directory [file join [file dirname $::phasetrim::directory] model]
+namespace eval phasemodel {
+    variable module_directory $::phasemodel::directory
     variable openvaf openvaf
     variable end_line "* end of model cards"
     variable parameters_per_line 4
 }
 
 # Compiler
-proc phasetrim::model::compile {va_path out_dir} {
+proc phasemodel::compile {va_path out_dir} {
     variable openvaf
     set program [auto_execok $openvaf]
     if {$program eq ""} {
@@ -36,7 +36,7 @@ proc phasetrim::model::compile {va_path out_dir} {
 
 # Module source with its local includes in place. An include that is not
 # beside the file is one of OpenVAF's own (disciplines.vams) and is left out.
-proc phasetrim::model::ExpandedSource {path {depth 0}} {
+proc phasemodel::ExpandedSource {path {depth 0}} {
     if {$depth > 8} {
         throw {PHASETRIM MODEL} "$path: includes nest deeper than 8"
     }
@@ -63,7 +63,7 @@ proc phasetrim::model::ExpandedSource {path {depth 0}} {
 }
 
 # {module_name {parameter names in declaration order}} of a Verilog-A file
-proc phasetrim::model::module_parameters {va_path} {
+proc phasemodel::module_parameters {va_path} {
     set text [ExpandedSource $va_path]
     set modules [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_]*)} $text]
     if {[llength $modules] != 2} {
@@ -84,7 +84,7 @@ proc phasetrim::model::module_parameters {va_path} {
 }
 
 # Card writer
-proc phasetrim::model::write_cards {path comment cards} {
+proc phasemodel::write_cards {path comment cards} {
     variable end_line
     variable parameters_per_line
     set lines {}
@@ -141,13 +141,13 @@ proc phasetrim::model::write_cards {path comment cards} {
 }
 
 # Strict card reader
-proc phasetrim::model::Refuse {path message} {
+proc phasemodel::Refuse {path message} {
     throw {PHASETRIM CARDS} "$path: $message"
 }
 
 # A card missing a parameter would run on the module's default, so every
 # parameter must be present.
-proc phasetrim::model::CheckCardComplete {path card modules} {
+proc phasemodel::CheckCardComplete {path card modules} {
     lassign $card name module parameters number
     set expected [dict get $modules $module]
     if {[dict size $parameters] != [llength $expected]} {
@@ -167,7 +167,7 @@ proc phasetrim::model::CheckCardComplete {path card modules} {
 # not. The 1e6 resistances are only the modules' defaults for an open shunt
 # branch, and a card never runs on them because it must set every parameter.
 # The ratio is 1 or -1 and the knots are the integers of its knots variable.
-proc phasetrim::model::CheckCardValues {path card} {
+proc phasemodel::CheckCardValues {path card} {
     lassign $card name module parameters number lines
 
     dict for {parameter value} $parameters {
@@ -188,7 +188,7 @@ proc phasetrim::model::CheckCardValues {path card} {
     CheckCubics $path $name $parameters $lines
 }
 
-proc phasetrim::model::CheckKnots {path name parameters lines} {
+proc phasemodel::CheckKnots {path name parameters lines} {
     variable string_code_count
     set last [expr {$string_code_count - 2}]
     foreach knot {knot1 knot2} {
@@ -211,7 +211,7 @@ proc phasetrim::model::CheckKnots {path name parameters lines} {
 # twice that fraction of the largest cubic value, to cover the fit's own error. A
 # resistance is never zero in the fit, so the fitter keeps none below zero and
 # neither does the reader.
-proc phasetrim::model::CheckCubics {path name parameters lines} {
+proc phasemodel::CheckCubics {path name parameters lines} {
     variable string_code_count
     variable zero_fraction
     set knot1 [dict get $parameters knot1]
@@ -250,7 +250,7 @@ proc phasetrim::model::CheckCubics {path name parameters lines} {
 }
 
 # Returns the dict card_name -> {module parameters}
-proc phasetrim::model::read_cards {path modules} {
+proc phasemodel::read_cards {path modules} {
     variable end_line
     if {[catch {open $path r} channel]} {
         Refuse $path "cannot be opened ($channel)"

@@ -2,7 +2,7 @@
 
 package require math::linearalgebra
 
-namespace eval phasetrim::sizing {
+namespace eval phasesim::sizing {
     # Sizes the search moves, in this order. The one-finger bypass of xs3 is left out, so
     # that bit keeps switching its shunt capacitance alone.
     variable names {
@@ -19,11 +19,11 @@ namespace eval phasetrim::sizing {
     variable trim_code $::phasetrim::mid_code
 }
 
-proc phasetrim::sizing::Refuse {message} {
+proc phasesim::sizing::Refuse {message} {
     throw {PHASETRIM SIZING} $message
 }
 
-proc phasetrim::sizing::stage_of {name} {
+proc phasesim::sizing::stage_of {name} {
     if {![regexp {^xs([1-5])\.} $name -> stage]} {
         Refuse "'$name' is not a size of xs1 to xs5"
     }
@@ -32,7 +32,7 @@ proc phasetrim::sizing::stage_of {name} {
 
 # Size file
 # One size a line, "xs3.cw 9.513e-06", in SI units; '#' starts a comment.
-proc phasetrim::sizing::read_sizes {path} {
+proc phasesim::sizing::read_sizes {path} {
     variable names
     if {[catch {open $path r} channel]} {
         Refuse "$path: cannot be opened ($channel)"
@@ -73,7 +73,7 @@ proc phasetrim::sizing::read_sizes {path} {
     return $sizes
 }
 
-proc phasetrim::sizing::write_sizes {path sizes {comment ""}} {
+proc phasesim::sizing::write_sizes {path sizes {comment ""}} {
     variable names
     set lines {}
     if {$comment ne ""} {
@@ -85,18 +85,18 @@ proc phasetrim::sizing::write_sizes {path sizes {comment ""}} {
         }
         lappend lines [format "%s %.9g" $name [dict get $sizes $name]]
     }
-    ::phasetrim::ngspice::write_text $path "[join $lines \n]\n"
+    ::phasesim::ngspice::write_text $path "[join $lines \n]\n"
 }
 
 # Netlist value of a size, pH for coils and um for the rest
-proc phasetrim::sizing::netlist_value {name value} {
+proc phasesim::sizing::netlist_value {name value} {
     if {[string match *.lval $name]} {
         return "[format %.6g [expr {$value * 1e12}]]p"
     }
     return "[format %.6g [expr {$value * 1e6}]]u"
 }
 
-proc phasetrim::sizing::SiValue {text} {
+proc phasesim::sizing::SiValue {text} {
     set scales {p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {[regexp -nocase {^([-+0-9.eE]+)([pnum]?)$} $text -> number suffix]
         && [::phasetrim::IsNumber $number]} {
@@ -109,7 +109,7 @@ proc phasetrim::sizing::SiValue {text} {
 }
 
 # Sizes as the chain netlist gives them
-proc phasetrim::sizing::chain_sizes {text} {
+proc phasesim::sizing::chain_sizes {text} {
     variable names
     set sizes [dict create]
     foreach name $names {
@@ -127,7 +127,7 @@ proc phasetrim::sizing::chain_sizes {text} {
 }
 
 # Chain netlist with the sizes put in
-proc phasetrim::sizing::sized_chain {text sizes} {
+proc phasesim::sizing::sized_chain {text sizes} {
     variable names
     foreach name $names {
         lassign [split $name .] instance parameter
@@ -147,7 +147,7 @@ proc phasetrim::sizing::sized_chain {text sizes} {
 # Chain figures
 # Cascade of the 64 states with the 180-degree stage at one code, from a dict of
 # S matrices keyed stage,bit. Returns phase, s21_db and s11_db, one value a state.
-proc phasetrim::sizing::chain_states {matrices} {
+proc phasesim::sizing::chain_states {matrices} {
     for {set stage 1} {$stage <= 6} {incr stage} {
         foreach bit {0 1} {
             if {![dict exists $matrices $stage,$bit]} {
@@ -173,7 +173,7 @@ proc phasetrim::sizing::chain_states {matrices} {
 }
 
 # Excess of a value past its limit, zero on the good side
-proc phasetrim::sizing::one_sided {value limit side} {
+proc phasesim::sizing::one_sided {value limit side} {
     ::phasetrim::CheckNumbers "one-sided term" [list $value $limit] 2
     switch -- $side {
         max { return [expr {max(0.0, $value - $limit)}] }
@@ -183,16 +183,16 @@ proc phasetrim::sizing::one_sided {value limit side} {
 }
 
 # Untrimmed error of the 64 states, state 0 at zero
-proc phasetrim::sizing::state_errors {states} {
+proc phasesim::sizing::state_errors {states} {
     linsert [::phasetrim::phase_errors [dict get $states phase]] 0 0.0
 }
 
-proc phasetrim::sizing::Mean {values} {
+proc phasesim::sizing::Mean {values} {
     expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
 
 # One residual, with its square kept under its group
-proc phasetrim::sizing::Add {group value} {
+proc phasesim::sizing::Add {group value} {
     upvar 1 values values groups groups
     lappend values $value
     set sum [expr {[dict exists $groups $group] ? [dict get $groups $group] : 0.0}]
@@ -202,7 +202,7 @@ proc phasetrim::sizing::Add {group value} {
 # Reach at a trim point: the least range over the states between the lowest and highest
 # code, less the spread of the untrimmed error at the middle code (state 0 at zero). pair
 # holds trim, trim_low and trim_high, the chain states at the three codes.
-proc phasetrim::sizing::reach {pair} {
+proc phasesim::sizing::reach {pair} {
     foreach key {trim trim_low trim_high} {
         if {![dict exists $pair $key]} {
             Refuse "trim point has no chain states '$key' for its reach"
@@ -219,7 +219,7 @@ proc phasetrim::sizing::reach {pair} {
 
 # Change of one bit's step in the cascade between two trim points, from the chain
 # states of each (the bit's own state against state 0)
-proc phasetrim::sizing::bit_move {from_states to_states bit} {
+proc phasesim::sizing::bit_move {from_states to_states bit} {
     set state [expr {1 << $bit}]
     set steps [lmap states [list $from_states $to_states] {
         set phases [dict get $states phase]
@@ -236,7 +236,7 @@ proc phasetrim::sizing::bit_move {from_states to_states bit} {
 # reach_min, move_max (the 45-degree bit's move at the spread corners' trim points) and
 # drift_max (each corner's drift RMS). Returns the residual values and the sum of squares
 # of each group.
-proc phasetrim::sizing::residuals {conditions objective} {
+proc phasesim::sizing::residuals {conditions objective} {
     set weights [dict get $objective weights]
     set values {}
     set groups [dict create]
@@ -311,7 +311,7 @@ proc phasetrim::sizing::residuals {conditions objective} {
 }
 
 # Figures a reviewer reads, by corner
-proc phasetrim::sizing::figures {conditions} {
+proc phasesim::sizing::figures {conditions} {
     set result [dict create]
     dict for {corner pair} $conditions {
         set corner_states [dict get $pair corner]
@@ -334,7 +334,7 @@ proc phasetrim::sizing::figures {conditions} {
     return $result
 }
 
-proc phasetrim::sizing::sum_of_squares {values} {
+proc phasesim::sizing::sum_of_squares {values} {
     set sum 0.0
     foreach value $values {
         set sum [expr {$sum + $value * $value}]
@@ -345,7 +345,7 @@ proc phasetrim::sizing::sum_of_squares {values} {
 # Damped Gauss-Newton step
 # Solves (JtJ + lambda diag(JtJ)) step = -Jt r. A column that moves nothing gets a
 # small floor on its diagonal, so that the damping keeps its step at zero.
-proc phasetrim::sizing::damped_step {jacobian residuals lambda} {
+proc phasesim::sizing::damped_step {jacobian residuals lambda} {
     if {[llength $jacobian] != [llength $residuals] || [llength $residuals] == 0} {
         Refuse "Jacobian has [llength $jacobian] rows for [llength $residuals] residuals"
     }
@@ -382,7 +382,7 @@ proc phasetrim::sizing::damped_step {jacobian residuals lambda} {
 # and jacobian (one row a residual). A step that raises the sum of squares is refused
 # and the damping raised. The search stops after max_evaluations evaluations, or when
 # the largest component of the next step falls below min_step.
-proc phasetrim::sizing::solve {evaluate start args} {
+proc phasesim::sizing::solve {evaluate start args} {
     set options [dict merge {max_evaluations 10 min_step 1e-3 max_step 0.1 lambda 0.01 raise 4.0 lower 3.0} $args]
     dict with options {}
     ::phasetrim::CheckNumbers "start point" $start
@@ -438,7 +438,7 @@ proc phasetrim::sizing::solve {evaluate start args} {
 
 # Jacobian by forward differences in the logarithm of each size
 # base and perturbed are residual lists, perturbed a dict by size name.
-proc phasetrim::sizing::jacobian {base perturbed step} {
+proc phasesim::sizing::jacobian {base perturbed step} {
     variable names
     set columns {}
     foreach name $names {

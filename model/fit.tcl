@@ -1,6 +1,6 @@
 # Fit of the model cards to the stage two-ports
 
-namespace eval phasetrim::model {
+namespace eval phasemodel {
     variable fit_freq 28e9
     variable knots {8 23}
     variable passivity_slack 1e-12
@@ -12,14 +12,14 @@ namespace eval phasetrim::model {
     }
 }
 
-proc phasetrim::model::FitRefuse {message} {
+proc phasemodel::FitRefuse {message} {
     throw {PHASETRIM MODEL} $message
 }
 
 # Branch values of one state
 # Y = (I - S)(I + S)^-1 / z0 with S12 and S21 taken as their mean, because the
 # stage is reciprocal. Returns the admittances {in thru out} of the pi.
-proc phasetrim::model::pi_admittances {s} {
+proc phasemodel::pi_admittances {s} {
     variable z0
     ::phasetrim::CheckMatrix "S matrix" $s
     lassign $s s11 s21 s12 s22
@@ -47,7 +47,7 @@ proc phasetrim::model::pi_admittances {s} {
 }
 
 # {r l c} of one branch admittance, or "" where its conductance is not positive
-proc phasetrim::model::branch_elements {y freq} {
+proc phasemodel::branch_elements {y freq} {
     lassign $y g b
     if {$g <= 0.0} {
         return ""
@@ -61,7 +61,7 @@ proc phasetrim::model::branch_elements {y freq} {
 }
 
 # S matrix seen behind a transformer of ratio n
-proc phasetrim::model::behind_ratio {s n} {
+proc phasemodel::behind_ratio {s n} {
     lassign $s s11 s21 s12 s22
     if {$n == -1} {
         return [list $s11 [::phasetrim::complex::neg $s21] [::phasetrim::complex::neg $s12] $s22]
@@ -73,7 +73,7 @@ proc phasetrim::model::behind_ratio {s n} {
 
 # Pi of one state for a given transformer ratio, or "" where a branch would
 # need a negative element
-proc phasetrim::model::fit_pi {s n freq} {
+proc phasemodel::fit_pi {s n freq} {
     set branches {}
     foreach y [pi_admittances [behind_ratio $s $n]] {
         set branch [branch_elements $y $freq]
@@ -90,7 +90,7 @@ proc phasetrim::model::fit_pi {s n freq} {
 # capacitor to a coil there, and no cubic follows that kink without dipping below
 # zero. Such a branch keeps a fixed capacitor of twice its largest susceptance
 # over the window, and a resistor and coil take the rest of its admittance.
-proc phasetrim::model::window_branches {admittances freq} {
+proc phasemodel::window_branches {admittances freq} {
     set capacitive 0
     set inductive 0
     set largest 0.0
@@ -126,7 +126,7 @@ proc phasetrim::model::window_branches {admittances freq} {
 
 # Exact fit of one state, {n branches}
 # The inversion is tried only where the plain pi needs a negative element.
-proc phasetrim::model::exact_fit {s {freq ""} {what "stage"}} {
+proc phasemodel::exact_fit {s {freq ""} {what "stage"}} {
     variable fit_freq
     if {$freq eq ""} {
         set freq $fit_freq
@@ -142,7 +142,7 @@ proc phasetrim::model::exact_fit {s {freq ""} {what "stage"}} {
 }
 
 # Passivity
-proc phasetrim::model::largest_singular_value {s} {
+proc phasemodel::largest_singular_value {s} {
     ::phasetrim::CheckMatrix "S matrix" $s
     lassign $s s11 s21 s12 s22
     lassign $s11 a b
@@ -160,7 +160,7 @@ proc phasetrim::model::largest_singular_value {s} {
     expr {sqrt(max($largest, 0.0))}
 }
 
-proc phasetrim::model::passivity_freqs {{low 1e8} {high 60e9} {count 120}} {
+proc phasemodel::passivity_freqs {{low 1e8} {high 60e9} {count 120}} {
     set ratio [expr {log($high / $low) / ($count - 1)}]
     set freqs {}
     for {set index 0} {$index < $count} {incr index} {
@@ -170,7 +170,7 @@ proc phasetrim::model::passivity_freqs {{low 1e8} {high 60e9} {count 120}} {
 }
 
 # Largest singular value of one state over the frequencies
-proc phasetrim::model::worst_gain {n branches {freqs ""}} {
+proc phasemodel::worst_gain {n branches {freqs ""}} {
     if {$freqs eq ""} {
         set freqs [passivity_freqs]
     }
@@ -184,7 +184,7 @@ proc phasetrim::model::worst_gain {n branches {freqs ""}} {
 # Least squares
 # Householder QR of the rows, so that the normal equations' squared
 # condition number never enters.
-proc phasetrim::model::least_squares {rows values} {
+proc phasemodel::least_squares {rows values} {
     set m [llength $rows]
     set columns [llength [lindex $rows 0]]
     if {$m < $columns} {
@@ -246,7 +246,7 @@ proc phasetrim::model::least_squares {rows values} {
 # Cubic through points {x value}, coefficients p0..p3 in x
 # x and the values are scaled to about one before the fit, because the
 # coils are near 1e-10 H and the capacitors near 1e-13 F.
-proc phasetrim::model::fit_cubic {points} {
+proc phasemodel::fit_cubic {points} {
     set span 0.0
     set scale 0.0
     foreach point $points {
@@ -276,7 +276,7 @@ proc phasetrim::model::fit_cubic {points} {
     }
 }
 
-proc phasetrim::model::cubic_at {coefficients x} {
+proc phasemodel::cubic_at {coefficients x} {
     lassign $coefficients p0 p1 p2 p3
     expr {$p0 + $x * ($p1 + $x * ($p2 + $x * $p3))}
 }
@@ -284,7 +284,7 @@ proc phasetrim::model::cubic_at {coefficients x} {
 # Piecewise cubic of one element over the codes
 # Each segment is fitted on its own codes and the knot that ends it, and is
 # used only below that knot, as the module does. Returns {g1 g2 g3}.
-proc phasetrim::model::fit_segments {values knot1 knot2} {
+proc phasemodel::fit_segments {values knot1 knot2} {
     set last [expr {[llength $values] - 1}]
     set segments {}
     foreach {first end} [list 0 $knot1 $knot1 $knot2 $knot2 $last] {
@@ -297,23 +297,23 @@ proc phasetrim::model::fit_segments {values knot1 knot2} {
     return $segments
 }
 
-proc phasetrim::model::segments_at {segments knot1 knot2 code} {
+proc phasemodel::segments_at {segments knot1 knot2 code} {
     lassign [segment $code $knot1 $knot2] index x
     cubic_at [lindex $segments [expr {$index - 1}]] $x
 }
 
 # Two-state cards
-proc phasetrim::model::two_state_card {stage matrices freq} {
+proc phasemodel::two_state_card {stage matrices freq} {
     set parameters [dict create]
-    set module [dict get $::phasetrim::model::modules_by_stage $stage]
+    set module [dict get $::phasemodel::modules_by_stage $stage]
     foreach state {0 1} {
         if {![dict exists $matrices $stage,$state]} {
             FitRefuse "no two-port of stage $stage, bit $state"
         }
         lassign [exact_fit [dict get $matrices $stage,$state] $freq "stage $stage, bit $state"] n branches
         dict set parameters n_s$state $n
-        foreach branch $::phasetrim::model::branch_names values $branches {
-            foreach element $::phasetrim::model::element_names value $values {
+        foreach branch $::phasemodel::branch_names values $branches {
+            foreach element $::phasemodel::element_names value $values {
                 dict set parameters ${element}_${branch}_s$state $value
             }
         }
@@ -322,7 +322,7 @@ proc phasetrim::model::two_state_card {stage matrices freq} {
 }
 
 # Parameters in the module's order, every one present
-proc phasetrim::model::ordered_card {module parameters} {
+proc phasemodel::ordered_card {module parameters} {
     set ordered [dict create]
     foreach name [parameter_names $module] {
         if {![dict exists $parameters $name]} {
@@ -337,7 +337,7 @@ proc phasetrim::model::ordered_card {module parameters} {
 # One transformer ratio a state over every code of both windows, so that a code
 # change never flips the sign of the stage. Each window gets its own cubics over
 # its 32 string codes, because the range bank moves every element at once.
-proc phasetrim::model::stage180_card {matrices freq} {
+proc phasemodel::stage180_card {matrices freq} {
     variable string_code_count
     variable window_count
     variable knots
@@ -377,9 +377,9 @@ proc phasetrim::model::stage180_card {matrices freq} {
             for {set code $first} {$code < $first + $string_code_count} {incr code} {
                 lappend admittances [pi_admittances [behind_ratio [dict get $matrices 6,$state,$code] $chosen]]
             }
-            foreach branch $::phasetrim::model::branch_names branch_index {0 1 2} {
+            foreach branch $::phasemodel::branch_names branch_index {0 1 2} {
                 set branches [window_branches [lmap y $admittances {lindex $y $branch_index}] $freq]
-                foreach element $::phasetrim::model::element_names element_index {0 1 2} {
+                foreach element $::phasemodel::element_names element_index {0 1 2} {
                     set exact [lmap values $branches {lindex $values $element_index}]
                     set segments [fit_segments $exact $knot1 $knot2]
                     set stem ${element}_${branch}_s${state}_w$window
@@ -408,7 +408,7 @@ proc phasetrim::model::stage180_card {matrices freq} {
 }
 
 # Every card's states as {key n branches}, keys as in the two-port dict
-proc phasetrim::model::card_states {cards} {
+proc phasemodel::card_states {cards} {
     variable string_code_count
     variable window_count
     set code_count [expr {$string_code_count * $window_count}]
@@ -432,7 +432,7 @@ proc phasetrim::model::card_states {cards} {
 }
 
 # Worst |phase of S21| difference between the cards and the two-ports at one frequency
-proc phasetrim::model::phase_error {cards matrices freq} {
+proc phasemodel::phase_error {cards matrices freq} {
     set worst 0.0
     foreach entry [card_states $cards] {
         lassign $entry key n branches
@@ -447,7 +447,7 @@ proc phasetrim::model::phase_error {cards matrices freq} {
 }
 
 # Largest singular value of every card state over the frequencies
-proc phasetrim::model::cards_worst_gain {cards {freqs ""}} {
+proc phasemodel::cards_worst_gain {cards {freqs ""}} {
     set worst 0.0
     foreach entry [card_states $cards] {
         lassign $entry key n branches
@@ -460,7 +460,7 @@ proc phasetrim::model::cards_worst_gain {cards {freqs ""}} {
 # matrices: dict stage,bit (stages 1 to 5) and 6,select,code -> S matrix.
 # Returns a dict with cards (for write_cards), residual_deg and worst_gain. A set
 # that is not passive is refused; the residual is returned for the caller to judge.
-proc phasetrim::model::fit_cards {matrices {freq ""}} {
+proc phasemodel::fit_cards {matrices {freq ""}} {
     variable fit_freq
     variable passivity_slack
     if {$freq eq ""} {

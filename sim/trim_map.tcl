@@ -1,13 +1,13 @@
 # Trim map: phase error of every state at every code, its reach and the model beside it
 
-proc phasetrim::MapRefuse {message} {
+proc phasesim::MapRefuse {message} {
     throw {PHASETRIM MAP} $message
 }
 
 # A table is a list of 64 rows of 32 numbers, one row a state
-proc phasetrim::CheckTable {what table} {
-    variable state_count
-    variable code_count
+proc phasesim::CheckTable {what table} {
+    variable ::phasetrim::state_count
+    variable ::phasetrim::code_count
     if {[llength $table] != $state_count} {
         MapRefuse "$what: expected $state_count states, got [llength $table]"
     }
@@ -25,8 +25,8 @@ proc phasetrim::CheckTable {what table} {
     }
 }
 
-proc phasetrim::CheckCode {code} {
-    variable code_count
+proc phasesim::CheckCode {code} {
+    variable ::phasetrim::code_count
     if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code >= $code_count} {
         MapRefuse "code '$code' is not an integer from 0 to [expr {$code_count - 1}]"
     }
@@ -34,8 +34,8 @@ proc phasetrim::CheckCode {code} {
 
 # Phase error of state k at code c against state 0 at its own code:
 # wrap(phase(k, c) - phase(0, code0) + k x LSB)
-proc phasetrim::map_errors {phases code0} {
-    variable lsb_deg
+proc phasesim::map_errors {phases code0} {
+    variable ::phasetrim::lsb_deg
     CheckTable "phase table" $phases
     CheckCode $code0
     set reference [lindex $phases 0 $code0]
@@ -49,14 +49,14 @@ proc phasetrim::map_errors {phases code0} {
 }
 
 # Errors of one state over its codes, unwrapped from the first code
-proc phasetrim::StateErrors {errors state} {
+proc phasesim::StateErrors {errors state} {
     unwrap [lindex $errors $state]
 }
 
 # States whose error over the codes does not straddle zero, as {state outside_deg}.
 # outside_deg is the error at the nearer end, so it is above zero for a state that
 # leads its ideal phase at every code and below zero for one that lags.
-proc phasetrim::reach_misses {errors} {
+proc phasesim::reach_misses {errors} {
     CheckTable "error table" $errors
     set misses {}
     for {set state 0} {$state < [llength $errors]} {incr state} {
@@ -73,7 +73,7 @@ proc phasetrim::reach_misses {errors} {
 }
 
 # Least over the states of the span of each state's phase over the codes
-proc phasetrim::least_trim_range {errors} {
+proc phasesim::least_trim_range {errors} {
     CheckTable "error table" $errors
     set least ""
     for {set state 0} {$state < [llength $errors]} {incr state} {
@@ -88,7 +88,7 @@ proc phasetrim::least_trim_range {errors} {
 
 # Untrimmed error with every state at one code, state 0 counted at zero:
 # RMS over states 1 to 63 and the spread from lowest to highest over all 64
-proc phasetrim::code_spread {errors code} {
+proc phasesim::code_spread {errors code} {
     CheckTable "error table" $errors
     CheckCode $code
     set reference [lindex $errors 0 $code]
@@ -102,7 +102,7 @@ proc phasetrim::code_spread {errors code} {
 
 # Model against transistors, point by point: the largest |difference| and the
 # points above the limit as {state code difference}
-proc phasetrim::model_differences {transistor_errors model_errors limit_deg} {
+proc phasesim::model_differences {transistor_errors model_errors limit_deg} {
     CheckTable "transistor errors" $transistor_errors
     CheckTable "model errors" $model_errors
     CheckNumbers "difference limit" [list $limit_deg] 1
@@ -125,7 +125,7 @@ proc phasetrim::model_differences {transistor_errors model_errors limit_deg} {
 }
 
 # One row a point: state, code, then the transistor and the model error and loss
-proc phasetrim::write_map {path errors losses model_errors model_losses} {
+proc phasesim::write_map {path errors losses model_errors model_losses} {
     foreach what {errors losses model_errors model_losses} {
         CheckTable [string map {_ " "} $what] [set $what]
     }
@@ -144,7 +144,7 @@ proc phasetrim::write_map {path errors losses model_errors model_losses} {
 
 # Misses, one a line: "out_of_reach STATE OUTSIDE_DEG" and
 # "model_miss MAP STATE CODE DIFFERENCE_DEG"
-proc phasetrim::write_misses {path reach model_misses} {
+proc phasesim::write_misses {path reach model_misses} {
     set lines [list "# out_of_reach state outside_deg (trim point)" \
         "# model_miss map state code difference_deg (model minus transistors)"]
     foreach miss $reach {
@@ -160,7 +160,7 @@ proc phasetrim::write_misses {path reach model_misses} {
     WriteLines $path $lines
 }
 
-proc phasetrim::WriteLines {path lines} {
+proc phasesim::WriteLines {path lines} {
     set channel [open $path w]
     fconfigure $channel -translation lf
     puts $channel [join $lines \n]
@@ -168,11 +168,11 @@ proc phasetrim::WriteLines {path lines} {
 }
 
 # S matrices of every card state at one frequency, keyed as the stage two-ports
-proc phasetrim::card_matrices {cards freq} {
+proc phasesim::card_matrices {cards freq} {
     set matrices [dict create]
-    foreach entry [model::card_states $cards] {
+    foreach entry [::phasemodel::card_states $cards] {
         lassign $entry key n branches
-        dict set matrices $key [model::network_s $n $branches $freq]
+        dict set matrices $key [::phasemodel::network_s $n $branches $freq]
     }
     return $matrices
 }

@@ -1,6 +1,6 @@
 # Stage and chain decks of the phase shifter, simulated at a given condition
 
-namespace eval phasetrim::stages {
+namespace eval phasesim::stages {
     variable stage_count 6
 
     # The 180-degree stage runs from n5 to rf_out and holds the balun input
@@ -29,13 +29,13 @@ namespace eval phasetrim::stages {
     variable high_stages {6}
 }
 
-proc phasetrim::stages::Refuse {message} {
+proc phasesim::stages::Refuse {message} {
     throw {PHASETRIM STAGES} $message
 }
 
 # Header at other conditions
 # Only .temp and .param vdd change, so the models, seed and mismatch stay the corner's.
-proc phasetrim::stages::header_at {header temp vdd} {
+proc phasesim::stages::header_at {header temp vdd} {
     set lines {}
     set seen_temp 0
     set seen_vdd 0
@@ -57,10 +57,10 @@ proc phasetrim::stages::header_at {header temp vdd} {
 
 # Body of the chain subcircuit
 # Continuation lines are joined and comments dropped; each entry is {name nodes rest}.
-proc phasetrim::stages::chain_instances {path} {
+proc phasesim::stages::chain_instances {path} {
     set logical {}
     set inside 0
-    foreach raw [split [::phasetrim::ngspice::read_text $path] "\n"] {
+    foreach raw [split [::phasesim::ngspice::read_text $path] "\n"] {
         set line [string trim [regsub {\s\$.*$} $raw ""]]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {[regexp -nocase {^\.subckt\s+phase_shifter\s} $line]} {
@@ -100,7 +100,7 @@ proc phasetrim::stages::chain_instances {path} {
 }
 
 # Nodes of one instance with the stage's chain nets renamed to its own ports, vss to 0
-proc phasetrim::stages::port_nodes {nodes in_net out_net in_port out_port} {
+proc phasesim::stages::port_nodes {nodes in_net out_net in_port out_port} {
     lmap node $nodes {
         if {$node eq $in_net} {
             set in_port
@@ -117,7 +117,7 @@ proc phasetrim::stages::port_nodes {nodes in_net out_net in_port out_port} {
 # Stage netlist
 # Same instances in the same order as the chain, with each stage between its own
 # ports, so that a seeded sample draws the same die in both decks.
-proc phasetrim::stages::stage_netlist {path} {
+proc phasesim::stages::stage_netlist {path} {
     variable stage_groups
     lassign [chain_instances $path] ports instances
     set lines {}
@@ -144,7 +144,7 @@ proc phasetrim::stages::stage_netlist {path} {
     join $lines "\n"
 }
 
-proc phasetrim::stages::pin_sources {vdd} {
+proc phasesim::stages::pin_sources {vdd} {
     variable pins
     set lines [list "vsup vdd 0 dc $vdd"]
     foreach pin $pins {
@@ -156,7 +156,7 @@ proc phasetrim::stages::pin_sources {vdd} {
 # alter lines that set the state and trim pins
 # Codes 0 to 31 switch the range bank in (trim5 high), which lags the phase, and codes
 # 32 to 63 leave it out, so the phase rises with the code over both windows.
-proc phasetrim::stages::pin_alters {state code vdd} {
+proc phasesim::stages::pin_alters {state code vdd} {
     set lines {}
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {(($state >> $bit) & 1) ? $vdd : 0}]
@@ -173,7 +173,7 @@ proc phasetrim::stages::pin_alters {state code vdd} {
 # .sp line of an evenly spaced sweep
 # A sweep reads back each point's frequency, so a list that ngspice cannot step
 # exactly is refused rather than measured at other frequencies.
-proc phasetrim::stages::sweep {freqs} {
+proc phasesim::stages::sweep {freqs} {
     ::phasetrim::CheckNumbers "frequencies" $freqs
     set count [llength $freqs]
     if {$count == 0} { Refuse "no frequencies to simulate" }
@@ -193,30 +193,30 @@ proc phasetrim::stages::sweep {freqs} {
 }
 
 # print lines of every point of ports (a, b)
-proc phasetrim::stages::PrintPorts {a b count} {
+proc phasesim::stages::PrintPorts {a b count} {
     set lines {}
     for {set index 0} {$index < $count} {incr index} {
         foreach pair [list "$a $a" "$b $a" "$a $b" "$b $b"] {
-            lappend lines "print [::phasetrim::ngspice::point_name s_[join $pair _] $index $count]"
+            lappend lines "print [::phasesim::ngspice::point_name s_[join $pair _] $index $count]"
         }
     }
     return $lines
 }
 
-proc phasetrim::stages::PrintFrequencies {count} {
+proc phasesim::stages::PrintFrequencies {count} {
     set lines {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend lines "print [::phasetrim::ngspice::point_name frequency $index $count]"
+        lappend lines "print [::phasesim::ngspice::point_name frequency $index $count]"
     }
     return $lines
 }
 
 # Points of a run must be the asked frequencies
-proc phasetrim::stages::CheckFrequencies {runs run freqs} {
+proc phasesim::stages::CheckFrequencies {runs run freqs} {
     set index 0
     foreach freq $freqs {
-        set name [::phasetrim::ngspice::point_name frequency $index [llength $freqs]]
-        set printed [lindex [::phasetrim::ngspice::value $runs $run $name] 0]
+        set name [::phasesim::ngspice::point_name frequency $index [llength $freqs]]
+        set printed [lindex [::phasesim::ngspice::value $runs $run $name] 0]
         if {abs($printed - $freq) > 1e-6 * $freq} {
             Refuse "run $run simulated [format %.9g $printed] Hz at point $index, not [format %.9g $freq] Hz"
         }
@@ -225,16 +225,16 @@ proc phasetrim::stages::CheckFrequencies {runs run freqs} {
 }
 
 # Deck written, run and read, each labelled run checked for its frequencies
-proc phasetrim::stages::RunDeck {path lines labels freqs} {
-    ::phasetrim::ngspice::write_text $path [join $lines "\n"]
-    set result [::phasetrim::ngspice::parse_runs [::phasetrim::ngspice::run $path]]
+proc phasesim::stages::RunDeck {path lines labels freqs} {
+    ::phasesim::ngspice::write_text $path [join $lines "\n"]
+    set result [::phasesim::ngspice::parse_runs [::phasesim::ngspice::run $path]]
     foreach label $labels {
         CheckFrequencies $result $label $freqs
     }
     return $result
 }
 
-proc phasetrim::stages::DeckHead {title header_path netlist_path} {
+proc phasesim::stages::DeckHead {title header_path netlist_path} {
     join [list $title ".include $header_path" ".include $netlist_path"] "\n"
 }
 
@@ -242,7 +242,7 @@ proc phasetrim::stages::DeckHead {title header_path netlist_path} {
 # Every deck holds all stages, the others ended in 50 ohms, to keep the draws of a
 # seeded sample. runs is a list of {label state code}; the tap at the middle code is probed
 # in a deck that ports stage 6 when tap_net is given.
-proc phasetrim::stages::stage_deck {dir name header_path netlist_path chain_path vdd port_stages runs freqs {tap_net ""}} {
+proc phasesim::stages::stage_deck {dir name header_path netlist_path chain_path vdd port_stages runs freqs {tap_net ""}} {
     variable stage_count
     variable tap_options
     set lines [list [DeckHead "* trim stages [join $port_stages {, }], each between its own ports" $header_path $netlist_path]]
@@ -277,12 +277,12 @@ proc phasetrim::stages::stage_deck {dir name header_path netlist_path chain_path
 }
 
 # S matrices of one ported stage in one run, a list over the sweep
-proc phasetrim::stages::stage_sweep {runs run port_stages stage count} {
+proc phasesim::stages::stage_sweep {runs run port_stages stage count} {
     set index [lsearch $port_stages $stage]
     if {$index < 0} { Refuse "stage $stage has no ports in this deck" }
     set result {}
     for {set point 0} {$point < $count} {incr point} {
-        lappend result [::phasetrim::ngspice::two_port $runs $run \
+        lappend result [::phasesim::ngspice::two_port $runs $run \
             [expr {2 * $index + 1}] [expr {2 * $index + 2}] $point $count]
     }
     return $result
@@ -292,7 +292,7 @@ proc phasetrim::stages::stage_sweep {runs run port_stages stage count} {
 # Returns a dict of sweeps (one S matrix a frequency): key stage,bit for stages 1 to 5,
 # 6,select,code for the 180-degree stage at each listed code, and tap for the tap
 # voltage at the middle code where tap_net is given.
-proc phasetrim::stages::measure {dir prefix header_path netlist_path chain_path vdd freqs codes {tap_net ""}} {
+proc phasesim::stages::measure {dir prefix header_path netlist_path chain_path vdd freqs codes {tap_net ""}} {
     variable low_stages
     variable middle_stages
     variable high_stages
@@ -324,13 +324,13 @@ proc phasetrim::stages::measure {dir prefix header_path netlist_path chain_path 
         }
     }
     if {$tap_net ne ""} {
-        dict set result tap [::phasetrim::ngspice::value $high_runs tap v(xcore.$tap_net)]
+        dict set result tap [::phasesim::ngspice::value $high_runs tap v(xcore.$tap_net)]
     }
     return $result
 }
 
 # Chain deck, one sweep for each listed {state code}
-proc phasetrim::stages::chain_deck {dir name header_path netlist_path chain_path vdd points freqs {tap_net ""}} {
+proc phasesim::stages::chain_deck {dir name header_path netlist_path chain_path vdd points freqs {tap_net ""}} {
     variable pins
     variable tap_options
     set lines [list [DeckHead "* trim chain" $header_path $netlist_path]]

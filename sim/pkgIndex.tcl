@@ -1,0 +1,1 @@
+package ifneeded phasesim 1.0 [list source [file join $dir phasesim.tcl]]

@@ -213,7 +213,7 @@ judged (`benches/model.tcl`). `make model` runs the model bench at the five corn
 the seven card sets an integrator needs to `build/model/` (trim points `trim_point_tt`,
 `trim_point_ss` and `trim_point_ff`, and `corner_slow`, `corner_fast`,
 `corner_cold_high_supply` and `corner_hot_low_supply`), with the compiled modules and the model
-chain. A card file ends with the line `* end of model cards`, and `phasetrim::model::read_cards`
+chain. A card file ends with the line `* end of model cards`, and `phasemodel::read_cards`
 refuses a file without it or a card whose parameter count differs from its module's, because
 ngspice runs a missing parameter on its default without a message. It also refuses what the
 fitter never writes: a resistance, inductance or capacitance below zero at any code, a
@@ -238,7 +238,7 @@ pick at every point of the sweep gives a table a channel (`codes_channels.csv`, 
 channel in GHz). The whole chain is then simulated at the corner with the 28 GHz codes from 26
 to 30 GHz in steps of 1 GHz, and once more at 26, 27, 29 and 30 GHz with each channel's own
 codes. The stage decks, the reading of their results and the headers at other conditions are in
-the package (`trim/stages.tcl`, `trim/ngspice.tcl`), shared with the model bench. The stage decks
+the simulation package (`sim/stages.tcl`, `sim/ngspice.tcl`), shared with the model bench. The stage decks
 and the chain deck hold the same instances in the same order, so a seeded sample is the same die
 in both. The bench checks this on the tap voltage at the middle code (within 1 uV) and checks
 the cascade against the chain (within 0.1 deg and 0.05 dB), and fails otherwise.
@@ -266,7 +266,7 @@ table.
 
 The extracted core is one flat subcircuit whose inner nets carry their schematic path joined by
 underscores (`xbias_tap` for `xbias.tap`). The trim and trim_range benches read the names of the
-tap and the islands from the netlist they simulate (`phasetrim::inner_net`), so they run alike
+tap and the islands from the netlist they simulate (`phasesim::inner_net`), so they run alike
 with and without `--schematic`.
 
 ## Layout of the project
@@ -276,8 +276,9 @@ with and without `--schematic`.
 | design/ | one subcircuit a block: line_stage, filter_stage, coil, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
 | layout/ | the drawn core (rf_core.tcl and one file a block), the extraction and finger merge, Magic's DRC, the resistor marks and the picture |
 | benches/ | trim, model, trim_range and settling (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, and the configurations and scripts of the targets outside CI (trim map, sizing, settling tone, drift table, crossing corners) |
-| trim/ | the trim procedure (`package require phasetrim`) and `trim_die.tcl` for a die's measured files, the stage decks, the model's fitter and card files, and the trim map, settling and sizing procedures |
-| model/ | the Verilog-A stage models and the model chain |
+| trim/ | the trim procedure that runs on measured files (`package require phasetrim`): Touchstone, network and cascade, the pick, the code and channel tables, the production trim and `trim_die.tcl` |
+| sim/ | the benches' simulation machinery (`package require phasesim`): stage decks, ngspice runs, net names, bench helpers, step moves, settling, the trim map, sizing and the 45-degree bit's search |
+| model/ | the Verilog-A stage models and the model chain, with the fitter, the card files and the model network (`package require phasemodel`) |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its curves and their script (`plots.gp`, `plot_data.tcl`), design notes, the design review table and the picture of the core |

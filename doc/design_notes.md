@@ -486,7 +486,7 @@ Each stage has a Verilog-A model (`model/`), one module a kind of stage, compile
 pin for pin the same as the transistor block. A state is an ideal transformer of ratio +1 or -1
 followed by a pi of three branches, each branch a resistor in series with a coil and a capacitor
 across both. The values are fitted exactly to the stage's two-port at 28 GHz
-(`trim/model_fit.tcl`), and the 180-degree model carries each element as a cubic in the trim code
+(`model/fit.tcl`), and the 180-degree model carries each element as a cubic in the trim code
 on each segment of the string. The `model` bench simulates the transistor stages at 27 C and
 1.2 V and at the corner, fits both card sets in its run, picks the codes on the model's own
 stages with the trim-point cards and judges them on the model chain with the corner cards.
@@ -509,7 +509,7 @@ analysis as scalars. Points are printed by index only where a sweep has more tha
 `sp lin 2` gave one point in the module tests, which sweep three.
 
 **OpenVAF targets the host.** OpenVAF compiles for the processor it runs on unless told
-otherwise, the same hazard as `-march=native`, so `phasetrim::model::compile` passes
+otherwise, the same hazard as `-march=native`, so `phasemodel::compile` passes
 `--target_cpu generic`.
 
 **The model fault is weaker than planned.** The 90-degree stage instanced with the 45-degree
@@ -845,7 +845,7 @@ The coils and the balun are lumped, so the kit's corners leave them at their dra
 bit whose step rests on its coil would look robust by construction. `make crossings` therefore
 also runs the slow and fast corners with every inductor of the netlist scaled by 1.03 and 0.97
 (corner parameter `coil_scale`, which the trim and trim_range benches apply to their copy of the
-netlist, `phasetrim::scale_inductors`). Run `build/crossings`, extracted core, landed bits with
+netlist, `phasesim::scale_inductors`). Run `build/crossings`, extracted core, landed bits with
 the range bank, figures at each corner's trim point beside the MIM corner alone:
 
 | Trim point | Coils | Rail codes | Reach margin | Least range | Window overlap | RMS after trim |
@@ -941,6 +941,15 @@ voltage at code 16 moved by 3.7 mV between samples, while the stage deck and the
 agreed within 0.06 uV on every sample but one, which read 0.53 uV apart. Both operating points
 had stopped at the default tolerance. The tap operating point is now solved with reltol 1e-6
 and vntol 1e-10, which brings that sample to 1e-5 uV.
+
+**Three packages.** The trim package had grown to hold the benches' simulation machinery and
+the model's fitter beside what runs on a die's measured files. It is now three packages. trim/
+(phasetrim) keeps Touchstone, the network and cascade, the pick, the code and channel tables and
+the production trim. sim/ (phasesim) holds the stage decks, ngspice runs, net names, bench
+helpers, step moves, settling, the trim map, sizing and the 45-degree bit's search, and model/
+(phasemodel) holds the fitter, the card files and the model network beside the modules. No file
+of trim/ loads the other two (tests/split.test). The trim bench at typical printed the same 64
+figures, to the last digit, before and after the move, and wrote the same code table.
 
 ## Run time
 
