@@ -16,6 +16,11 @@ all: trim
 GDS := build/layout/rf_core.gds
 EXTRACTED := build/layout/rf_core.spice
 
+# The five phase bits, each a drawn cell of its own (layout/bit.tcl)
+BITS := bit5p6 bit11p2 bit22p5 bit45 bit90
+BIT_GDS := $(BITS:%=build/layout/%.gds)
+BIT_EXTRACTED := $(BITS:%=build/layout/%.spice)
+
 # typical die trimmed on the extracted core, with its 64-state table
 trim: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --corner typical --samples 0
@@ -26,8 +31,8 @@ trim: $(EXTRACTED)
 	@echo "state, code, phase error and loss: build/trim/trim_table.csv"
 	@column -s, -t < build/trim/trim_table.csv
 
-# Drawn core, rebuilt every time so that a patched script always takes effect
-layout: $(GDS)
+# Drawn core and bits, rebuilt every time so that a patched script always takes effect
+layout: $(GDS) $(BIT_GDS)
 
 $(GDS): FORCE
 	mkdir -p build/layout
@@ -36,9 +41,23 @@ $(GDS): FORCE
 	$(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=$(GDS)
 	@echo "layout: $(GDS)"
 
-drc-magic: $(GDS)
+# Each phase bit from its sizes in design/, its database in a folder of its own
+build/layout/bit%.gds: FORCE
+	mkdir -p build/layout
+	BIT_CELL=bit$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bit.tcl > build/layout/bit$*.log 2>&1 \
+		|| { tail -n 20 build/layout/bit$*.log; exit 1; }
+	$(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=$@
+	@echo "layout: $@"
+
+drc-magic: $(GDS) $(BIT_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/drc_magic.tcl > build/layout/drc_magic.log 2>&1; \
 		status=$$?; grep '^drc-magic' build/layout/drc_magic.log; exit $$status
+	@for cell in $(BITS); do \
+		DRC_TOP=$$cell DRC_DIR=build/layout/$$cell $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+			layout/drc_magic.tcl > build/layout/drc_magic_$$cell.log 2>&1; \
+		status=$$?; grep '^drc-magic' build/layout/drc_magic_$$cell.log; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
 
 # doc/rf_core.png, committed, is made here
 picture: $(GDS)
@@ -46,7 +65,7 @@ picture: $(GDS)
 
 # Core extracted flat by Magic, capacitance only, each device's fingers merged.
 # Magic's own netlist stays beside it (rf_core.raw.spice).
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(BIT_EXTRACTED)
 
 $(EXTRACTED): $(GDS) layout/extract.tcl layout/merge_fingers.tcl design/rf_core.spice
 	EXTRACT_GDS=$(GDS) EXTRACT_TOP=rf_core EXTRACT_OUT=build/layout/rf_core \
@@ -54,6 +73,13 @@ $(EXTRACTED): $(GDS) layout/extract.tcl layout/merge_fingers.tcl design/rf_core.
 		|| { tail -n 20 build/layout/extract.log; exit 1; }
 	$(TCLSH) layout/merge_fingers.tcl build/layout/rf_core.raw.spice $(EXTRACTED) rf_core \
 		design/rf_core.spice build/layout/rf_core.ext/rf_core.ext
+
+build/layout/bit%.spice: build/layout/bit%.gds layout/extract.tcl layout/merge_fingers.tcl design/bit%.spice
+	EXTRACT_GDS=$< EXTRACT_TOP=bit$* EXTRACT_OUT=build/layout/bit$* \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract_bit$*.log 2>&1 \
+		|| { tail -n 20 build/layout/extract_bit$*.log; exit 1; }
+	$(TCLSH) layout/merge_fingers.tcl build/layout/bit$*.raw.spice $@ bit$* \
+		design/bit$*.spice build/layout/bit$*.ext/bit$*.ext
 
 # Model cards for an integrator: three trim points (tt, ss, ff at 27 C and 1.2 V) and the four
 # other corners, fitted by the model bench in its runs at the five corners
@@ -148,7 +174,7 @@ sizing: $(EXTRACTED)
 .PHONY: size-bit45
 size-bit45: $(EXTRACTED)
 	rm -rf build/size_bit45
-	-$(SIGNOFF) sim signoff/phase_shifter.toml trim --samples 0 --corner typical,slow,fast -j 2 \
+	-$(SIGNOFF) sim signoff/phase_shifter.toml trim --schematic --samples 0 --corner typical,slow,fast -j 2 \
 		--out build/size_bit45/runs > build/size_bit45.log 2>&1
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) benches/size_bit45.tcl build/size_bit45/runs/spec/trim build/size_bit45/candidates
 

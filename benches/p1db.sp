@@ -1,6 +1,9 @@
 Input 1 dB compression at 28 GHz
-.include design/line_stage.spice
-.include design/filter_stage.spice
+.include design/bit5p6.spice
+.include design/bit11p2.spice
+.include design/bit22p5.spice
+.include design/bit45.spice
+.include design/bit90.spice
 .include design/marchand_balun.spice
 .include design/rf_core.spice
 .include design/phase_shifter.spice

@@ -52,14 +52,16 @@ interp alias {} env_value {} phasesim::bench::env_value settling
 # Lines of the 180-degree stage from the chain, between s6_in and s6_out
 proc stage_lines {chain_path} {
     set names [lindex $phasesim::stages::stage_groups end 2]
-    set lines {}
+    set lines [phasesim::stages::chain_includes $chain_path]
+    set count 0
     foreach line [split [phasesim::stages::stage_netlist $chain_path] "\n"] {
         if {[lindex $line 0] in $names} {
             lappend lines $line
+            incr count
         }
     }
-    if {[llength $lines] != [llength $names]} {
-        fail "the chain holds [llength $lines] of the stage's instances $names"
+    if {$count != [llength $names]} {
+        fail "the chain holds $count of the stage's instances $names"
     }
     return $lines
 }

@@ -32,20 +32,25 @@ proc usage {} {
     exit 2
 }
 
-proc instance_text {sizes} {
+# Coil and switch side of one candidate between p<slot>_in and p<slot>_out
+proc candidate_lines {slot sizes} {
     dict with sizes {
-        format "lval=%.4gp cw=%.4gu wbyp=%.4gu wsh=%.4gu" $lval $cw $wbyp $wsh
+        list [format "xl4_%d p%d_in p%d_out coil ind=%.4gp" $slot $slot $slot $lval] \
+            [format "xs4_%d p%d_in p%d_out bit vdd 0 0 filter_stage cw=%.4gu wbyp=%.4gu wsh=%.4gu" \
+                $slot $slot $slot $cw $wbyp $wsh]
     }
 }
 
 # One deck of up to three candidates between their own ports, both states at 28 GHz
 proc run_deck {name point items} {
     set lines [list "* 45-degree bit candidates at the $point trim point" \
-        ".include [dict get $::headers $point]" ".include [dict get $::netlists $point]"]
+        ".include [dict get $::headers $point]" ".include [dict get $::netlists $point]" \
+        {*}[phasesim::stages::chain_includes $::chain_path] \
+        ".include [file join $::root design filter_stage.spice]"]
     set slot 0
     foreach sizes $items {
         incr slot
-        lappend lines "xs4_$slot p${slot}_in p${slot}_out bit vdd 0 filter_stage [instance_text $sizes]"
+        lappend lines {*}[candidate_lines $slot $sizes]
     }
     lappend lines "vsup vdd 0 dc $::trim_vdd" "vbit bit 0 dc 0"
     for {set slot 1} {$slot <= [llength $items]} {incr slot} {
@@ -91,23 +96,20 @@ proc bit45_step {point pair} {
     lindex [phasesim::chain_steps [phasesim::bit45::at_code $matrices $::phasetrim::mid_code]] 3
 }
 
+# Sizes of xs4 and its coil as the chain and the 45-degree cell give them
 proc landed_sizes {} {
-    lassign [phasesim::stages::chain_instances $::chain_path] ports instances
-    foreach instance $instances {
-        lassign $instance name nodes rest
-        if {$name ne "xs4"} continue
-        set sizes [dict create]
-        foreach token [lrange $rest 1 end] {
-            if {[regexp {^(lval|cw|wbyp|wsh)=([-+0-9.eE]+)[pu]$} $token -> parameter value]} {
-                dict set sizes $parameter $value
-            }
-        }
-        if {[dict size $sizes] != 4} {
-            phasesim::bit45::Refuse "xs4 in $::chain_path lacks one of lval, cw, wbyp and wsh"
-        }
-        return $sizes
+    set text [phasesim::ngspice::read_text $::chain_path]
+    set cells [dict create]
+    foreach cell {bit5p6 bit11p2 bit22p5 bit45 bit90} {
+        dict set cells $cell [phasesim::ngspice::read_text [file join $::root design $cell.spice]]
     }
-    phasesim::bit45::Refuse "no xs4 in $::chain_path"
+    set chain [phasesim::sizing::chain_sizes [phasesim::sizing::expand_cells $text $cells]]
+    set sizes [dict create]
+    foreach {name key scale} {xl4.ind lval 1e12 xs4.cw cw 1e6 xs4.wbyp wbyp 1e6 xs4.wsh wsh 1e6} {
+        set value [dict get $chain $name]
+        dict set sizes $key [format %.6g [expr {$value * $scale}]]
+    }
+    return $sizes
 }
 
 # Main

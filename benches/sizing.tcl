@@ -13,6 +13,7 @@ set trim_vdd 1.2
 set freqs {28e9}
 set code $phasesim::sizing::trim_code
 set chain_path [file join $root design/phase_shifter.spice]
+set bit_cells {bit5p6 bit11p2 bit22p5 bit45 bit90}
 
 # Three two-ports a deck keeps .sp at six ports
 set slots_per_deck 3
@@ -21,11 +22,14 @@ interp alias {} fail {} phasesim::bench::fail sizing
 interp alias {} env_value {} phasesim::bench::env_value sizing
 
 # Instance lines of one stage between ports p<slot>_in and p<slot>_out, with its sizes
+# A stage can sit in several slots of one deck, so its nets of its own get the slot's suffix.
 proc two_port_lines {stage slot sizes} {
     lassign [lindex $phasesim::stages::stage_groups [expr {$stage - 1}]] in_net out_net names
+    set shared [list $in_net $out_net vss vdd {*}$phasesim::stages::pins]
     set lines {}
     foreach name $names {
         lassign [dict get $::instances $name] nodes rest
+        set nodes [lmap node $nodes {expr {$node in $shared ? $node : "${node}_$slot"}}]
         set mapped [phasesim::stages::port_nodes $nodes $in_net $out_net p${slot}_in p${slot}_out]
         set tokens {}
         foreach token $rest {
@@ -43,7 +47,7 @@ proc two_port_lines {stage slot sizes} {
 proc run_deck {name header vdd items {code ""}} {
     if {$code eq ""} { set code $::code }
     set lines [list "* sizing two-ports: [join [lmap item $items {lindex $item 0}] {, }]" \
-        ".include $header" ".include $::netlist_path"]
+        ".include $header" ".include $::netlist_path" {*}$::stage_includes]
     set slot 0
     foreach item $items {
         incr slot
@@ -118,10 +122,19 @@ if {[llength $argv] != 1} {
 try {
     set sizes [phasesim::sizing::read_sizes [lindex $argv 0]]
 
-    # chain with these sizes
+    # chain with these sizes, each drawn bit as its kind of stage
+    set chain_text [phasesim::ngspice::read_text $chain_path]
+    set cells [dict create]
+    foreach cell $bit_cells {
+        dict set cells $cell [phasesim::ngspice::read_text [file join $root design $cell.spice]]
+    }
     set sized_path [file join $dir phase_shifter_sized.spice]
     phasesim::ngspice::write_text $sized_path \
-        [phasesim::sizing::sized_chain [phasesim::ngspice::read_text $chain_path] $sizes]
+        [phasesim::sizing::sized_chain [phasesim::sizing::expand_cells $chain_text $cells] $sizes]
+    set stage_includes [phasesim::stages::chain_includes $chain_path]
+    foreach stage_file {line_stage filter_stage} {
+        lappend stage_includes ".include [file join $root design $stage_file.spice]"
+    }
     lassign [phasesim::stages::chain_instances $sized_path] ports chain
     set instances [dict create]
     foreach instance $chain {

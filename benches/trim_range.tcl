@@ -8,7 +8,7 @@ lappend auto_path [file join $root sim]
 package require phasetrim
 package require phasesim
 
-set listed_cells {line_stage filter_stage marchand_balun rf_core}
+set listed_cells {bit5p6 bit11p2 bit22p5 bit45 bit90 marchand_balun rf_core}
 set inner_paths {xbias.tap xspdt.isl_plus_a xspdt.isl_plus_b xspdt.isl_minus_a xspdt.isl_minus_b}
 
 proc fail {message} {

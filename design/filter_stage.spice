@@ -1,14 +1,13 @@
-* Switched-filter phase bit
-.include coil.spice
+* Switched-filter phase bit, switch side; the series coil of the pi sits beside it in the chain
 .include switch_driver.spice
-.subckt filter_stage rf_in rf_out bit vdd vss lval=168.6p cw=3.85u wbyp=54u wsh=17u
-
-* pi low-pass
-xc rf_in rf_out coil ind={lval}   $ series arm of the pi, also carries the chain DC path
+.subckt filter_stage rf_in rf_out bit vdd vss gnd cw=3.85u wbyp=54u wsh=17u
+* shunt arms of the pi low-pass
+* The shunt switches return to gnd, kept apart from vss, so that the strap from their
+* sources to the macro's ground is carried beside the cell.
 xcin rf_in shunt_in cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
 xcout rf_out shunt_out cap_cmim w={cw} l={cw}   $ square, so one parameter sets the shunt arm
-xshin shunt_in gate_in vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron well below the MIM reactance, off capacitance sets the reference state
-xshout shunt_out gate_out vss vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, as xshin
+xshin shunt_in gate_in gnd vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, Ron well below the MIM reactance, off capacitance sets the reference state
+xshout shunt_out gate_out gnd vss sg13_lv_nmos w={wsh} l=0.13u ng={floor(wsh/2e-6+0.5)}   $ 2 um fingers, as xshin
 
 * bypass switch
 * Its Ron must sit far from half the coil reactance, where the reference phase follows Ron

@@ -3,8 +3,15 @@
 # The database is checked rather than the GDS, because read back from GDS every cap_cmim
 # unit shows MIM.e on all four edges against the TopMetal1 of its own top plate, which
 # the kit's KLayout deck passes.
-set mag_dir build/layout
+# DRC_TOP names another cell, DRC_DIR the folder of its database
 set top rf_core
+set mag_dir build/layout
+if {[info exists ::env(DRC_TOP)] && $::env(DRC_TOP) ne ""} {
+    set top $::env(DRC_TOP)
+}
+if {[info exists ::env(DRC_DIR)] && $::env(DRC_DIR) ne ""} {
+    set mag_dir $::env(DRC_DIR)
+}
 
 if {![file exists [file join $mag_dir $top.mag]]} {
     puts stderr "drc-magic: [file join $mag_dir $top.mag] is missing, run make layout"

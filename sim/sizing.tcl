@@ -3,14 +3,15 @@
 package require math::linearalgebra
 
 namespace eval phasesim::sizing {
-    # Sizes the search moves, in this order. The one-finger bypass of xs3 is left out, so
-    # that bit keeps switching its shunt capacitance alone.
+    # Sizes the search moves, in this order: each bit's coil (xl) and the sizes of its
+    # drawn cell (xs), which sizing_chain takes from the cell's own file. The one-finger
+    # bypass of xs3 is left out, so that bit keeps switching its shunt capacitance alone.
     variable names {
-        xs1.lval xs1.wsw
-        xs2.lval xs2.wsw
-        xs3.lval xs3.cw xs3.wsh
-        xs4.lval xs4.cw xs4.wbyp xs4.wsh
-        xs5.lval xs5.cw xs5.wbyp xs5.wsh
+        xl1.ind xs1.wsw
+        xl2.ind xs2.wsw
+        xl3.ind xs3.cw xs3.wsh
+        xl4.ind xs4.cw xs4.wbyp xs4.wsh
+        xl5.ind xs5.cw xs5.wbyp xs5.wsh
     }
 
     # Each size is perturbed by this step in its logarithm for the Jacobian
@@ -24,8 +25,8 @@ proc phasesim::sizing::Refuse {message} {
 }
 
 proc phasesim::sizing::stage_of {name} {
-    if {![regexp {^xs([1-5])\.} $name -> stage]} {
-        Refuse "'$name' is not a size of xs1 to xs5"
+    if {![regexp {^x[sl]([1-5])\.} $name -> stage]} {
+        Refuse "'$name' is not a size of xs1 to xs5 or xl1 to xl5"
     }
     return $stage
 }
@@ -90,7 +91,7 @@ proc phasesim::sizing::write_sizes {path sizes {comment ""}} {
 
 # Netlist value of a size, pH for coils and um for the rest
 proc phasesim::sizing::netlist_value {name value} {
-    if {[string match *.lval $name]} {
+    if {[string match *.ind $name]} {
         return "[format %.6g [expr {$value * 1e12}]]p"
     }
     return "[format %.6g [expr {$value * 1e6}]]u"
@@ -106,6 +107,63 @@ proc phasesim::sizing::SiValue {text} {
         return [expr {$number * [dict get $scales [string tolower $suffix]]}]
     }
     Refuse "'$text' is not a size"
+}
+
+# A drawn bit's sizes from its cell file
+# The cell is a thin subcircuit with one instance of its kind of stage, ports in the
+# stage's order. Returns {stage parameters}, the parameters as name=value tokens.
+proc phasesim::sizing::cell_sizes {text cell} {
+    set inside 0
+    set found {}
+    foreach raw [split $text "\n"] {
+        set line [string trim [regsub {\s\$.*$} $raw ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+            set inside 1
+            set cell_ports [regexp -all -inline {\S+} $ports]
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        lappend found $line
+    }
+    if {!$inside} { Refuse "no .subckt $cell" }
+    if {[llength $found] != 1} {
+        Refuse "cell $cell holds [llength $found] lines, expected one stage instance"
+    }
+    set tokens [regexp -all -inline {\S+} [lindex $found 0]]
+    set count [llength $cell_ports]
+    if {[lrange $tokens 1 $count] ne $cell_ports} {
+        Refuse "cell $cell does not pass its ports to its stage in order"
+    }
+    set parameters [lrange $tokens [expr {$count + 2}] end]
+    foreach token $parameters {
+        if {![regexp {^[a-z]+=\S+$} $token]} {
+            Refuse "cell $cell: '$token' is not name=value"
+        }
+    }
+    list [lindex $tokens [expr {$count + 1}]] $parameters
+}
+
+# Chain with each drawn bit (xs1 to xs5) replaced by its kind of stage and the cell's sizes
+# cells is a dict of cell name to its file's text.
+proc phasesim::sizing::expand_cells {text cells} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        set comment ""
+        regexp {^(.*?)(\s+\$.*)?$} $line -> body comment
+        set tokens [regexp -all -inline {\S+} $body]
+        if {[regexp -nocase {^xs[1-5]$} [lindex $tokens 0]] && [string first = $body] < 0} {
+            set cell [lindex $tokens end]
+            if {![dict exists $cells $cell]} {
+                Refuse "no file of cell $cell for [lindex $tokens 0]"
+            }
+            lassign [cell_sizes [dict get $cells $cell] $cell] stage parameters
+            set line "[join [lrange $tokens 0 end-1]] $stage [join $parameters]$comment"
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
 }
 
 # Sizes as the chain netlist gives them

@@ -3,14 +3,14 @@
 namespace eval phasesim::stages {
     variable stage_count 6
 
-    # The 180-degree stage runs from n5 to rf_out and holds the balun input
-    # rhigh and the common-node coil, so those instances travel with it.
+    # Each bit travels with its coil. The 180-degree stage runs from n5 to rf_out and
+    # holds the balun input rhigh and the common-node coil.
     variable stage_groups {
-        {rf_in n1 {xs1}}
-        {n1 n2 {xs2}}
-        {n2 n3 {xs3}}
-        {n3 n4 {xs4}}
-        {n4 n5 {xs5}}
+        {rf_in n1 {xs1 xl1}}
+        {n1 n2 {xs2 xl2}}
+        {n2 n3 {xs3 xl3}}
+        {n3 n4 {xs4 xl4}}
+        {n4 n5 {xs5 xl5}}
         {n5 rf_out {xrin xbal xcore xlcom}}
     }
 
@@ -99,6 +99,20 @@ proc phasesim::stages::chain_instances {path} {
     list $ports $instances
 }
 
+# The chain file's own .include lines, with their paths made absolute
+# The coils come in this way, so a deck built from the chain's instances needs them.
+proc phasesim::stages::chain_includes {path} {
+    set lines {}
+    set dir [file dirname [file normalize $path]]
+    foreach raw [split [::phasesim::ngspice::read_text $path] "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s} $raw]} break
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $raw -> file]} {
+            lappend lines ".include [file join $dir $file]"
+        }
+    }
+    return $lines
+}
+
 # Nodes of one instance with the stage's chain nets renamed to its own ports, vss to 0
 proc phasesim::stages::port_nodes {nodes in_net out_net in_port out_port} {
     lmap node $nodes {
@@ -120,7 +134,7 @@ proc phasesim::stages::port_nodes {nodes in_net out_net in_port out_port} {
 proc phasesim::stages::stage_netlist {path} {
     variable stage_groups
     lassign [chain_instances $path] ports instances
-    set lines {}
+    set lines [chain_includes $path]
     set stage 0
     set used {}
     foreach group $stage_groups {

@@ -337,17 +337,17 @@ set chain_text [phasesim::ngspice::read_text [file join $cases sizing_chain.spic
 
 test sizing-6.1 {sizes of a chain netlist} -body {
     set sizes [phasesim::sizing::chain_sizes $chain_text]
-    lmap name {xs1.lval xs4.wsh xs5.cw} { format %.5g [dict get $sizes $name] }
+    lmap name {xl1.ind xs4.wsh xs5.cw} { format %.5g [dict get $sizes $name] }
 } -result {7.838e-11 0.001133 2.997e-06}
 
 test sizing-6.2 {sizes put into the chain, fixed bypasses untouched} -body {
     set sizes [phasesim::sizing::chain_sizes $chain_text]
     dict set sizes xs3.cw 1.2e-05
-    dict set sizes xs1.lval 9.5e-11
+    dict set sizes xl1.ind 9.5e-11
     set text [phasesim::sizing::sized_chain $chain_text $sizes]
-    list [lindex [regexp -inline -line {^xs3 .*$} $text] 0] [lindex [regexp -inline -line {^xs1 .*$} $text] 0]
-} -result [list "xs3 n2 n3 state2 vdd vss filter_stage lval=142.4p cw=12u wbyp=1u wsh=266u" \
-    "xs1 rf_in n1 state0 vdd vss line_stage lval=95p wsw=88.64u   \$ 5.625 deg"]
+    list [lindex [regexp -inline -line {^xs3 .*$} $text] 0] [lindex [regexp -inline -line {^xl1 .*$} $text] 0]
+} -result [list "xs3 n2 n3 state2 vdd vss vss filter_stage cw=12u wbyp=1u wsh=266u" \
+    "xl1 rf_in n1 coil ind=95p"]
 
 test sizing-6.3 {a chain without a sized parameter is refused} -body {
     set sizes [phasesim::sizing::chain_sizes $chain_text]
@@ -357,5 +357,34 @@ test sizing-6.3 {a chain without a sized parameter is refused} -body {
 test sizing-6.4 {a chain without an instance is refused} -body {
     Refusal { phasesim::sizing::chain_sizes [regsub -line {^xs2 .*$} $chain_text ""] }
 } -result {PHASETRIM SIZING}
+
+# Drawn bits expanded to their kind of stage
+set cells_text [phasesim::ngspice::read_text [file join $cases sizing_cells.spice]]
+set cells [dict create bit_line $cells_text bit_filter $cells_text]
+
+test sizing-8.1 {a drawn cell gives its stage and sizes} -body {
+    list [phasesim::sizing::cell_sizes $cells_text bit_line] [phasesim::sizing::cell_sizes $cells_text bit_filter]
+} -result {{line_stage wsw=88.64u} {filter_stage {cw=19.69u wbyp=2u wsh=1133u}}}
+
+test sizing-8.2 {bits of the chain become stages on their own nets, other lines untouched} -body {
+    set text [phasesim::sizing::expand_cells \
+        [phasesim::ngspice::read_text [file join $cases sizing_cells_chain.spice]] $cells]
+    regexp -all -inline -line {^x[slg][14] .*$} $text
+} -result [list "xs1 rf_in n1 state0 vdd vss line_stage wsw=88.64u   \$ line bit" \
+    "xl1 rf_in n1 coil ind=78.38p" \
+    "xs4 n1 n2 state1 vdd vss n1_gnd filter_stage cw=19.69u wbyp=2u wsh=1133u" \
+    "xl4 n1 n2 coil ind=83.21p" \
+    "xg4 n1_gnd vss strap ind=2p res=0.01"]
+
+test sizing-8.3 {a cell with no file is refused} -body {
+    Refusal { phasesim::sizing::expand_cells \
+        [phasesim::ngspice::read_text [file join $cases sizing_cells_chain.spice]] [dict create bit_line $cells_text] }
+} -result {PHASETRIM SIZING}
+
+test sizing-8.4 {a cell that swaps its ports, holds two lines or is missing is refused} -body {
+    lmap cell {bit_swapped bit_two bit_none} {
+        Refusal { phasesim::sizing::cell_sizes $cells_text $cell }
+    }
+} -result {{PHASETRIM SIZING} {PHASETRIM SIZING} {PHASETRIM SIZING}}
 
 cleanupTests
