@@ -63,6 +63,20 @@ set netlist_path [phasesim::bench::netlist trim $dir]
 set corner_header [env_value SIGNOFF_HEADER]
 set corner_vdd [env_value SIGNOFF_VDD]
 
+# A mismatch sample runs the 28 GHz pick and chain alone. The band, the channel tables
+# and the per-bit drift and moves come from the nominal runs, and they doubled the
+# bench's time in the 40 samples.
+if {[catch {phasesim::stages::mismatch_sample [phasesim::ngspice::read_text $corner_header]} sample]} {
+    fail $sample
+}
+if {$sample} {
+    set band [list $freq]
+    set band_index 0
+    set corner_band [list $freq]
+    set corner_index 0
+    set channel_figures {}
+}
+
 # Refusals of the package end the run with their message
 try {
     # Tap name in the core as simulated, schematic or extracted
@@ -106,27 +120,29 @@ try {
     phasetrim::write_codes [file join $dir codes.csv] $codes
 
     # code table a channel, each from the cascade at its own point of the band
-    set channel_tables [dict create]
-    set index 0
-    foreach band_freq $band {
-        set table [dict get [phasetrim::cascade_table [phasetrim::at_point $band_sweeps $index]] phases]
-        set rows [dict create]
-        set state 0
-        foreach row $table {
-            dict set rows $state [phasetrim::unwrap $row]
-            incr state
+    if {!$sample} {
+        set channel_tables [dict create]
+        set index 0
+        foreach band_freq $band {
+            set table [dict get [phasetrim::cascade_table [phasetrim::at_point $band_sweeps $index]] phases]
+            set rows [dict create]
+            set state 0
+            foreach row $table {
+                dict set rows $state [phasetrim::unwrap $row]
+                incr state
+            }
+            dict set channel_tables $band_freq $rows
+            incr index
         }
-        dict set channel_tables $band_freq $rows
-        incr index
-    }
-    set channel_picks [phasetrim::channel_pick $channel_tables $band]
-    set channel_codes [dict create]
-    dict for {channel channel_pick} $channel_picks {
-        dict set channel_codes $channel [dict get $channel_pick codes]
-    }
-    phasetrim::write_channel_codes [file join $dir codes_channels.csv] $band $channel_codes
-    if {[dict get $channel_codes $freq] ne $codes} {
-        fail "the 28 GHz column of the channel table differs from the 28 GHz code table"
+        set channel_picks [phasetrim::channel_pick $channel_tables $band]
+        set channel_codes [dict create]
+        dict for {channel channel_pick} $channel_picks {
+            dict set channel_codes $channel [dict get $channel_pick codes]
+        }
+        phasetrim::write_channel_codes [file join $dir codes_channels.csv] $band $channel_codes
+        if {[dict get $channel_codes $freq] ne $codes} {
+            fail "the 28 GHz column of the channel table differs from the 28 GHz code table"
+        }
     }
 
     # untrimmed: every state at the code picked for state 0, and every state at the middle code
@@ -200,86 +216,91 @@ try {
     }
 
     # each channel's own codes at its frequency
-    set channel_rms [dict create]
-    foreach channel $channel_figures {
-        set channel_points {}
-        set state 0
-        foreach code [dict get $channel_codes $channel] {
-            lappend channel_points [list $state $code]
-            incr state
-        }
-        set name channel_[format %.1f [expr {$channel / 1e9}]]ghz
-        set channel_runs [phasesim::stages::chain_deck $dir [string map {. _} $name] $corner_header \
-            $netlist_path $chain_path $corner_vdd $channel_points [list $channel]]
-        set phases {}
-        for {set state 0} {$state < 64} {incr state} {
-            lappend phases [phasetrim::s21_phase_deg [phasesim::ngspice::two_port $channel_runs p$state 1 2]]
-        }
-        dict set channel_rms $channel [phasetrim::rms_phase_error $phases]
-    }
-
-    # stage two-ports at the corner's own supply and temperature
-    set corner_sweeps [phasesim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
-        $corner_vdd $freqs [list $mid_code]]
-    foreach bit {0 1} {
-        for {set stage 1} {$stage <= 5} {incr stage} {
-            set corner_s($stage,$bit) [lindex [dict get $corner_sweeps $stage,$bit] 0]
-        }
-        set corner_s(6,$bit) [lindex [dict get $corner_sweeps 6,$bit,$mid_code] 0]
-    }
-
-    # Step of each bit from the trim point to the corner, alone between 50 ohms and
-    # in the cascade with every other bit in its reference state and the middle code
-    set trim_point_matrices [dict create]
-    set corner_matrices [dict create]
-    for {set stage 1} {$stage <= 6} {incr stage} {
-        foreach bit {0 1} {
-            if {$stage == 6} {
-                dict set trim_point_matrices 6,$bit $stage_s(6,$bit,$mid_code)
-            } else {
-                dict set trim_point_matrices $stage,$bit $stage_s($stage,$bit)
+    if {!$sample} {
+        set channel_rms [dict create]
+        foreach channel $channel_figures {
+            set channel_points {}
+            set state 0
+            foreach code [dict get $channel_codes $channel] {
+                lappend channel_points [list $state $code]
+                incr state
             }
-            dict set corner_matrices $stage,$bit $corner_s($stage,$bit)
+            set name channel_[format %.1f [expr {$channel / 1e9}]]ghz
+            set channel_runs [phasesim::stages::chain_deck $dir [string map {. _} $name] $corner_header \
+                $netlist_path $chain_path $corner_vdd $channel_points [list $channel]]
+            set phases {}
+            for {set state 0} {$state < 64} {incr state} {
+                lappend phases [phasetrim::s21_phase_deg [phasesim::ngspice::two_port $channel_runs p$state 1 2]]
+            }
+            dict set channel_rms $channel [phasetrim::rms_phase_error $phases]
         }
-    }
-    set reference_drift {}
-    set delay_drift {}
-    set step_drift {}
-    set chain_step_drift {}
-    for {set stage 1} {$stage <= 6} {incr stage} {
-        foreach bit {0 1} name {reference_drift delay_drift} {
-            lappend $name [phasetrim::wrap [expr {[phasetrim::s21_phase_deg [dict get $corner_matrices $stage,$bit]]
-                - [phasetrim::s21_phase_deg [dict get $trim_point_matrices $stage,$bit]]}]]
-        }
-        set alone_trim [phasetrim::step_deg [dict get $trim_point_matrices $stage,0] [dict get $trim_point_matrices $stage,1]]
-        set alone_corner [phasetrim::step_deg [dict get $corner_matrices $stage,0] [dict get $corner_matrices $stage,1]]
-        lappend step_drift [phasetrim::wrap [expr {$alone_corner - $alone_trim}]]
-        set state [expr {1 << ($stage - 1)}]
-        set in_trim [phasetrim::step_deg [chain_at $trim_point_matrices 0] [chain_at $trim_point_matrices $state]]
-        set in_corner [phasetrim::step_deg [chain_at $corner_matrices 0] [chain_at $corner_matrices $state]]
-        lappend chain_step_drift [phasetrim::wrap [expr {$in_corner - $in_trim}]]
     }
 
-    # Step of each bit in the cascade at this trim point against the typical trim point,
-    # every other bit in its reference state and the middle code
-    set trim_header_text [phasesim::ngspice::read_text $trim_header]
-    set typical_text [phasesim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
-    if {$typical_text eq $trim_header_text} {
-        set typical_matrices $trim_point_matrices
-    } else {
-        set typical_header [file join $dir typical_trim_header.spice]
-        phasesim::ngspice::write_text $typical_header $typical_text
-        set typical_sweeps [phasesim::stages::measure $dir typical_stages $typical_header $netlist_path \
-            $chain_path $trim_vdd $freqs [list $mid_code]]
-        set typical_matrices [dict create]
+    # drift of each bit and its move from the typical trim point
+    if {!$sample} {
+        # stage two-ports at the corner's own supply and temperature
+        set corner_sweeps [phasesim::stages::measure $dir corner_stages $corner_header $netlist_path $chain_path \
+            $corner_vdd $freqs [list $mid_code]]
+        foreach bit {0 1} {
+            for {set stage 1} {$stage <= 5} {incr stage} {
+                set corner_s($stage,$bit) [lindex [dict get $corner_sweeps $stage,$bit] 0]
+            }
+            set corner_s(6,$bit) [lindex [dict get $corner_sweeps 6,$bit,$mid_code] 0]
+        }
+
+        # Step of each bit from the trim point to the corner, alone between 50 ohms and
+        # in the cascade with every other bit in its reference state and the middle code
+        set trim_point_matrices [dict create]
+        set corner_matrices [dict create]
         for {set stage 1} {$stage <= 6} {incr stage} {
             foreach bit {0 1} {
-                set key [expr {$stage == 6 ? "6,$bit,$mid_code" : "$stage,$bit"}]
-                dict set typical_matrices $stage,$bit [lindex [dict get $typical_sweeps $key] 0]
+                if {$stage == 6} {
+                    dict set trim_point_matrices 6,$bit $stage_s(6,$bit,$mid_code)
+                } else {
+                    dict set trim_point_matrices $stage,$bit $stage_s($stage,$bit)
+                }
+                dict set corner_matrices $stage,$bit $corner_s($stage,$bit)
             }
         }
+        set reference_drift {}
+        set delay_drift {}
+        set step_drift {}
+        set chain_step_drift {}
+        for {set stage 1} {$stage <= 6} {incr stage} {
+            foreach bit {0 1} name {reference_drift delay_drift} {
+                lappend $name [phasetrim::wrap [expr {[phasetrim::s21_phase_deg [dict get $corner_matrices $stage,$bit]]
+                    - [phasetrim::s21_phase_deg [dict get $trim_point_matrices $stage,$bit]]}]]
+            }
+            set alone_trim [phasetrim::step_deg [dict get $trim_point_matrices $stage,0] [dict get $trim_point_matrices $stage,1]]
+            set alone_corner [phasetrim::step_deg [dict get $corner_matrices $stage,0] [dict get $corner_matrices $stage,1]]
+            lappend step_drift [phasetrim::wrap [expr {$alone_corner - $alone_trim}]]
+            set state [expr {1 << ($stage - 1)}]
+            set in_trim [phasetrim::step_deg [chain_at $trim_point_matrices 0] [chain_at $trim_point_matrices $state]]
+            set in_corner [phasetrim::step_deg [chain_at $corner_matrices 0] [chain_at $corner_matrices $state]]
+            lappend chain_step_drift [phasetrim::wrap [expr {$in_corner - $in_trim}]]
+        }
+
+        # Step of each bit in the cascade at this trim point against the typical trim point,
+        # every other bit in its reference state and the middle code
+        set trim_header_text [phasesim::ngspice::read_text $trim_header]
+        set typical_text [phasesim::stages::header_typical $trim_header_text $trim_temp $trim_vdd]
+        if {$typical_text eq $trim_header_text} {
+            set typical_matrices $trim_point_matrices
+        } else {
+            set typical_header [file join $dir typical_trim_header.spice]
+            phasesim::ngspice::write_text $typical_header $typical_text
+            set typical_sweeps [phasesim::stages::measure $dir typical_stages $typical_header $netlist_path \
+                $chain_path $trim_vdd $freqs [list $mid_code]]
+            set typical_matrices [dict create]
+            for {set stage 1} {$stage <= 6} {incr stage} {
+                foreach bit {0 1} {
+                    set key [expr {$stage == 6 ? "6,$bit,$mid_code" : "$stage,$bit"}]
+                    dict set typical_matrices $stage,$bit [lindex [dict get $typical_sweeps $key] 0]
+                }
+            }
+        }
+        set step_moves [phasesim::step_moves $typical_matrices $trim_point_matrices]
     }
-    set step_moves [phasesim::step_moves $typical_matrices $trim_point_matrices]
 
     # code table with phase error and loss
     set table "state,code,phase_error_deg,loss_db\n"
@@ -306,31 +327,33 @@ try {
     puts [format "untrimmed_code16_spread_deg = %.4f" $spread]
     puts [format "least_trim_range_deg = %.4f" $least_range]
     puts [format "reach_margin_deg = %.4f" [expr {$least_range - $spread}]]
-    foreach band_freq $corner_band value $band_rms {
-        if {$band_freq in $channel_figures} {
-            set ghz [expr {round($band_freq / 1e9)}]
-            puts [format "rms_phase_error_%dghz_deg = %.4f" $ghz $value]
-            puts [format "rms_phase_error_%dghz_channel_deg = %.4f" $ghz [dict get $channel_rms $band_freq]]
-            puts [format "trim_point_rms_%dghz_channel_deg = %.4f" $ghz \
-                [dict get $channel_picks $band_freq rms_deg]]
+    if {!$sample} {
+        foreach band_freq $corner_band value $band_rms {
+            if {$band_freq in $channel_figures} {
+                set ghz [expr {round($band_freq / 1e9)}]
+                puts [format "rms_phase_error_%dghz_deg = %.4f" $ghz $value]
+                puts [format "rms_phase_error_%dghz_channel_deg = %.4f" $ghz [dict get $channel_rms $band_freq]]
+                puts [format "trim_point_rms_%dghz_channel_deg = %.4f" $ghz \
+                    [dict get $channel_picks $band_freq rms_deg]]
+            }
         }
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        puts [format "reference_drift_bit%d_deg = %.4f" $bit [lindex $reference_drift $bit]]
-        puts [format "delay_drift_bit%d_deg = %.4f" $bit [lindex $delay_drift $bit]]
-        puts [format "step_drift_bit%d_deg = %.4f" $bit [lindex $step_drift $bit]]
-        puts [format "chain_step_drift_bit%d_deg = %.4f" $bit [lindex $chain_step_drift $bit]]
-    }
-    set worst_bit 0
-    for {set bit 0} {$bit < 6} {incr bit} {
-        puts [format "bit_step_move_bit%d_deg = %.4f" $bit [lindex $step_moves $bit]]
-        if {abs([lindex $step_moves $bit]) > abs([lindex $step_moves $worst_bit])} {
-            set worst_bit $bit
+        for {set bit 0} {$bit < 6} {incr bit} {
+            puts [format "reference_drift_bit%d_deg = %.4f" $bit [lindex $reference_drift $bit]]
+            puts [format "delay_drift_bit%d_deg = %.4f" $bit [lindex $delay_drift $bit]]
+            puts [format "step_drift_bit%d_deg = %.4f" $bit [lindex $step_drift $bit]]
+            puts [format "chain_step_drift_bit%d_deg = %.4f" $bit [lindex $chain_step_drift $bit]]
         }
+        set worst_bit 0
+        for {set bit 0} {$bit < 6} {incr bit} {
+            puts [format "bit_step_move_bit%d_deg = %.4f" $bit [lindex $step_moves $bit]]
+            if {abs([lindex $step_moves $bit]) > abs([lindex $step_moves $worst_bit])} {
+                set worst_bit $bit
+            }
+        }
+        puts [format "bit_step_move_worst_deg = %.4f" [expr {abs([lindex $step_moves $worst_bit])}]]
+        puts [format "bit_step_move_worst_bit = %d" $worst_bit]
+        puts [format "bit45_step_move_deg = %.4f" [expr {abs([lindex $step_moves 3])}]]
     }
-    puts [format "bit_step_move_worst_deg = %.4f" [expr {abs([lindex $step_moves $worst_bit])}]]
-    puts [format "bit_step_move_worst_bit = %d" $worst_bit]
-    puts [format "bit45_step_move_deg = %.4f" [expr {abs([lindex $step_moves 3])}]]
     puts [format "tap_code16_mv = %.4f" [expr {$tap_chain * 1e3}]]
     puts [format "tap_identity_uv = %.4f" $tap_difference_uv]
     puts [format "cascade_phase_difference_deg = %.4f" $phase_difference]

@@ -55,6 +55,21 @@ proc phasesim::stages::header_at {header temp vdd} {
     join $lines "\n"
 }
 
+# Whether a header draws a mismatch sample: the MOS corner library in its mismatch section
+proc phasesim::stages::mismatch_sample {header} {
+    set found {}
+    foreach line [split $header "\n"] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s+(\S+)\s*$} $line -> path section]
+            && [file tail $path] eq "cornerMOSlv.lib"} {
+            lappend found $section
+        }
+    }
+    if {[llength $found] != 1} {
+        Refuse "header loads cornerMOSlv.lib [llength $found] times, expected once"
+    }
+    string match -nocase *_mismatch [lindex $found 0]
+}
+
 # Body of the chain subcircuit
 # Continuation lines are joined and comments dropped; each entry is {name nodes rest}.
 proc phasesim::stages::chain_instances {path} {

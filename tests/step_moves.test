@@ -117,4 +117,23 @@ test header-typical-6 {the typical header is unchanged at typical} -body {
     expr {[phasesim::stages::header_typical $header 27 1.2] eq $trim}
 } -result 1
 
+# Mismatch samples, told by the MOS library's section
+test mismatch-sample-1 {a nominal corner is no sample, a mismatch section is} -body {
+    set sample [string map {{cornerMOSlv.lib mos_ss} {cornerMOSlv.lib mos_ss_mismatch}} $slow_header]
+    list [phasesim::stages::mismatch_sample $slow_header] [phasesim::stages::mismatch_sample $sample]
+} -result {0 1}
+
+test mismatch-sample-2 {a mismatch section of another library alone is no sample} -body {
+    phasesim::stages::mismatch_sample [string map {res_wcs res_wcs_mismatch} $slow_header]
+} -result 0
+
+test mismatch-sample-3 {a header without the MOS library, or with it twice, is refused} -body {
+    set without [join [lsearch -all -inline -not [split $slow_header \n] {*cornerMOSlv*}] \n]
+    set twice "$slow_header\n.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch"
+    lmap header [list $without $twice] {
+        catch {phasesim::stages::mismatch_sample $header} message
+        set message
+    }
+} -result {{header loads cornerMOSlv.lib 0 times, expected once} {header loads cornerMOSlv.lib 2 times, expected once}}
+
 cleanupTests
