@@ -99,10 +99,7 @@ proc bit45_step {point pair} {
 # Sizes of xs4 and its coil as the chain and the 45-degree cell give them
 proc landed_sizes {} {
     set text [phasesim::ngspice::read_text $::chain_path]
-    set cells [dict create]
-    foreach cell {bit5p6 bit11p2 bit22p5 bit45 bit90} {
-        dict set cells $cell [phasesim::ngspice::read_text [file join $::root design $cell.spice]]
-    }
+    set cells [phasesim::sizing::cell_files [file join $::root design] $text]
     set chain [phasesim::sizing::chain_sizes [phasesim::sizing::expand_cells $text $cells]]
     set sizes [dict create]
     foreach {name key scale} {xl4.ind lval 1e12 xs4.cw cw 1e6 xs4.wbyp wbyp 1e6 xs4.wsh wsh 1e6} {

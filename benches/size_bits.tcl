@@ -231,7 +231,10 @@ foreach {option value} $argv {
             if {![string is double -strict $value] || $value <= 0.0} { fail "-max_step '$value' is not a step" }
             dict set search max_step $value
         }
-        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT? ?-max_step LOG?" }
+        -sizes {
+            if {[catch {phasesim::sizing::use_names $value} message]} { fail $message }
+        }
+        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT? ?-max_step LOG? ?-sizes all|coils?" }
     }
 }
 if {![info exists env(SIGNOFF)] || $env(SIGNOFF) eq ""} {
@@ -242,7 +245,10 @@ set evaluation 0
 
 try {
     if {$start_path eq ""} {
-        set start [phasesim::sizing::chain_sizes [phasesim::ngspice::read_text $chain_path]]
+        set chain_text [phasesim::ngspice::read_text $chain_path]
+        set chain [phasesim::sizing::chain_sizes [phasesim::sizing::expand_cells $chain_text \
+            [phasesim::sizing::cell_files [file join $root design] $chain_text]]]
+        set start [dict filter $chain key {*}$phasesim::sizing::names]
         set start_label "sizes of $chain_path"
     } else {
         set start [phasesim::sizing::read_sizes $start_path]

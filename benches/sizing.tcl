@@ -13,7 +13,6 @@ set trim_vdd 1.2
 set freqs {28e9}
 set code $phasesim::sizing::trim_code
 set chain_path [file join $root design/phase_shifter.spice]
-set bit_cells {bit5p6 bit11p2 bit22p5 bit45 bit90}
 
 # Three two-ports a deck keeps .sp at six ports
 set slots_per_deck 3
@@ -120,17 +119,19 @@ if {[llength $argv] != 1} {
 }
 
 try {
+    set size_set [phasesim::sizing::names_of_file [lindex $argv 0]]
+    phasesim::sizing::use_names $size_set
     set sizes [phasesim::sizing::read_sizes [lindex $argv 0]]
 
-    # chain with these sizes, each drawn bit as its kind of stage
+    # chain with these sizes; a search of every size runs each drawn bit as its kind of
+    # stage, and one of the coils alone keeps the cells as the netlist gives them
     set chain_text [phasesim::ngspice::read_text $chain_path]
-    set cells [dict create]
-    foreach cell $bit_cells {
-        dict set cells $cell [phasesim::ngspice::read_text [file join $root design $cell.spice]]
+    if {$size_set eq "all"} {
+        set chain_text [phasesim::sizing::expand_cells $chain_text \
+            [phasesim::sizing::cell_files [file join $root design] $chain_text]]
     }
     set sized_path [file join $dir phase_shifter_sized.spice]
-    phasesim::ngspice::write_text $sized_path \
-        [phasesim::sizing::sized_chain [phasesim::sizing::expand_cells $chain_text $cells] $sizes]
+    phasesim::ngspice::write_text $sized_path [phasesim::sizing::sized_chain $chain_text $sizes]
     set stage_includes [phasesim::stages::chain_includes $chain_path]
     foreach stage_file {line_stage filter_stage} {
         lappend stage_includes ".include [file join $root design $stage_file.spice]"

@@ -6,13 +6,20 @@ namespace eval phasesim::sizing {
     # Sizes the search moves, in this order: each bit's coil (xl) and the sizes of its
     # drawn cell (xs), which sizing_chain takes from the cell's own file. The one-finger
     # bypass of xs3 is left out, so that bit keeps switching its shunt capacitance alone.
-    variable names {
+    variable all_names {
         xl1.ind xs1.wsw
         xl2.ind xs2.wsw
         xl3.ind xs3.cw xs3.wsh
         xl4.ind xs4.cw xs4.wbyp xs4.wsh
         xl5.ind xs5.cw xs5.wbyp xs5.wsh
     }
+
+    # The coils alone move without redrawing a cell, so a search of them alone runs on
+    # the drawn cells as extracted.
+    variable coil_names {xl1.ind xl2.ind xl3.ind xl4.ind xl5.ind}
+
+    # Sizes of the search now running, one of the two sets above
+    variable names $all_names
 
     # Each size is perturbed by this step in its logarithm for the Jacobian
     variable perturbation 0.02
@@ -22,6 +29,62 @@ namespace eval phasesim::sizing {
 
 proc phasesim::sizing::Refuse {message} {
     throw {PHASETRIM SIZING} $message
+}
+
+# Search the coils alone (coils) or every size (all)
+proc phasesim::sizing::use_names {set} {
+    variable names
+    variable all_names
+    variable coil_names
+    switch -- $set {
+        all { set names $all_names }
+        coils { set names $coil_names }
+        default { Refuse "size set '$set' is neither all nor coils" }
+    }
+}
+
+# Size set of a size file, from the names it holds
+proc phasesim::sizing::names_of_file {path} {
+    variable all_names
+    variable coil_names
+    if {[catch {open $path r} channel]} {
+        Refuse "$path: cannot be opened ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text "\n"] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line ne ""} {
+            lappend found [lindex $line 0]
+        }
+    }
+    foreach {set names} [list all $all_names coils $coil_names] {
+        if {[lsort $found] eq [lsort $names]} {
+            return $set
+        }
+    }
+    if {[llength $found] <= [llength $coil_names] && [lsearch -not -glob $found xl*] < 0} {
+        return coils
+    }
+    return all
+}
+
+# Files of the drawn bits the chain instances, as expand_cells takes them
+proc phasesim::sizing::cell_files {design_dir text} {
+    set cells [dict create]
+    foreach line [split $text "\n"] {
+        set tokens [regexp -all -inline {\S+} [regsub {\s\$.*$} $line ""]]
+        if {![regexp -nocase {^xs[1-5]$} [lindex $tokens 0]] || [string first = $line] >= 0} continue
+        set cell [lindex $tokens end]
+        set path [file join $design_dir $cell.spice]
+        if {[catch {open $path r} channel]} {
+            Refuse "$path: cannot be opened ($channel)"
+        }
+        dict set cells $cell [read $channel]
+        close $channel
+    }
+    return $cells
 }
 
 proc phasesim::sizing::stage_of {name} {

@@ -358,6 +358,40 @@ test sizing-6.4 {a chain without an instance is refused} -body {
     Refusal { phasesim::sizing::chain_sizes [regsub -line {^xs2 .*$} $chain_text ""] }
 } -result {PHASETRIM SIZING}
 
+# Coils alone
+test sizing-9.1 {a size file of the coils alone is read as that set, and the full set as all} -body {
+    list [phasesim::sizing::names_of_file [file join $cases sizing_coils.txt]] \
+        [phasesim::sizing::names_of_file [file join $cases sizing_good.txt]]
+} -result {coils all}
+
+test sizing-9.2 {the coil set reads a coil file in its order and refuses a full one} -body {
+    phasesim::sizing::use_names coils
+    set coils [phasesim::sizing::read_sizes [file join $cases sizing_coils.txt]]
+    set full [Refusal { phasesim::sizing::read_sizes [file join $cases sizing_good.txt] }]
+    phasesim::sizing::use_names all
+    list [dict keys $coils] [format %.4g [dict get $coils xl4.ind]] $full
+} -result {{xl1.ind xl2.ind xl3.ind xl4.ind xl5.ind} 8.321e-11 {PHASETRIM SIZING}}
+
+test sizing-9.3 {an unknown size set is refused} -body {
+    Refusal { phasesim::sizing::use_names bits }
+} -result {PHASETRIM SIZING}
+
+test sizing-9.4 {cell files are read for the chain's bits, and a missing one is refused} -body {
+    set chain [phasesim::ngspice::read_text [file join $cases sizing_cells_chain.spice]]
+    set folder [file join [temporaryDirectory] sizing_cells]
+    file mkdir $folder
+    foreach cell {bit_line bit_filter} {
+        set channel [open [file join $folder $cell.spice] w]
+        puts $channel "* $cell"
+        close $channel
+    }
+    set found [dict keys [phasesim::sizing::cell_files $folder $chain]]
+    file delete [file join $folder bit_filter.spice]
+    set refusal [Refusal { phasesim::sizing::cell_files $folder $chain }]
+    file delete -force $folder
+    list $found $refusal
+} -result {{bit_line bit_filter} {PHASETRIM SIZING}}
+
 # Drawn bits expanded to their kind of stage
 set cells_text [phasesim::ngspice::read_text [file join $cases sizing_cells.spice]]
 set cells [dict create bit_line $cells_text bit_filter $cells_text]
