@@ -20,9 +20,10 @@ EXTRACTED := build/layout/rf_core.spice
 BITS := bit5p6 bit11p2 bit22p5 bit45 bit90
 BIT_GDS := $(BITS:%=build/layout/%.gds)
 BIT_EXTRACTED := $(BITS:%=build/layout/%.spice)
+ALL_EXTRACTED := $(EXTRACTED) $(BIT_EXTRACTED)
 
 # typical die trimmed on the extracted core, with its 64-state table
-trim: $(EXTRACTED)
+trim: $(ALL_EXTRACTED)
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --corner typical --samples 0
 	mkdir -p build/trim
 	cp $(TRIM_RUN)/codes.csv $(TRIM_RUN)/codes_channels.csv $(TRIM_RUN)/trim_table.csv build/trim/
@@ -59,9 +60,23 @@ drc-magic: $(GDS) $(BIT_GDS)
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-# doc/rf_core.png, committed, is made here
-picture: $(GDS)
+# Strap inductance from the drawn geometry (build/layout/CELL.straps, written by make layout)
+# into every deck line xp_CELL_NAME; straps-check fails where a committed line is stale
+STRAP_CELLS := $(BITS) rf_core
+STRAP_DECKS := design/phase_shifter.spice benches/core_trim_range.sp
+STRAP_ITF := $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
+
+.PHONY: straps straps-check
+straps:
+	$(TCLSH) layout/straps.tcl -itf $(STRAP_ITF) -straps build/layout -cells "$(STRAP_CELLS)" $(STRAP_DECKS)
+
+straps-check: $(GDS) $(BIT_GDS)
+	$(TCLSH) layout/straps.tcl -check -itf $(STRAP_ITF) -straps build/layout -cells "$(STRAP_CELLS)" $(STRAP_DECKS)
+
+# doc/rf_core.png and doc/bits.png, committed, are made here
+picture: $(GDS) $(BIT_GDS)
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/rf_core.png
+	$(KLAYOUT) -zz -r layout/bits_picture.py -rd gds="$(BIT_GDS)" -rd png=doc/bits.png
 
 # Core extracted flat by Magic, capacitance only, each device's fingers merged.
 # Magic's own netlist stays beside it (rf_core.raw.spice).
@@ -86,7 +101,7 @@ build/layout/bit%.spice: build/layout/bit%.gds layout/extract.tcl layout/merge_f
 MODEL_RUN := build/model/runs/spec/model
 MODEL_CORNERS := typical,slow,fast,cold_high_supply,hot_low_supply
 
-model: $(EXTRACTED)
+model: $(ALL_EXTRACTED)
 	rm -rf build/model
 	$(SIGNOFF) sim signoff/phase_shifter.toml model --samples 0 --corner $(MODEL_CORNERS) --out build/model/runs
 	cp $(MODEL_RUN)/typical/cards_trim_point.spice build/model/trim_point_tt.spice
@@ -109,13 +124,13 @@ model: $(EXTRACTED)
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: $(EXTRACTED)
+signoff: $(ALL_EXTRACTED)
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: tcltest drc-magic signoff
+test: tcltest drc-magic straps-check signoff
 
 pending:
 	@cat signoff/pending
@@ -137,23 +152,23 @@ build/drift/%.log:
 		--corner $(word 1,$(subst -, ,$*)) $(at_$(word 2,$(subst -, ,$*))) \
 		--out build/drift/$* > $@ 2>&1
 
-drift: $(EXTRACTED)
+drift: $(ALL_EXTRACTED)
 	rm -rf build/drift
 	$(MAKE) -j 6 $(DRIFT_LOGS)
 	$(TCLSH) benches/drift_table.tcl $(DRIFT_LOGS:.log=) > build/drift/drift_table.md
 	@cat build/drift/drift_table.md
 
 # Process against passives, outside CI
-CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply,slow_coils_high,slow_coils_low,fast_coils_high,fast_coils_low
+CROSSINGS := slow_mos_fast_passives_cold,slow_mos_fast_passives_high_supply,fast_mos_slow_passives_hot,fast_mos_slow_passives_high_supply,slow_coils_high,slow_coils_low,fast_coils_high,fast_coils_low,slow_straps_low,slow_straps_high,fast_straps_low,fast_straps_high
 
-crossings: $(EXTRACTED)
+crossings: $(ALL_EXTRACTED)
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml trim trim_range --samples 0 --corner $(CROSSINGS) \
 		--out build/crossings 2>&1 | tee build/crossings.log
 
 # Every state at every code at the five corners, with its misses, outside CI
 .PHONY: trim-map
-trim-map: $(EXTRACTED)
+trim-map: $(ALL_EXTRACTED)
 	mkdir -p build/trim_map
 	$(SIGNOFF) sim benches/trim_map.toml trim_map --samples 0 \
 		--corner typical,slow,fast,cold_high_supply,hot_low_supply -j 3 --out build/trim_map/runs
@@ -165,14 +180,14 @@ trim-map: $(EXTRACTED)
 # count (-evaluations COUNT, 12 by default), and the largest step in the logarithm of a
 # size (-max_step LOG, 0.1 by default).
 .PHONY: sizing
-sizing: $(EXTRACTED)
+sizing: $(ALL_EXTRACTED)
 	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)
 
 # Sizes of the 45-degree bit on the stage cascade of the tt, ss and ff trim points, outside CI.
 # sim exits non-zero where a stretch row is missed, so its status is dropped and
 # size_bit45.tcl refuses a run folder without its stage files.
 .PHONY: size-bit45
-size-bit45: $(EXTRACTED)
+size-bit45: $(ALL_EXTRACTED)
 	rm -rf build/size_bit45
 	-$(SIGNOFF) sim signoff/phase_shifter.toml trim --schematic --samples 0 --corner typical,slow,fast -j 2 \
 		--out build/size_bit45/runs > build/size_bit45.log 2>&1
@@ -181,7 +196,7 @@ size-bit45: $(EXTRACTED)
 # Runs behind the datasheet's curves, outside CI: the trim bench at the five corners and the
 # settling bench at its two, both on the extracted core
 .PHONY: datasheet-runs
-datasheet-runs: $(EXTRACTED)
+datasheet-runs: $(ALL_EXTRACTED)
 	$(SIGNOFF) sim signoff/phase_shifter.toml trim --samples 0 --corner $(MODEL_CORNERS) -j 3 \
 		--out build/datasheet/trim
 	$(SIGNOFF) sim signoff/phase_shifter.toml settling --samples 0 --corner slow,hot_low_supply -j 2 \
@@ -198,7 +213,7 @@ plots:
 
 # The settling bench's quasi-static phase against a 28 GHz tone through the stage, at slow, outside CI
 .PHONY: settling-tone
-settling-tone: $(EXTRACTED)
+settling-tone: $(ALL_EXTRACTED)
 	$(SIGNOFF) sim benches/settling_tone.toml settling_tone --corner slow --samples 0 -j 1 \
 		--out build/settling_tone
 

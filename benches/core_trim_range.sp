@@ -1,13 +1,19 @@
 Trim range of the 180-degree stage alone, balun and common-node coil around the core
 .include design/coil.spice
+.include design/strap.spice
 .include design/marchand_balun.spice
 .include design/rf_core.spice
 
 * stage as in the chain (design/phase_shifter.spice, tests/core_bench.test holds them equal)
 xrin n5 0 0 rhigh w=1u l=2u
 xbal n5 bal_plus bal_minus 0 marchand_balun
-xcore bal_plus bal_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 rf_core
+xcore core_in_plus core_in_minus rf_out state5 trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 core_gnd_plus core_gnd_minus core_gnd_bank rf_core
 xlcom rf_out 0 coil ind=48p
+xp_rf_core_in_plus bal_plus core_in_plus strap ind=11.02p res=0.0292   $ TopMetal2, 10 um wide, 26.59 um long (make straps)
+xp_rf_core_in_minus bal_minus core_in_minus strap ind=11.02p res=0.0292   $ TopMetal2, 10 um wide, 26.59 um long (make straps)
+xp_rf_core_gnd_plus core_gnd_plus 0 strap ind=7.825p res=0.425   $ Metal3, 3 um wide, 14.5 um long (make straps)
+xp_rf_core_gnd_minus core_gnd_minus 0 strap ind=7.825p res=0.425   $ Metal3, 3 um wide, 14.5 um long (make straps)
+xp_rf_core_gnd_bank core_gnd_bank 0 strap ind=4.163p res=0.487   $ Metal2, 1.4 um wide, 7.75 um long (make straps)
 vsupply vdd 0 {vdd}
 
 * ports

@@ -234,7 +234,14 @@ foreach {option value} $argv {
         -sizes {
             if {[catch {phasesim::sizing::use_names $value} message]} { fail $message }
         }
-        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT? ?-max_step LOG? ?-sizes all|coils?" }
+        -weight {
+            if {![regexp {^([a-z_]+)=([0-9.eE+-]+)$} $value -> term weight] || ![dict exists $objective weights $term]
+                    || ![string is double -strict $weight] || $weight < 0.0} {
+                fail "-weight '$value' is not TERM=WEIGHT of a term of the objective"
+            }
+            dict set objective weights $term $weight
+        }
+        default { fail "usage: tclsh benches/size_bits.tcl ?-start SIZE_FILE? ?-out FOLDER? ?-evaluations COUNT? ?-max_step LOG? ?-sizes all|coils? ?-weight TERM=WEIGHT ...?" }
     }
 }
 if {![info exists env(SIGNOFF)] || $env(SIGNOFF) eq ""} {

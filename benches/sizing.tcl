@@ -20,14 +20,16 @@ set slots_per_deck 3
 interp alias {} fail {} phasesim::bench::fail sizing
 interp alias {} env_value {} phasesim::bench::env_value sizing
 
-# Instance lines of one stage between ports p<slot>_in and p<slot>_out, with its sizes
+# Instance lines of one stage between ports p<slot>_in and p<slot>_out, with its sizes,
+# from the chain as drawn (view drawn), with each bit as its kind of stage at the sizes of
+# the search (schematic) or at the sizes in its cell's file (drawn_schematic).
 # A stage can sit in several slots of one deck, so its nets of its own get the slot's suffix.
-proc two_port_lines {stage slot sizes} {
+proc two_port_lines {stage sizes view slot} {
     lassign [lindex $phasesim::stages::stage_groups [expr {$stage - 1}]] in_net out_net names
     set shared [list $in_net $out_net vss vdd {*}$phasesim::stages::pins]
     set lines {}
     foreach name $names {
-        lassign [dict get $::instances $name] nodes rest
+        lassign [dict get $::instances $view $name] nodes rest
         set nodes [lmap node $nodes {expr {$node in $shared ? $node : "${node}_$slot"}}]
         set mapped [phasesim::stages::port_nodes $nodes $in_net $out_net p${slot}_in p${slot}_out]
         set tokens {}
@@ -42,7 +44,7 @@ proc two_port_lines {stage slot sizes} {
     return $lines
 }
 
-# One deck of up to three two-ports, each item {label stage sizes}, in both states at one code
+# One deck of up to three two-ports, each item {label stage sizes view}, in both states at one code
 proc run_deck {name header vdd items {code ""}} {
     if {$code eq ""} { set code $::code }
     set lines [list "* sizing two-ports: [join [lmap item $items {lindex $item 0}] {, }]" \
@@ -50,7 +52,7 @@ proc run_deck {name header vdd items {code ""}} {
     set slot 0
     foreach item $items {
         incr slot
-        lappend lines {*}[two_port_lines [lindex $item 1] $slot [lindex $item 2]]
+        lappend lines {*}[two_port_lines {*}[lrange $item 1 3] $slot]
     }
     lappend lines [phasesim::stages::pin_sources $vdd]
     for {set slot 1} {$slot <= [llength $items]} {incr slot} {
@@ -95,6 +97,34 @@ proc measure {condition header vdd items} {
     return $result
 }
 
+# Two-ports of the search with the extraction's effect added
+# Each bit's stage as drawn differs from its schematic at the drawn sizes by what the
+# extraction adds (capacitance at every node, coupling across the switches). That
+# difference, taken at the sizes now in the cells' files, is added to every two-port of
+# the bit, so the search moves the schematic's sizes on the extracted nodes. The search's
+# step is then redrawn and extracted, which checks the prediction.
+proc with_extraction {two_ports} {
+    set found [dict create]
+    foreach entry $two_ports {
+        lassign $entry label stage bit s
+        if {$label in {drawn drawn_schematic}} {
+            dict set found $label,$stage,$bit $s
+        }
+    }
+    set result {}
+    foreach entry $two_ports {
+        lassign $entry label stage bit s
+        if {$label in {drawn drawn_schematic}} continue
+        if {[dict exists $found drawn,$stage,$bit]} {
+            set s [lmap value $s drawn [dict get $found drawn,$stage,$bit] schematic [dict get $found drawn_schematic,$stage,$bit] {
+                lmap part $value a $drawn b $schematic { expr {$part + $a - $b} }
+            }]
+        }
+        lappend result [list $label $stage $bit $s]
+    }
+    return $result
+}
+
 # Stage matrices keyed stage,bit of the unperturbed sizes
 proc base_matrices {two_ports} {
     set matrices [dict create]
@@ -123,53 +153,68 @@ try {
     phasesim::sizing::use_names $size_set
     set sizes [phasesim::sizing::read_sizes [lindex $argv 0]]
 
-    # chain with these sizes; a search of every size runs each drawn bit as its kind of
-    # stage, and one of the coils alone keeps the cells as the netlist gives them
+    # The chain as drawn, and with each drawn bit as its kind of stage at the sizes in its
+    # cell's file. A search of the coils alone runs on the cells as extracted.
     set chain_text [phasesim::ngspice::read_text $chain_path]
+    set views [dict create drawn $chain_text]
     if {$size_set eq "all"} {
-        set chain_text [phasesim::sizing::expand_cells $chain_text \
+        set expanded [phasesim::sizing::expand_cells $chain_text \
             [phasesim::sizing::cell_files [file join $root design] $chain_text]]
+        dict set views schematic $expanded
+        dict set views drawn_schematic $expanded
+    } else {
+        dict set views schematic $chain_text
     }
-    set sized_path [file join $dir phase_shifter_sized.spice]
-    phasesim::ngspice::write_text $sized_path [phasesim::sizing::sized_chain $chain_text $sizes]
     set stage_includes [phasesim::stages::chain_includes $chain_path]
     foreach stage_file {line_stage filter_stage} {
         lappend stage_includes ".include [file join $root design $stage_file.spice]"
     }
-    lassign [phasesim::stages::chain_instances $sized_path] ports chain
     set instances [dict create]
-    foreach instance $chain {
-        lassign $instance name nodes rest
-        dict set instances $name [list $nodes $rest]
+    dict for {view text} $views {
+        set path [file join $dir phase_shifter_$view.spice]
+        set chosen [expr {$view eq "schematic" ? $phasesim::sizing::names : $phasesim::sizing::coil_names}]
+        phasesim::ngspice::write_text $path [phasesim::sizing::sized_chain $text $sizes $chosen]
+        lassign [phasesim::stages::chain_instances $path] ports chain
+        foreach instance $chain {
+            lassign $instance name nodes rest
+            dict set instances $view $name [list $nodes $rest]
+        }
     }
 
-    # base stages, then each size perturbed in its own stage
+    # base stages, then each size perturbed in its own stage, and each bit as drawn and as
+    # its schematic at the drawn sizes, both with the coils of this evaluation
     set items {}
     for {set stage 1} {$stage <= 6} {incr stage} {
-        lappend items [list base $stage $sizes]
+        lappend items [list base $stage $sizes schematic]
     }
     set factor [expr {exp($phasesim::sizing::perturbation)}]
     foreach name $phasesim::sizing::names {
         set perturbed $sizes
         dict set perturbed $name [expr {[dict get $sizes $name] * $factor}]
-        lappend items [list $name [phasesim::sizing::stage_of $name] $perturbed]
+        lappend items [list $name [phasesim::sizing::stage_of $name] $perturbed schematic]
+    }
+    if {$size_set eq "all"} {
+        set coils [dict filter $sizes key xl*]
+        for {set stage 1} {$stage <= 5} {incr stage} {
+            lappend items [list drawn $stage $coils drawn] [list drawn_schematic $stage $coils drawn_schematic]
+        }
     }
 
     # corner, and the trim point unless the corner is its own
     set trim_header [file join $dir trim_header.spice]
     phasesim::ngspice::write_text $trim_header \
         [phasesim::stages::header_at [phasesim::ngspice::read_text $corner_header] $trim_temp $trim_vdd]
-    set measured(corner) [measure corner $corner_header $corner_vdd $items]
+    set measured(corner) [with_extraction [measure corner $corner_header $corner_vdd $items]]
     if {$corner_temp == $trim_temp && $corner_vdd == $trim_vdd} {
         set measured(trim) $measured(corner)
     } else {
-        set measured(trim) [measure trim $trim_header $trim_vdd $items]
+        set measured(trim) [with_extraction [measure trim $trim_header $trim_vdd $items]]
     }
 
     # 180-degree stage at the ends of its codes, for the reach at the trim point
     set last_code [expr {$phasetrim::code_count - 1}]
-    set ends [run_deck trim_ends_low $trim_header $trim_vdd [list [list code_low 6 $sizes]] 0]
-    lappend ends {*}[run_deck trim_ends_high $trim_header $trim_vdd [list [list code_high 6 $sizes]] $last_code]
+    set ends [run_deck trim_ends_low $trim_header $trim_vdd [list [list code_low 6 $sizes drawn]] 0]
+    lappend ends {*}[run_deck trim_ends_high $trim_header $trim_vdd [list [list code_high 6 $sizes drawn]] $last_code]
     lappend measured(trim) {*}$ends
 
     # numbers for the search

@@ -96,7 +96,7 @@ foreach corner $corners {
 set lines [list "# Trim map" ""]
 lappend lines "Each corner's die is trimmed at 27 C and 1.2 V on its own process and passives, and its codes\
     are held at the corner. Every figure comes from the cascade of the stage two-ports at 28 GHz (the\
-    extracted core and the schematic of the other blocks), and the model's from the cascade of the cards\
+    extracted core and bits with their straps), and the model's from the cascade of the cards\
     fitted to them. Runs: `$runs_directory`." ""
 lappend lines "| Figure | [join $corners { | }] |"
 lappend lines "|---|[string repeat ---| [llength $corners]]"

@@ -10,7 +10,4 @@ xbyp rf_in gate rf_out vss sg13_lv_nmos w={wsw} l=0.13u ng={floor(wsw/2e-6+0.5)}
 * gate drive
 xdrv bit on on_b vdd vss switch_driver
 xrg on_b gate vss rhigh w=0.5u l=20u   $ about 60 kohm, floats the gate at RF
-* wire loads
-xwin rf_in vss cparasitic c=3f   $ port routing estimate
-xwout rf_out vss cparasitic c=3f   $ port routing estimate
 .ends line_stage

@@ -1,5 +1,6 @@
 # Drawn core of the 180-degree bit: SPDT on top, state5 driver, trim bias below
-# Run from the project's root (make layout); writes build/layout/rf_core.gds
+# Run from the project's root (make layout); writes build/layout/rf_core.gds and the RF
+# straps to build/layout/rf_core.straps
 
 set layout_dir [file dirname [file normalize [info script]]]
 set build_dir [file join [file dirname $layout_dir] build layout]
@@ -187,6 +188,9 @@ proc rf_core::draw {} {
     tag trim5 [point spdt bank] 1
     tag vdd [point trim_bias vdd] 1
     tag vss [point spdt vss] 1
+    foreach name {gnd_plus gnd_minus gnd_bank} {
+        tag $name [point spdt $name] 1 1.5
+    }
 
     # inner nets that benches probe, named as the flat netlist names them
     tag xbias_tap [point trim_bias tap probes] 0 0.1
@@ -208,6 +212,13 @@ if {[catch {
     load rf_core
     writeall force
     gds write rf_core.gds
+
+    # RF straps as drawn, for the inductance estimates (make straps)
+    set channel [open rf_core.straps w]
+    foreach strap [spdt::straps] {
+        puts $channel $strap
+    }
+    close $channel
 } message]} {
     puts stderr "rf_core: $message"
     exit 1

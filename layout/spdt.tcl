@@ -180,6 +180,23 @@ proc spdt::cap_top {x} {
     }
 }
 
+# Heights of the shunt switch's ground bus
+proc spdt::ground_bus {} {
+    variable rf_y
+    set top [expr {$rf_y - 3.6 - 2.1}]
+    list [expr {$top - 3.0}] $top
+}
+
+# Centre of the bank's ground pin, right of the plate feed on the ground bus
+proc spdt::bank_ground {} {
+    variable rf_y
+    variable bank_y
+    variable bank_switch_x
+    variable bank_fingers
+    set feed_x [expr {$bank_switch_x + 0.255 * $bank_fingers + 2.2}]
+    list [expr {$feed_x + 3.0}] [expr {$rf_y + $bank_y - 2.8}]
+}
+
 proc spdt::arm {arm} {
     variable side
     variable rf_y
@@ -265,20 +282,12 @@ proc spdt::arm {arm} {
     comb $shunt_x $shunt_y 1
     gate_rows $shunt_x $shunt_y
     stack [expr {$shunt_x - 12.95}] [expr {$rf_y - 1.5}] [expr {$shunt_x + 12.95}] [expr {$rf_y + 1.5}] 2 7
-    set ground_top [expr {$shunt_y - 2.1}]
-    set ground_bottom [expr {$ground_top - 3.0}]
-    stack [expr {$shunt_x - 12.95}] $ground_bottom [expr {$shunt_x + 12.95}] $ground_top 2 3
 
-    # Ground bus tied to the guard ring's lower contact row through narrow straps.
-    # A wide plate right on the row would sit 0.21 um from the gate row, under
-    # the 0.22 um that wide Metal1 needs.
-    paint_rect metal1 [expr {$shunt_x - 12.95}] $ground_bottom [expr {$shunt_x + 12.95}] [expr {$shunt_y - 1.92}]
-    for {set strap -2} {$strap <= 2} {incr strap} {
-        set strap_x [expr {$shunt_x + 5.0 * $strap}]
-        paint_rect metal1 [expr {$strap_x - 0.125}] [expr {$shunt_y - 1.95}] \
-            [expr {$strap_x + 0.125}] [expr {$shunt_y - 1.55}]
-    }
-    stack [expr {$shunt_x - 12.9}] $ground_bottom [expr {$shunt_x + 12.9}] $ground_top 1 2
+    # Ground bus out to the arm's own ground pin on the outer edge, clear of the guard ring.
+    # The bus used to reach vss through the guard ring and a 1 um line to the axis, about
+    # 140 pH and 10 ohm that resonated the off arm near 28 GHz and left under 1 deg of trim.
+    lassign [ground_bus] ground_bottom ground_top
+    stack $edge_x $ground_bottom [expr {$shunt_x + 12.95}] $ground_top 2 3
 
     set shunt_gate_x [expr {$shunt_x - 14.4}]
     lassign [feed xrg_sh_$arm $shunt_gate_x $feed_center] top bottom
@@ -287,16 +296,10 @@ proc spdt::arm {arm} {
         [expr {$shunt_gate_x + 0.2}] [expr {$shunt_y + 0.4}]
     drop $shunt_gate_x $bottom [dict get $line_y shunt]
 
-    # Ground riser from the shunt to the vss line
-    set vss_y [dict get $line_y vss]
-    paint_rect metal3 [expr {$shunt_x - 2}] [expr {$vss_y - 0.5}] [expr {$shunt_x + 2}] $ground_top
-    stack [expr {$shunt_x - 2}] [expr {$vss_y - 0.5}] [expr {$shunt_x + 2}] [expr {$vss_y + 0.5}] 2 3
-
     # Control lines on metal2, from the centre crossover outwards
-    foreach {kind end} [list series [expr {$gate_x - 0.5}] shunt [expr {$shunt_gate_x - 0.5}] vss [expr {$shunt_x - 2}]] {
+    foreach {kind end} [list series [expr {$gate_x - 0.5}] shunt [expr {$shunt_gate_x - 0.5}]] {
         set y [dict get $line_y $kind]
-        set start [expr {$kind eq "vss" ? 0 : -2.6}]
-        paint_rect metal2 $start [expr {$y - 0.5}] $end [expr {$y + 0.5}]
+        paint_rect metal2 -2.6 [expr {$y - 0.5}] $end [expr {$y + 0.5}]
     }
     pad $control_pad_x [dict get $line_y series]
 
@@ -348,17 +351,13 @@ proc spdt::bank {} {
     stack [expr {$feed_x - 0.4}] [expr {$top - 0.6}] [expr {$feed_x + 0.4}] [expr {$top + 0.2}] 1 5
     paint_rect metal5 [expr {$feed_x - 0.5}] [expr {$y + 2.1}] [expr {$feed_x + 0.5}] [expr {$top + 0.2}]
 
-    # Ground bus, with a Metal4 spine down the axis to the vss line
-    set ground_y [expr {$y - 2.8}]
-    paint_rect metal2 $bus_x1 [expr {$y - 3.5}] [expr {$feed_x + 0.5}] [expr {$y - 2.1}]
+    # Ground bus out to the bank's own ground pin beside the plate feed. A Metal4 spine
+    # down the axis to vss put about 90 pH in series with the bank, 0.23 deg off the
+    # windows' overlap.
+    lassign [bank_ground] pin_x ground_y
+    paint_rect metal2 $bus_x1 [expr {$y - 3.5}] $pin_x [expr {$y - 2.1}]
     stack [expr {$feed_x - 0.4}] [expr {$bottom - 0.2}] [expr {$feed_x + 0.4}] [expr {$bottom + 0.6}] 1 2
-    stack [expr {$x - 0.5}] [expr {$ground_y - 0.5}] [expr {$x + 0.5}] [expr {$ground_y + 0.5}] 2 4
-    set turn_y [expr {$rf_y + 31.5}]
-    paint_rect metal4 [expr {$x - 0.5}] [expr {$turn_y - 0.5}] [expr {$x + 0.5}] $ground_y
-    paint_rect metal4 -0.5 [expr {$turn_y - 0.5}] [expr {$x + 0.5}] [expr {$turn_y + 0.5}]
-    set vss_y [dict get $line_y vss]
-    paint_rect metal4 -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$turn_y + 0.5}]
-    stack -0.5 [expr {$vss_y - 0.5}] 0.5 [expr {$vss_y + 0.5}] 2 4
+    stack [expr {$pin_x - 1.5}] [expr {$ground_y - 1.5}] [expr {$pin_x + 1.5}] [expr {$ground_y + 1.5}] 2 3
 
     # Gate line, its 30 kohm feed and the trim5 pad above it
     set gate_x [expr {$x - $half - 1.65}]
@@ -417,7 +416,7 @@ proc spdt::draw {} {
 
     # Ports in the schematic's order
     set pins [pins]
-    foreach name {in_plus in_minus out bias_plus bias_minus on_plus on_minus bank vss} {
+    foreach name {in_plus in_minus out bias_plus bias_minus on_plus on_minus bank vss gnd_plus gnd_minus gnd_bank} {
         lassign [dict get $pins $name] x y layer
         set half [expr {$layer eq "metal7" ? 3.0 : $pad_size / 2.0 - 0.2}]
         label_rect $name $layer [expr {$x - $half}] [expr {$y - $half}] \
@@ -442,6 +441,9 @@ proc spdt::pins {} {
     set in_x [expr {$edge_x + 5.0}]
     set bank_x [expr {$bank_switch_x - 0.255 * $bank_fingers - 1.65}]
     set bank_pad_y [expr {$rf_y + $bank_y + $bank_gate_feed + 5.8 + $pad_y}]
+    set ground_x [expr {$edge_x + 1.5}]
+    lassign [ground_bus] bottom top
+    set ground_y [expr {($bottom + $top) / 2.0}]
     return [dict create \
         in_plus [list $in_x $rf_y metal7] \
         in_minus [list [expr {-$in_x}] $rf_y metal7] \
@@ -451,7 +453,10 @@ proc spdt::pins {} {
         on_plus [list $control_pad_x $pad_y metal3] \
         on_minus [list [expr {-$control_pad_x}] $pad_y metal3] \
         bank [list $bank_x $bank_pad_y metal3] \
-        vss [list 0.0 $pad_y metal3]]
+        vss [list 0.0 $pad_y metal3] \
+        gnd_plus [list $ground_x $ground_y metal3] \
+        gnd_minus [list [expr {-$ground_x}] $ground_y metal3] \
+        gnd_bank [list {*}[bank_ground] metal3]]
 }
 
 # Inner nets that benches probe, as {x y layer} on their metal
@@ -466,4 +471,31 @@ proc spdt::probes {} {
         isl_plus_b [list $island_b_x $y metal5] \
         isl_minus_a [list [expr {-$island_a_x}] $y metal5] \
         isl_minus_b [list [expr {-$island_b_x}] $y metal5]]
+}
+
+# RF straps carried beside the cell, as name metal width length count (um), for make straps.
+# Lengths run from a pin to the edge of the MIM plate or to the middle of the switch whose
+# current it carries. The common node's own TopMetal2 (3.8 um to each output block) and
+# the bank's 3 um feed from it are left inside: at typical they move the trim figures by
+# under 0.2 deg.
+proc spdt::straps {} {
+    variable cin_x
+    variable cap_unit
+    variable shunt_x
+    variable bank_switch_x
+    set pins [pins]
+    set plate_edge [expr {$cin_x - ($cap_unit / 2.0 - 0.2)}]
+    set in_length [expr {$plate_edge - [lindex [dict get $pins in_plus] 0]}]
+    set ground_length [expr {$shunt_x - [lindex [dict get $pins gnd_plus] 0]}]
+    lassign [ground_bus] bottom top
+    set bank_length [expr {[lindex [dict get $pins gnd_bank] 0] - $bank_switch_x}]
+    set lines {}
+    foreach arm {plus minus} {
+        lappend lines [format "in_%s TopMetal2 10 %.2f 1" $arm $in_length]
+    }
+    foreach arm {plus minus} {
+        lappend lines [format "gnd_%s Metal3 %.2f %.2f 1" $arm [expr {$top - $bottom}] $ground_length]
+    }
+    lappend lines [format "gnd_bank Metal2 1.4 %.2f 1" $bank_length]
+    return $lines
 }

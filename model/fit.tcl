@@ -5,6 +5,12 @@ namespace eval phasemodel {
     variable knots {8 23}
     variable passivity_slack 1e-12
     variable zero_fraction 1e-6
+
+    # A shunt branch of a drawn stage can come out with a conductance a little below zero
+    # (the 90-degree bit's out arm at -1 % of its admittance), from coupling that the pi
+    # does not hold. Such a branch, up to this fraction of its admittance below zero, is
+    # fitted at zero conductance when no exact passive pi exists (slack_pi).
+    variable conductance_slack 0.03
     variable modules_by_stage {
         1 line_stage_model 2 line_stage_model
         3 filter_stage_model 4 filter_stage_model 5 filter_stage_model
@@ -85,6 +91,73 @@ proc phasemodel::fit_pi {s n freq} {
     return $branches
 }
 
+# Pi of one state whose branches fall below zero conductance by up to slack of their
+# admittance, or "". Those branches are taken at zero conductance, and the susceptance of
+# the one that fell furthest is moved until the pi's S21 has the stage's phase again,
+# because the phase is the figure the model is held to.
+proc phasemodel::slack_pi {s n freq slack} {
+    variable zero_fraction
+    set admittances [pi_admittances [behind_ratio $s $n]]
+    set worst -1
+    set index 0
+    foreach y $admittances {
+        lassign $y g b
+        set size [::phasetrim::complex::abs $y]
+        if {$g <= 0.0} {
+            if {-$g > $slack * $size} {
+                return ""
+            }
+            lset admittances $index [list [expr {$zero_fraction * $size}] $b]
+            if {$worst < 0 || -$g > -[lindex $admittances $worst 0]} {
+                set worst $index
+            }
+        }
+        incr index
+    }
+    if {$worst < 0} {
+        return ""
+    }
+
+    set target [::phasetrim::s21_phase_deg $s]
+    set b0 [lindex $admittances $worst 1]
+    set steps [list $b0 [expr {$b0 * 1.001 + 1e-9}]]
+    set errors {}
+    foreach b $steps {
+        lset admittances $worst 1 $b
+        lappend errors [SlackError $admittances $n $freq $target]
+    }
+    for {set round 0} {$round < 30 && abs([lindex $errors end]) > 1e-7} {incr round} {
+        lassign [lrange $steps end-1 end] b1 b2
+        lassign [lrange $errors end-1 end] e1 e2
+        if {$e2 == $e1} break
+        set b [expr {$b2 - $e2 * ($b2 - $b1) / ($e2 - $e1)}]
+        lset admittances $worst 1 $b
+        lappend steps $b
+        lappend errors [SlackError $admittances $n $freq $target]
+    }
+    if {abs([lindex $errors end]) > 1e-4} {
+        return ""
+    }
+    set branches {}
+    foreach y $admittances {
+        set branch [branch_elements $y $freq]
+        if {$branch eq ""} {
+            return ""
+        }
+        lappend branches $branch
+    }
+    return $branches
+}
+
+# S21 phase of a pi of admittances against a target, wrapped, in degrees
+proc phasemodel::SlackError {admittances n freq target} {
+    set branches [lmap y $admittances { branch_elements $y $freq }]
+    if {"" in $branches} {
+        return 1e9
+    }
+    ::phasetrim::wrap [expr {[::phasetrim::s21_phase_deg [network_s $n $branches $freq]] - $target}]
+}
+
 # {r l c} of one branch at every code of a window
 # A branch whose susceptance changes sign inside the window would switch from a
 # capacitor to a coil there, and no cubic follows that kink without dipping below
@@ -125,14 +198,22 @@ proc phasemodel::window_branches {admittances freq} {
 }
 
 # Exact fit of one state, {n branches}
-# The inversion is tried only where the plain pi needs a negative element.
+# The inversion is tried only where the plain pi needs a negative element, and the
+# conductance slack only where neither fits exactly.
 proc phasemodel::exact_fit {s {freq ""} {what "stage"}} {
     variable fit_freq
+    variable conductance_slack
     if {$freq eq ""} {
         set freq $fit_freq
     }
     foreach n {1 -1} {
         set branches [fit_pi $s $n $freq]
+        if {$branches ne ""} {
+            return [list $n $branches]
+        }
+    }
+    foreach n {1 -1} {
+        set branches [slack_pi $s $n $freq $conductance_slack]
         if {$branches ne ""} {
             return [list $n $branches]
         }

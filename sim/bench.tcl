@@ -45,18 +45,69 @@ proc phasesim::scale_inductors {text scale} {
     join $lines \n
 }
 
-# Netlist of a command bench, its inductors scaled where the corner sets coil_scale
-proc phasesim::bench::netlist {bench dir} {
+# Subcircuit file with its inductors scaled, checked to define the subcircuit
+proc phasesim::scaled_subcircuit {text name scale} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text]} {
+        throw {PHASETRIM VALUE} "no .subckt $name to scale"
+    }
+    scale_inductors $text $scale
+}
+
+# Netlist copy for the crossings run
+# coil_scale scales the netlist's inductors (the balun) and the coil, strap_scale the
+# straps' inductance alone; an empty scale leaves its part out. ngspice keeps the first
+# definition of a subcircuit and ignores a later one, and every deck includes the netlist
+# ahead of the chain, so the copies written here displace those the chain includes.
+# A copy must keep its .param lines as the chain's file has them: ngspice 45 merges the
+# ignored copy's parameters into the instances, and a copy with other parameters stops
+# the deck with a count mismatch.
+proc phasesim::scaled_netlist {netlist coil strap coil_scale strap_scale} {
+    if {$coil_scale eq "" && $strap_scale eq ""} {
+        throw {PHASETRIM VALUE} "neither coil nor strap scale given"
+    }
+    set head {}
+    set body [list $netlist]
+    if {$coil_scale ne ""} {
+        lappend head "* every inductor and coil scaled by $coil_scale"
+        set body [list [scale_inductors $netlist $coil_scale] [scaled_subcircuit $coil coil $coil_scale]]
+    }
+    if {$strap_scale ne ""} {
+        lappend head "* strap inductance scaled by $strap_scale"
+        lappend body [scaled_subcircuit $strap strap $strap_scale]
+    }
+    join [concat $head $body] \n
+}
+
+# Netlist of a command bench, scaled where the corner sets coil_scale or strap_scale
+proc phasesim::bench::netlist {bench dir {design ""}} {
     set path [env_value $bench SIGNOFF_NETLIST]
-    if {![info exists ::env(SIGNOFF_COIL_SCALE)]} {
+    set scales {}
+    foreach name {COIL_SCALE STRAP_SCALE} {
+        if {[info exists ::env(SIGNOFF_$name)]} {
+            if {[string trim $::env(SIGNOFF_$name)] eq ""} {
+                fail $bench "environment variable SIGNOFF_$name is empty"
+            }
+            lappend scales $::env(SIGNOFF_$name)
+        } else {
+            lappend scales ""
+        }
+    }
+    lassign $scales coil_scale strap_scale
+    if {$coil_scale eq "" && $strap_scale eq ""} {
         return $path
     }
-    # The scale is written into the copy, not printed, because it is a condition of the
-    # run and not a figure of it.
-    set scaled [file join $dir cells_coil_scale.spice]
+    if {$design eq ""} {
+        set design [file join [pwd] design]
+    }
+
+    # The scales are written into the copy, not printed, because they are conditions of
+    # the run and not figures of it.
+    set scaled [file join $dir cells_scaled.spice]
     if {[catch {
-        set text [::phasesim::scale_inductors [::phasesim::ngspice::read_text $path] $::env(SIGNOFF_COIL_SCALE)]
-        ::phasesim::ngspice::write_text $scaled "* every inductor scaled by $::env(SIGNOFF_COIL_SCALE)\n$text"
+        set read ::phasesim::ngspice::read_text
+        set text [::phasesim::scaled_netlist [$read $path] [$read [file join $design coil.spice]] \
+            [$read [file join $design strap.spice]] $coil_scale $strap_scale]
+        ::phasesim::ngspice::write_text $scaled $text
     } message]} {
         fail $bench $message
     }

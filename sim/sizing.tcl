@@ -247,10 +247,51 @@ proc phasesim::sizing::chain_sizes {text} {
     return $sizes
 }
 
-# Chain netlist with the sizes put in
-proc phasesim::sizing::sized_chain {text sizes} {
+# A value as the design files hold it, four figures in pH or um
+proc phasesim::sizing::design_value {name value} {
+    if {[string match *.ind $name]} {
+        return "[format %.4g [expr {$value * 1e12}]]p"
+    }
+    return "[format %.4g [expr {$value * 1e6}]]u"
+}
+
+# Texts of the chain and of its bits' cells with the sizes written in: coils on the chain's
+# lines, each bit's sizes on its cell's stage line. cells is a dict of cell name to text;
+# returns the chain's text and the dict of the cells' texts.
+proc phasesim::sizing::design_with_sizes {chain cells sizes} {
+    foreach name [dict keys $sizes] {
+        lassign [split $name .] instance parameter
+        set value [design_value $name [dict get $sizes $name]]
+        if {[string match xl* $instance]} {
+            set count [regsub -line -nocase "(^$instance\\s\[^\\n\]*\\s$parameter=)\\S+" $chain "\\1$value" chain]
+            if {$count != 1} {
+                Refuse "chain has $count settings of $name, expected one"
+            }
+            continue
+        }
+        set lines [regexp -all -inline -line -nocase "^$instance\\s.*\$" $chain]
+        if {[llength $lines] != 1} {
+            Refuse "chain has [llength $lines] lines of $instance, expected one"
+        }
+        set cell [lindex [regsub {\s\$.*$} [lindex $lines 0] ""] end]
+        if {![dict exists $cells $cell]} {
+            Refuse "no file of cell $cell for $instance"
+        }
+        set text [dict get $cells $cell]
+        set count [regsub -line -nocase "(^xstage\\s\[^\\n\]*\\s$parameter=)\\S+" $text "\\1$value" text]
+        if {$count != 1} {
+            Refuse "cell $cell has $count settings of $parameter, expected one"
+        }
+        dict set cells $cell $text
+    }
+    list $chain $cells
+}
+
+# Chain netlist with the sizes put in, those of the search now running or the ones named
+proc phasesim::sizing::sized_chain {text sizes {only ""}} {
     variable names
-    foreach name $names {
+    set chosen [expr {$only eq "" ? $names : $only}]
+    foreach name $chosen {
         lassign [split $name .] instance parameter
         if {![dict exists $sizes $name]} {
             Refuse "sizes lack $name"

@@ -6,12 +6,15 @@ namespace eval phasesim::stages {
     # Each bit travels with its coil. The 180-degree stage runs from n5 to rf_out and
     # holds the balun input rhigh and the common-node coil.
     variable stage_groups {
-        {rf_in n1 {xs1 xl1}}
-        {n1 n2 {xs2 xl2}}
-        {n2 n3 {xs3 xl3}}
-        {n3 n4 {xs4 xl4}}
-        {n4 n5 {xs5 xl5}}
-        {n5 rf_out {xrin xbal xcore xlcom}}
+        {rf_in n1 {xp_bit5p6_in xs1 xp_bit5p6_out xl1}}
+        {n1 n2 {xp_bit11p2_in xs2 xp_bit11p2_out xl2}}
+        {n2 n3 {xp_bit22p5_in xs3 xp_bit22p5_out xl3 xp_bit22p5_in_drain xp_bit22p5_in_gnd
+            xp_bit22p5_out_drain xp_bit22p5_out_gnd}}
+        {n3 n4 {xp_bit45_in xs4 xp_bit45_out xl4 xp_bit45_in_feed xp_bit45_in_drain xp_bit45_in_gnd
+            xp_bit45_out_feed xp_bit45_out_drain xp_bit45_out_gnd}}
+        {n4 n5 {xp_bit90_in xp_bit90_in_bypass xs5 xp_bit90_out_bypass xp_bit90_out xl5
+            xp_bit90_in_drain xp_bit90_in_gnd xp_bit90_out_drain xp_bit90_out_gnd}}
+        {n5 rf_out {xrin xbal xp_rf_core_in_plus xp_rf_core_in_minus xcore xp_rf_core_gnd_plus xp_rf_core_gnd_minus xp_rf_core_gnd_bank xlcom}}
     }
 
     variable pins {state0 state1 state2 state3 state4 state5 trim0 trim1 trim2 trim3 trim4 trim5}

@@ -21,7 +21,7 @@ proc StageLines {path names} {
     return $lines
 }
 
-set stage {xrin xbal xcore xlcom}
+set stage {xrin xbal xp_rf_core_in_plus xp_rf_core_in_minus xcore xp_rf_core_gnd_plus xp_rf_core_gnd_minus xp_rf_core_gnd_bank xlcom}
 
 test core_bench-1.1 {every stage instance is in both files} -body {
     list [lsort [dict keys [StageLines [file join $root design/phase_shifter.spice] $stage]]] \

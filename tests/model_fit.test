@@ -181,6 +181,20 @@ test model_fit-3.3 {a branch of negative conductance gives no elements} -body {
         [phasemodel::branch_elements {0.0 0.02} $freq]
 } -result {{} {} {}}
 
+test model_fit-3.7 {a shunt branch 1 % below zero conductance is fitted at zero with the stage's phase, 10 % below is refused} -body {
+    # out arm of 0.0167 S capacitive with -1.8e-4 S, as the drawn 90-degree bit's reference state
+    set w [expr {2.0 * $phasetrim::pi * $freq}]
+    set slight [phasemodel::network_s 1 [list {1e6 0 1e-13} {4.0 1.2e-10 0} \
+        [list [expr {-0.0167 / 1.8e-4 / 0.0167}] 0 [expr {0.0167 / $w}]]] $freq]
+    set strong [phasemodel::network_s 1 [list {1e6 0 1e-13} {4.0 1.2e-10 0} \
+        [list [expr {-1.0 / 1.7e-3}] 0 [expr {0.0167 / $w}]]] $freq]
+    lassign [phasemodel::exact_fit $slight] n branches
+    set fitted [phasemodel::network_s $n $branches $freq]
+    set phase [expr {abs([phasetrim::wrap [expr {[phasetrim::s21_phase_deg $fitted] - [phasetrim::s21_phase_deg $slight]}]])}]
+    list [phasemodel::fit_pi $slight 1 $freq] $n [expr {[lindex $branches 2 0] > 1e6}] [expr {$phase < 1e-4}] \
+        [Refusal {phasemodel::exact_fit $strong}]
+} -result {{} 1 1 1 {PHASETRIM MODEL}}
+
 test model_fit-3.4 {a 180-degree state that no one ratio fits at every code is refused} -body {
     set mixed $synthetic
     dict set mixed 6,0,20 $select1
