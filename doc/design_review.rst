@@ -8,7 +8,10 @@ the layout and the model (findings 12 to 18, with one case on the model, M1). A 
 read the drawn and extracted core and the plan for the model, the trim map, the settling and
 the datasheet (findings 19 to 27). A fourth review read the plan for the trim's reach over the
 process against the stage files of a clean run, and found five faults in its first draft
-(findings 28 to 32). The table keeps each finding with the test or run that covers it now.
+(findings 28 to 32). A fifth review read the plans for the drawn bits and the start-up trim
+(findings 33 to 37). The rows of the drawn bits (35 and 37) are below. Findings 33, 34 and 36
+belong to the start-up trim, which is not built yet, and stand in ``signoff/pending`` until it
+is. The table keeps each finding with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +319,33 @@ process against the stage files of a clean run, and found five faults in its fir
        beside its range, and the range row holds in every window of the range bank.
      - ``trim_range`` (lesser range over both states and both windows, at every corner) and
        rf_core's ``core_trim_range``. The lever table in ``doc/design_notes.md`` (Trim reach).
+   * - 35
+     - Inductance that Magic does not extract moves a drawn bit by degrees. Each pH in series
+       with the 45-degree bit's on shunt arm (580 fF behind 0.6 ohm) is about 1 deg in the
+       chain, and a 20 um square TopMetal2 strap is about 5.7 pH. The line bits move 0.4 to
+       0.7 deg per 10 pH in their bypass path.
+     - serious
+     - Every RF strap and port route of the bits and the core is estimated from its drawn
+       geometry (Grover's partial self-inductance of a rectangular bar, ``layout/straps.tcl``)
+       and carried beside its cell as a ``strap`` instance ``xp_CELL_NAME``. Each filter bit
+       returns each shunt arm on its own ground pin, so the arm's feed, drain and ground buses
+       are carried in series with that arm alone. Drawing the estimates found the core's shunt
+       switches grounded through about 143 pH and 10.5 ohm (0.66 deg of trim left), so the core's
+       shunts and range bank now end on their own ground pins. The chain was re-centred with the
+       estimates in place (``doc/design_notes.md``, Drawn bits).
+     - ``tests/straps.test`` (a hand-worked answer of the formula to 0.2 %, refusals, the deck
+       rewrite), ``make straps-check`` in ``make test`` (the committed values equal the drawn
+       geometry's), the bits' ``bit_steps`` rows and every row of the chain with the estimates in
+       place, and ``make crossings`` with the estimates at half and twice (corners
+       ``*_straps_low`` and ``*_straps_high``).
+   * - 37
+     - CI took 1616 s, and five drawn cells add about 6 minutes against the aim of 30 minutes.
+       Most of the trim bench's time in the 40 mismatch samples is the band sweep and the
+       channel decks, which a sample does not need.
+     - moderate
+     - A mismatch sample of the trim bench runs the 28 GHz pick and chain alone (50 s against
+       156 s at slow, with the same figures); the band, channel and per-bit figures come from
+       the nominal runs.
+     - The time that ``.ci/run`` prints for the whole run on a clean clone, and
+       ``tests/step_moves.test`` (mismatch-sample) for telling a sample's header from a
+       nominal one.

@@ -10,7 +10,7 @@ corner_names = "typical slow fast cold_high_supply hot_low_supply"
 
 # phase error of every state after trim
 set output out."/datasheet_state_error.png"
-set title "Phase error after trim, 28 GHz, extracted core (signoff sim trim, five corners)"
+set title "Phase error after trim, 28 GHz, extracted core and bits (signoff sim trim, five corners)"
 set xlabel "state"
 set ylabel "phase error (deg)"
 set xrange [0:63]
@@ -18,13 +18,13 @@ plot for [i=1:5] data."/state_error.dat" using 1:(column(i+1)) title word(corner
 
 # loss of every state after trim
 set output out."/datasheet_state_loss.png"
-set title "Insertion loss after trim, 28 GHz, extracted core (signoff sim trim, five corners)"
+set title "Insertion loss after trim, 28 GHz, extracted core and bits (signoff sim trim, five corners)"
 set ylabel "insertion loss (dB)"
 plot for [i=1:5] data."/state_loss.dat" using 1:(column(i+1)) title word(corner_names, i)
 
 # RMS phase error over the band
 set output out."/datasheet_band.png"
-set title "RMS phase error, 28 GHz codes (solid) and each channel's codes (dashed), extracted core (signoff sim trim)"
+set title "RMS phase error, 28 GHz codes (solid) and each channel's codes (dashed), extracted core and bits (signoff sim trim)"
 set xlabel "frequency (GHz)"
 set ylabel "RMS phase error (deg)"
 set xrange [26:30]
@@ -33,7 +33,7 @@ plot for [i=1:5] data."/band_rms.dat" using 1:(column(i+1)) linecolor i title wo
 
 # phase of the 180-degree stage against its trim code
 set output out."/datasheet_trim_phase.png"
-set title "180-degree stage alone, phase from code 0, 28 GHz, extracted core (make trim-map)"
+set title "180-degree stage alone, phase from code 0, 28 GHz, extracted core and bits (make trim-map)"
 set xlabel "trim code"
 set ylabel "phase change (deg)"
 set xrange [0:63]
@@ -42,7 +42,7 @@ plot for [i=1:5] data."/trim_phase.dat" using 1:(column(2*i)) title word(corner_
 
 # settling after a state5 change
 set output out."/datasheet_settling.png"
-set title "Phase error after a state5 change, extracted core (signoff sim settling)"
+set title "Phase error after a state5 change, extracted core and bits (signoff sim settling)"
 set xlabel "time after the state5 edge (ns)"
 set ylabel "phase error from final (deg)"
 # The first 125 ns swing by up to 21 deg and leave the frame, so the tail shows.

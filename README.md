@@ -14,13 +14,18 @@ rf_in ─ L5.6 ─ L11.2 ─ F22.5 ─ F45 ─ F90 ─┬─ balun ═ SPDT ─�
          │      │       │       │     │   rhigh          │   coil to vss
  state0..4 (one switch driver per stage)     trim_bias ──┘
                                              trim0..5, state5
+
+each bit:  ──┬── strap ── drawn cell ── strap ──┬──     filter bit's arms:
+             └──────────── coil ────────────────┘      gnd_in, gnd_out ── straps ── vss
 ```
 
 The switched-line bits are a series coil with an sg13_lv bypass switch. The switched-filter bits
 are a pi low-pass (coil and two cap_cmim capacitors with shunt switches) with a bypass switch
 across it. The 180-degree bit is a lumped Marchand balun followed by an SPDT whose arms sit on DC
 islands between cap_cmim blocks, with a switched 50 fF cap_cmim (the range bank) on its common
-node. Coils and the balun are lumped models with a Q of 15 at 28 GHz.
+node. Coils and the balun are lumped models with a Q of 15 at 28 GHz. Each bit is a drawn cell
+of its switches, MIMs, rhigh feeds and driver, with its coil beside it, and the inductance of its
+drawn straps, which the extraction leaves out, is carried beside it in the chain.
 Each block is one SPICE subcircuit under `design/`.
 
 ## Pins
@@ -43,26 +48,52 @@ on top, its common node `out` on the axis and the two arms mirrored about it, ea
 shunt switch at the balun port, a DC block, the series switch on its islands and a second DC
 block. The range bank sits above the SPDT on the axis, with trim5 on the top edge. Each source
 and drain strip of the switches is tapped by one via at its end, which halves the coupling
-across an off series switch against the generator's stacked strips. The driver sits under
+across an off series switch against the generator's stacked strips. Each shunt switch and the
+bank's switch end on a short bus to a ground pin of their own (gnd_plus, gnd_minus, gnd_bank),
+so that the strap to the macro's ground is carried beside the core. The driver sits under
 the SPDT's gate pads and the trim bias below, with the rppd string as one column and the tap
 tree beside it. in_plus, in_minus and out are on TopMetal2, where the lumped balun and the
 common-node coil meet them. The coils and the balun stay lumped models outside the core.
 
+![the five bits as drawn](doc/bits.png)
+
+The five bits (above, in chain order) are drawn as cells of their own, each from the sizes in
+its thin subcircuit (`design/bit5p6.spice` to `design/bit90.spice`), by one script a kind of
+stage: `layout/line_bit.tcl` draws a bypass switch between two RF collectors on TopMetal2, and
+`layout/filter_bit.tcl` a pi's two shunt arms with the bypass between them. A filter bit's MIM
+stands under its port's TopMetal2 with its shunt rows behind it, and each arm ends on a ground
+pin of its own (gnd_in, gnd_out). The 45-degree bit's arms are four MIM units each, each unit
+beside its own three rows of switch. Every cell holds its bit's switch driver and rhigh feeds,
+and its coil stays a lumped model beside it in the chain.
+
+Magic extracts capacitance only, so every RF strap of the cells (port bars, feeds, drain and
+ground buses) is estimated from its drawn geometry by a partial self-inductance formula and
+carried in the chain as a `strap` instance beside its cell, with its metal, width and length
+in the line's comment (`layout/straps.tcl`). A strap that moves no figure, such as the leg to a
+one-finger bypass, stands there as a comment with its reason.
+
 | Target | Does |
 |---|---|
-| `make layout` | draws the core into `build/layout/rf_core.gds` (`layout/rf_core.tcl`) |
-| `make extract` | extracts it flat with Magic, capacitance only, and merges each device's fingers into `build/layout/rf_core.spice` |
-| `make drc-magic` | Magic's full DRC rules on the drawn core, fails on any error |
-| `make picture` | draws `doc/rf_core.png`, the picture above, from the GDS (`layout/picture.py`) |
+| `make layout` | draws the core and the five bits into `build/layout/*.gds` (`layout/rf_core.tcl`, `layout/bit.tcl`) |
+| `make extract` | extracts each flat with Magic, capacitance only, and merges each device's fingers into `build/layout/*.spice` |
+| `make drc-magic` | Magic's full DRC rules on every drawn cell, fails on any error |
+| `make straps` | writes each strap's inductance and resistance, from the geometry that `make layout` wrote to `build/layout/*.straps`, into the chain and the core's bench |
+| `make straps-check` | fails where a committed strap value differs from the drawn geometry's (part of `make test`) |
+| `make picture` | draws `doc/rf_core.png` and `doc/bits.png` from the GDS (`layout/picture.py`, `layout/bits_picture.py`) |
 
-Every row simulates the core from `build/layout/rf_core.spice`. KLayout's DRC deck and netgen's
-LVS run through `signoff run signoff/rf_core.toml`.
+Every row simulates the core and the bits from their extractions, with the straps beside them.
+KLayout's DRC deck and netgen's LVS run through `signoff run signoff/rf_core.toml` and `signoff
+run signoff/bits.toml`.
 
 ## Results
 
-The core is extracted and the other blocks are schematic (transistors, with the coils and the
-balun as lumped models), in the sign-off run `signoff run signoff/phase_shifter.toml` at five
-corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the corner.
+The core and the five bits are extracted, with their straps beside them, and the coils and the
+balun are lumped models, in the sign-off run `signoff run signoff/phase_shifter.toml` at five
+corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the corner. The figures
+below come from that configuration's benches run with `signoff sim` on the final design: the trim
+bench from `make datasheet-runs` (`build/datasheet/trim`), trim_range and model at the five
+corners (`build/final_rows`), idd and p1db at typical, and the settling bench at slow and
+hot_low_supply (`build/datasheet/settling`).
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -72,81 +103,104 @@ corners. Each die is trimmed at 27 C and 1.2 V and its codes are held at the cor
 | cold_high_supply | ss | 1.32 V | -40 C | worst case |
 | hot_low_supply | ff | 1.08 V | 85 C | best case |
 
-| Figure (extracted core) | Limit | typical | slow | fast | cold_high_supply | hot_low_supply |
+| Figure (extracted core and bits) | Limit | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|---|
-| RMS phase error after trim | 3.0 deg typical, 5.0 deg every corner | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
-| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.75 deg | 5.67 deg | 7.94 deg | 6.58 deg | 6.65 deg |
-| Worst-state insertion loss | 25 dB max | 13.9 dB | 15.0 dB | 13.2 dB | 13.9 dB | 14.1 dB |
-| RMS amplitude error | 3.0 dB max | 0.91 dB | 0.93 dB | 0.82 dB | 0.89 dB | 0.85 dB |
-| S11, worst state (stretch) | -6 dB max | -5.37 dB | -5.18 dB | -5.30 dB | -5.55 dB | -5.21 dB |
-| Largest trim step (project goal) | 0.5 deg max | 0.28 deg | 0.24 deg | 0.33 deg | 0.28 deg | 0.27 deg |
-| RMS phase error after trim (design target) | 2.5 deg max | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
-| Drift from the trim point (design target) | 2.0 deg max | 0 | 0.83 deg | 0.47 deg | 1.07 deg | 1.52 deg |
-| States at a rail code at the trim point (design target) | none | 0 | 1 | 6 | 1 | 6 |
-| Reach margin at the trim point (project row) | 1.0 deg min | 0.57 deg | -4.01 deg | -4.94 deg | -4.01 deg | -4.94 deg |
-| 45-degree bit's move from the typical trim point (project row) | 2.0 deg max | 0 | 5.68 deg | 6.75 deg | 5.68 deg | 6.75 deg |
-| RMS phase error after trim, Verilog-A model chain (project row) | 5.0 deg max | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
-| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0001 deg | 0.0000 deg |
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg every corner | 0.16 deg | 1.24 deg | 1.77 deg | 2.00 deg | 3.11 deg |
+| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.39 deg | 5.38 deg | 7.59 deg | 6.18 deg | 6.37 deg |
+| Worst-state insertion loss | 25 dB max | 16.5 dB | 18.4 dB | 15.8 dB | 17.0 dB | 16.7 dB |
+| RMS amplitude error | 3.0 dB max | 1.67 dB | 1.89 dB | 1.47 dB | 1.69 dB | 1.51 dB |
+| S11, worst state (stretch) | -6 dB max | -5.44 dB | -5.23 dB | -5.40 dB | -5.68 dB | -5.23 dB |
+| Largest trim step (project goal) | 0.5 deg max | 0.26 deg | 0.23 deg | 0.31 deg | 0.26 deg | 0.26 deg |
+| RMS phase error after trim (design target) | 2.5 deg max | 0.16 deg | 1.24 deg | 1.77 deg | 2.00 deg | 3.11 deg (missed) |
+| Drift from the trim point (design target) | 2.0 deg max | 0 | 1.26 deg | 0.44 deg | 1.99 deg | 1.99 deg |
+| States at a rail code at the trim point (design target) | none | 7 | 2 | 23 | 2 | 23 |
+| Reach margin at the trim point (project row) | 1.0 deg min | -3.11 deg | -2.10 deg | -10.91 deg | -2.10 deg | -10.91 deg |
+| 45-degree bit's move from the typical trim point (project row) | 2.0 deg max | 0 | 5.32 deg | 6.19 deg | 5.32 deg | 6.19 deg |
+| RMS phase error after trim, Verilog-A model chain (project row) | 5.0 deg max | 0.16 deg | 1.27 deg | 1.77 deg | 2.00 deg | 3.11 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0008 deg | 0.0301 deg | 0.0019 deg | 0.0022 deg | 0.0010 deg |
 
 The model rows come from the `model` bench: cards fitted in the run to the transistor stages
-(extracted core), codes picked on the model at 27 C and 1.2 V and judged on the model chain at
-the corner, compared with the transistor stage cascade picked and judged the same way. The
-reach margin is the least in-chain trim range over the 64 states at the corner's trim point,
+(extracted core and bits), codes picked on the model at 27 C and 1.2 V and judged on the model
+chain at the corner, compared with the transistor stage cascade picked and judged the same way.
+The reach margin is the least in-chain trim range over the 64 states at the corner's trim point,
 both windows, less the spread of their untrimmed error at code 48.
+
+Drawing the bits cost the corners part of their margin. Before, with schematic bits, the worst
+corner was 1.58 deg after trim (hot_low_supply) and the worst loss 15.0 dB. The extraction moved
+the filter bits' steps by up to 15 deg and their straps brought the 45-degree bit's MIM closer to
+resonance, so the chain was re-centred on the extraction in three recorded runs of the sizing
+script (`doc/design_notes.md`, Drawn bits). Every binding row holds at every corner, and of the
+design targets that were met before only the 2.5 deg target at hot_low_supply is lost (3.11 deg),
+where 23 states sit outside the trim's reach at the ff trim point.
 
 The chain is trimmed at 28 GHz. The same die can also keep a code table for every channel from
 26 to 30 GHz in steps of 0.5 GHz, picked from the same sweep. The RMS phase error away from
 28 GHz is as follows, with the 28 GHz codes and with each channel's own (`trim` bench, extracted
-core, printed; the 27 and 29 GHz channel rows are project rows at 2.0 deg, typical).
+core and bits, printed; the 27 and 29 GHz channel rows are project rows at 2.0 deg, typical).
 
 | RMS phase error after trim | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|
-| 26 GHz, 28 GHz codes | 9.49 deg | 12.46 deg | 8.37 deg | 11.61 deg | 10.28 deg |
-| 26 GHz, channel codes | 2.76 deg | 1.64 deg | 5.87 deg | 1.48 deg | 8.05 deg |
-| 27 GHz, 28 GHz codes | 5.46 deg | 7.36 deg | 4.52 deg | 6.71 deg | 6.17 deg |
-| 27 GHz, channel codes | 0.29 deg | 0.78 deg | 2.23 deg | 1.16 deg | 3.99 deg |
-| 28 GHz | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
-| 29 GHz, 28 GHz codes | 6.10 deg | 7.09 deg | 5.42 deg | 8.88 deg | 4.06 deg |
-| 29 GHz, channel codes | 0.08 deg | 3.14 deg | 0.68 deg | 3.78 deg | 1.39 deg |
-| 30 GHz, 28 GHz codes | 11.95 deg | 14.24 deg | 10.52 deg | 16.86 deg | 8.92 deg |
-| 30 GHz, channel codes | 3.49 deg | 10.10 deg | 0.97 deg | 11.84 deg | 1.55 deg |
+| 26 GHz, 28 GHz codes | 12.17 deg | 15.38 deg | 10.59 deg | 14.31 deg | 12.54 deg |
+| 26 GHz, channel codes | 5.43 deg | 3.11 deg | 8.88 deg | 1.93 deg | 11.00 deg |
+| 27 GHz, 28 GHz codes | 6.89 deg | 9.03 deg | 5.85 deg | 7.75 deg | 7.71 deg |
+| 27 GHz, channel codes | 0.73 deg | 0.98 deg | 4.25 deg | 1.86 deg | 6.22 deg |
+| 28 GHz | 0.16 deg | 1.24 deg | 1.77 deg | 2.00 deg | 3.11 deg |
+| 29 GHz, 28 GHz codes | 7.48 deg | 6.91 deg | 6.79 deg | 10.81 deg | 5.45 deg |
+| 29 GHz, channel codes | 1.25 deg | 3.60 deg | 2.46 deg | 6.04 deg | 3.47 deg |
+| 30 GHz, 28 GHz codes | 14.51 deg | 14.11 deg | 12.55 deg | 19.50 deg | 10.47 deg |
+| 30 GHz, channel codes | 5.94 deg | 10.18 deg | 3.78 deg | 14.59 deg | 4.67 deg |
 
 With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 GHz (8.35 and
 8.73 deg at 26 and 30 GHz), which is the floor of the 28 GHz codes (design review, finding 31).
 
-| Figure (extracted core) | Limit | Result | Corner |
+| Figure (extracted core and bits) | Limit | Result | Corner |
 |---|---|---|---|
-| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (0.77 to 0.92 deg) | slow |
-| Static supply current | 60 uA max | 48.2 uA | typical |
-| Input P1dB (stretch) | +3 dBm min | +16.6 dBm | typical |
-| Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 3.38 deg RMS, 7.28 deg peak | typical |
-| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1425 ns (missed) | slow |
-| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 233 ns | hot_low_supply |
+| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | MISMATCH_RESULT | slow |
+| Static supply current | 60 uA max | 48.7 uA | typical |
+| Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical |
+| Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 4.28 deg RMS, 10.14 deg peak | typical |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1427 ns (missed) | slow |
+| Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 231 ns | hot_low_supply |
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|
-| Trim range of the 180-degree stage alone, balun and coil lumped, both windows | 4 deg min | 7.78 deg typical, 6.69 deg at worst (slow) |
+| Trim range of the 180-degree stage alone, balun, coil and straps lumped, both windows | 4 deg min | 7.79 deg typical, 6.71 deg at worst (slow) |
 | KLayout DRC | no violation | no violation |
-| LVS | match | 198 devices and 12 ports match |
+| LVS | match | 198 devices and 15 ports match |
 | Planted DC block at half its area | fails LVS | fails LVS |
 
+| Figure of `signoff run signoff/bits.toml` (extracted bits) | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Step of bit5p6 alone, coil and straps beside it | 5.0 to 9.6 deg | 7.54 deg | 7.01 deg | 7.52 deg |
+| Step of bit11p2 alone | 5.3 to 9.7 deg | 7.65 deg | 7.33 deg | 7.64 deg |
+| Step of bit22p5 alone | 16.0 to 22.9 deg | 19.82 deg | 20.89 deg | 18.04 deg |
+| Step of bit45 alone | 21.7 to 46.1 deg | 32.87 deg | 44.06 deg | 23.70 deg |
+| Step of bit90 alone | 44.2 to 50.2 deg | 47.32 deg | 48.11 deg | 46.28 deg |
+| KLayout DRC, LVS | no violation, match | no violation, all five match (6 or 14 devices each) | | |
+| Planted MIM unit of bit45 drawn 1 um small | fails LVS | fails LVS | | |
+
+A bit alone steps less or more than its share of the chain, because the bits are centred in the
+cascade, where each bit's reflections meet its neighbours'. Each window spans the drawn bit's
+step at the three corners as the chain is centred on it, widened by 2 deg each side, which is
+the chain's whole drift budget moved onto half of the states.
+
 The planted faults of `signoff/phase_shifter.toml`: the common-node coil at ten times its value
-fails `trim_range` at every corner (0.86 to 1.15 deg), and the 45-degree stage with the
-90-degree stage's coil moves the model's own error to 5.90 to 9.17 deg at the four corners
-other than typical. The third, the 90-degree stage with the 45-degree stage's capacitor, is no
-longer caught: the range bank lets the trim take that slip to 3.83 deg at worst, inside the
-5.0 deg row, and it stands in `signoff/pending` as a listed case.
+must fail `trim_range` at every corner, and the 45-degree stage's coil at the 90-degree stage's
+value moves the model's own error to 5.92 to 11.28 deg at the five corners (model bench on a
+patched copy). The third, the 90-degree cell with the 45-degree stage's capacitor, is not
+caught: the cell is drawn, so the slip in its file reaches no row, and it stands in
+`signoff/pending` as a listed case.
 
 Every binding row and the model's agreement with the transistors are met at all five corners on
-the extracted core. `signoff run signoff/phase_shifter.toml` ends SIGNOFF OPEN, because the one
-item that fails, the capacitor slip above, is on the pending list, and `signoff run
-signoff/rf_core.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, also lists the
-design targets and project rows that are missed (the untrimmed error, the rail codes, the reach
-margin, the 45-degree bit's move, S11 and the settling at slow). With the range bank the states
-stay inside their reach at the trim points but for 1 at ss and 6 at ff, so the error after trim
-is mostly drift, and the 2.5 deg design target is met at every corner (`doc/design_notes.md`,
-Trim reach). The whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite,
-layout, Magic DRC, extraction and both sign-off runs) took 1616 s, about 27 minutes, on 8 cores.
+the extracted core and bits. `signoff run signoff/phase_shifter.toml` ends SIGNOFF OPEN, because
+the one item that fails, the capacitor slip above, is on the pending list, and `signoff run
+signoff/rf_core.toml` and `signoff run signoff/bits.toml` end SIGNOFF PASS. `signoff/pending`,
+which CI prints, also lists the design targets and project rows that are missed (the error
+target at hot_low_supply, the untrimmed error, the rail codes, the reach margin, the 45-degree
+bit's move, S11 and the settling at slow) and the start-up trim, which is not built yet. The
+whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite, layout, Magic DRC,
+the strap check, extraction and the three sign-off runs) took CI_TIME on 8 cores, as `.ci/run`
+prints it.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.
@@ -158,26 +212,27 @@ These targets run outside CI, and their last results are in `doc/design_notes.md
 | `make trim-map` | every state at every code at each corner's trim point and at the corner, from the transistor stage two-ports, with the model's map beside it, and its misses (states out of reach, model points more than 0.5 deg off) in `build/trim_map/summary.md` |
 | `make datasheet-runs` | the trim bench at the five corners and the settling bench at slow and hot_low_supply, into `build/datasheet/` |
 | `make plots` | the datasheet's curves (`doc/datasheet_*.png`) from those runs and the trim map, with gnuplot (Debian's `gnuplot-nox`) |
-| `make sizing` | the joint least-squares sizing of the five bits on the stage cascade at five corners, with the reach margin, the 45-degree bit's move and the drift in its objective (`benches/size_bits.tcl`) |
-| `make size-bit45` | candidate sizes of the 45-degree bit with its step on the coil, judged on the trim bench's stage files at the three trim points (`benches/size_bit45.tcl`) |
+| `make sizing` | the joint least-squares sizing of the five bits on the stage cascade at five corners, with the reach margin, the 45-degree bit's move and the drift in its objective (`benches/size_bits.tcl`), on the extracted bits; `SIZING_ARGS="-sizes coils"` moves the coils alone, `-weight TERM=WEIGHT` changes a term's weight, and `tclsh benches/apply_sizes.tcl SIZE_FILE` writes a result into the chain and the cells |
+| `make size-bit45` | candidate sizes of the 45-degree bit with its step on the coil, judged on the trim bench's stage files at the three trim points, all on the schematic bits (`benches/size_bit45.tcl`) |
 | `make settling-tone` | the settling bench's check with a 28 GHz tone at slow |
 | `make drift` | the drift of each bit with one of supply and temperature changed at a time |
-| `make crossings` | the trim and trim_range benches with the process against the passives, and at slow and fast with every coil 3 % above and below its value |
+| `make crossings` | the trim and trim_range benches with the process against the passives, at slow and fast with every coil 3 % above and below its value, and at slow and fast with every strap estimate at half and twice its value |
 
 ## Getting started
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models and Magic
 set-up), Magic 8.3, KLayout, OpenVAF, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off
 command of this machine. `signoff` judges every figure of the chain against the locked limits in
-`signoff/phase_shifter.limits.toml`, and the drawn core in `signoff/rf_core.toml`. Only a run
+`signoff/phase_shifter.limits.toml`, the drawn core in `signoff/rf_core.toml` and the drawn bits
+in `signoff/bits.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
 Two commands do all the work on a fresh machine:
 
 ```
-make trim    # draws and extracts the core, trims the typical die and prints its 64-state table
-make test    # runs the tcltest suite, draws the core and checks it with Magic's DRC, extracts it and runs signoff on every configuration
+make trim    # draws and extracts the core and the bits, trims the typical die and prints its 64-state table
+make test    # runs the tcltest suite, draws every cell and checks it with Magic's DRC, checks the strap values, extracts the cells and runs signoff on every configuration
 ```
 
 `make trim` leaves the code table in `build/trim/codes.csv`, the tables of the channels from 26 to
@@ -237,8 +292,10 @@ gets a window and a string code. The 28 GHz table is the product's (`codes.csv`)
 pick at every point of the sweep gives a table a channel (`codes_channels.csv`, a column a
 channel in GHz). The whole chain is then simulated at the corner with the 28 GHz codes from 26
 to 30 GHz in steps of 1 GHz, and once more at 26, 27, 29 and 30 GHz with each channel's own
-codes. The stage decks, the reading of their results and the headers at other conditions are in
-the simulation package (`sim/stages.tcl`, `sim/ngspice.tcl`), shared with the model bench. The stage decks
+codes. A mismatch sample (a header that loads the MOS library's mismatch section) runs the 28 GHz
+pick and chain alone, because the band, the channel tables and the per-bit figures come from the
+nominal runs. The stage decks, the reading of their results and the headers at other conditions
+are in the simulation package (`sim/stages.tcl`, `sim/ngspice.tcl`), shared with the model bench. The stage decks
 and the chain deck hold the same instances in the same order, so a seeded sample is the same die
 in both. The bench checks this on the tap voltage at the middle code (within 1 uV) and checks
 the cascade against the chain (within 0.1 deg and 0.05 dB), and fails otherwise.
@@ -273,12 +330,12 @@ with and without `--schematic`.
 
 | Folder | Contents |
 |---|---|
-| design/ | one subcircuit a block: line_stage, filter_stage, coil, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
-| layout/ | the drawn core (rf_core.tcl and one file a block), the extraction and finger merge, Magic's DRC, the resistor marks and the picture |
-| benches/ | trim, model, trim_range and settling (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, and the configurations and scripts of the targets outside CI (trim map, sizing, settling tone, drift table, crossing corners) |
+| design/ | one subcircuit a block: line_stage, filter_stage, the five drawn bits (bit5p6 to bit90), coil, strap, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
+| layout/ | the drawn core (rf_core.tcl and one file a block), the bits (bit.tcl, line_bit.tcl, filter_bit.tcl), the strap estimates (straps.tcl), the extraction and finger merge, Magic's DRC, the resistor marks and the pictures |
+| benches/ | trim, model, trim_range and settling (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, the bits alone (`bit_steps.tcl`), and the configurations and scripts of the targets outside CI (trim map, sizing and its size writer, settling tone, drift table, crossing corners) |
 | trim/ | the trim procedure that runs on measured files (`package require phasetrim`): Touchstone, network and cascade, the pick, the code and channel tables, the production trim and `trim_die.tcl` |
 | sim/ | the benches' simulation machinery (`package require phasesim`): stage decks, ngspice runs, net names, bench helpers, step moves, settling, the trim map, sizing and the 45-degree bit's search |
 | model/ | the Verilog-A stage models and the model chain, with the fitter, the card files and the model network (`package require phasemodel`) |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted faults |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its curves and their script (`plots.gp`, `plot_data.tcl`), design notes, the design review table and the picture of the core |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| doc/ | the datasheet with its curves and their script (`plots.gp`, `plot_data.tcl`), design notes, the design review table and the pictures of the core and the bits |

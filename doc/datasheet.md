@@ -10,9 +10,10 @@ chip and applied with the state. A table for every channel from 26 to 30 GHz can
 the 28 GHz one.
 
 Every figure below names the run that made it and says whether it comes from the extracted
-core, the schematic or the model. "Extracted core" means the 180-degree core (SPDT, trim bias
-and state5 driver) simulated from its Magic extraction, with the other blocks on their
-transistor schematics and the coils and balun as lumped Q-15 models.
+layout, the schematic or the model. "Extracted" means the 180-degree core (SPDT, trim bias and
+state5 driver) and the five bits simulated from their Magic extractions, with the inductance of
+their drawn straps estimated and carried beside them, and the coils and balun as lumped Q-15
+models.
 
 ## Block diagram
 
@@ -28,7 +29,11 @@ F90 are switched-filter stages (a pi low-pass with bypass and shunt switches). T
 stage is a lumped Marchand balun and an SPDT whose arms sit on DC islands between MIM blocks,
 with a 50 fF MIM switched from its common node to ground by trim5 (the range bank). The trim
 bias is an rppd string of 32 taps with a transmission-gate tree, which feeds the off arm's
-islands and holds the on arm at 0 V.
+islands and holds the on arm at 0 V. Each bit is a drawn cell of its switches, MIMs, rhigh
+feeds and driver, with its coil beside it. The shunt arms of the filter bits and of the SPDT end
+on ground pins of their own, which the macro's ground must meet with short, wide straps: the
+figures hold for the strap inductances carried in `design/phase_shifter.spice`, and the chain
+misses its rows with every strap at twice its estimate (`make crossings`).
 
 ## Pins
 
@@ -60,8 +65,9 @@ adds none of its own, and it was not simulated outside the operating range.
 
 ## Electrical characteristics
 
-All rows at 28 GHz, from `signoff run signoff/phase_shifter.toml` at the five corners below,
-extracted core. The codes are picked at 27 C and 1.2 V on each corner's own process and
+All rows at 28 GHz, from the benches of `signoff/phase_shifter.toml` at the five corners below
+(`make datasheet-runs`, run folder `build/datasheet/trim`; trim_range and model in
+`build/final_rows`), extracted core and bits. The codes are picked at 27 C and 1.2 V on each corner's own process and
 passives, then held at the corner's supply and temperature.
 
 | Corner | Process | Supply | Temperature | Passives |
@@ -74,21 +80,21 @@ passives, then held at the corner's supply and temperature.
 
 | Parameter | Limit | typical | slow | fast | cold_high_supply | hot_low_supply | Least margin |
 |---|---|---|---|---|---|---|---|
-| RMS phase error after trim | 3.0 deg typical, 5.0 deg | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg | 2.94 deg |
-| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.75 deg | 5.67 deg | 7.94 deg | 6.58 deg | 6.65 deg | 1.67 deg |
-| Worst-state insertion loss | 25 dB max | 13.9 dB | 15.0 dB | 13.2 dB | 13.9 dB | 14.1 dB | 10.0 dB |
-| RMS amplitude error | 3.0 dB max | 0.91 dB | 0.93 dB | 0.82 dB | 0.89 dB | 0.85 dB | 2.07 dB |
-| S11, worst state (stretch) | -6 dB max | -5.37 dB | -5.18 dB | -5.30 dB | -5.55 dB | -5.21 dB | missed by 0.82 dB |
-| Largest trim step | 0.5 deg max (project goal) | 0.28 deg | 0.24 deg | 0.33 deg | 0.28 deg | 0.27 deg | 0.17 deg |
-| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0000 deg | 0.0000 deg | 0.0001 deg | 0.0001 deg | 0.0000 deg | 0.4999 deg |
+| RMS phase error after trim | 3.0 deg typical, 5.0 deg | 0.16 deg | 1.24 deg | 1.77 deg | 2.00 deg | 3.11 deg | 1.89 deg |
+| Trim range, lesser of the two 180-degree states and the two windows | 4 deg min | 6.39 deg | 5.38 deg | 7.59 deg | 6.18 deg | 6.37 deg | 1.38 deg |
+| Worst-state insertion loss | 25 dB max | 16.5 dB | 18.4 dB | 15.8 dB | 17.0 dB | 16.7 dB | 6.6 dB |
+| RMS amplitude error | 3.0 dB max | 1.67 dB | 1.89 dB | 1.47 dB | 1.69 dB | 1.51 dB | 1.11 dB |
+| S11, worst state (stretch) | -6 dB max | -5.44 dB | -5.23 dB | -5.40 dB | -5.68 dB | -5.23 dB | missed by 0.77 dB |
+| Largest trim step | 0.5 deg max (project goal) | 0.26 deg | 0.23 deg | 0.31 deg | 0.26 deg | 0.26 deg | 0.19 deg |
+| Model against transistors, RMS phase error after trim | 0.5 deg max | 0.0008 deg | 0.0301 deg | 0.0019 deg | 0.0022 deg | 0.0010 deg | 0.47 deg |
 
 | Parameter | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 0.92 deg) | slow | `signoff run`, 40 fixed seeds, extracted core |
-| Static supply current | 60 uA max | 48.2 uA | typical | `signoff run`, idd bench, extracted core |
-| Input P1dB (stretch) | +3 dBm min | +16.6 dBm | typical | `signoff run`, p1db bench, extracted core |
-| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1425 ns (missed) | slow | `signoff run`, settling bench, extracted core |
-| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 233 ns | hot_low_supply | `signoff run`, settling bench, extracted core |
+| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | MISMATCH_RESULT | slow | `signoff run` in CI, 40 fixed seeds, extracted core and bits |
+| Static supply current | 60 uA max | 48.7 uA | typical | `signoff sim`, idd bench, extracted core and bits |
+| Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical | `signoff sim`, p1db bench, extracted core and bits |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1427 ns (missed) | slow | `make datasheet-runs`, settling bench, extracted core and bits |
+| Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 231 ns | hot_low_supply | `make datasheet-runs`, settling bench, extracted core and bits |
 
 The trim string is designed for about 30 uA of the supply current at 1.2 V.
 
@@ -106,8 +112,7 @@ The curves below are generated by `make plots` (`doc/plots.gp`, from the tables 
 ![Insertion loss per state after trim](datasheet_state_loss.png)
 
 Both from `make datasheet-runs` (the trim bench through `signoff sim` at the five corners, run
-folder `build/datasheet/trim`), extracted core. The figures equal those of the sign-off run to
-the last printed digit.
+folder `build/datasheet/trim`), extracted core and bits.
 
 ### Trim
 
@@ -115,12 +120,12 @@ the last printed digit.
 
 The 180-degree stage alone between 50-ohm ports, each state's phase from its value at code 0,
 at each corner's own supply and temperature (`make trim-map`, run folder
-`build/trim_map/runs`, extracted core). Codes 0 to 31 have the range bank in and 32 to 63 have
+`build/trim_map/runs`, extracted core and bits). Codes 0 to 31 have the range bank in and 32 to 63 have
 it out, so the phase steps back between codes 31 and 32 where the two windows overlap. The
 string is graded in segments of 2, 3 and 4 units, smallest at the low end where the junction is
 steepest, which gives the kinks at string codes 8 and 23 in each window. The trim range row
-takes the lesser range of the two states and the two windows, and the windows overlap by 0.74
-to 2.61 deg in the chain at the five corners (`trim_range` bench, `build/lead/tr_all`).
+takes the lesser range of the two states and the two windows, and the windows overlap by 0.59
+to 2.51 deg in the chain at the five corners (`trim_range` bench, `build/final_rows`).
 
 ### Band
 
@@ -128,24 +133,24 @@ to 2.61 deg in the chain at the five corners (`trim_range` bench, `build/lead/tr
 
 | RMS phase error after trim | typical | slow | fast | cold_high_supply | hot_low_supply |
 |---|---|---|---|---|---|
-| 26 GHz, 28 GHz codes | 9.49 deg | 12.46 deg | 8.37 deg | 11.61 deg | 10.28 deg |
-| 26 GHz, channel codes | 2.76 deg | 1.64 deg | 5.87 deg | 1.48 deg | 8.05 deg |
-| 27 GHz, 28 GHz codes | 5.46 deg | 7.36 deg | 4.52 deg | 6.71 deg | 6.17 deg |
-| 27 GHz, channel codes (project row 2.0 deg, typical) | 0.29 deg | 0.78 deg | 2.23 deg | 1.16 deg | 3.99 deg |
-| 28 GHz | 0.06 deg | 0.84 deg | 0.47 deg | 1.08 deg | 1.58 deg |
-| 29 GHz, 28 GHz codes | 6.10 deg | 7.09 deg | 5.42 deg | 8.88 deg | 4.06 deg |
-| 29 GHz, channel codes (project row 2.0 deg, typical) | 0.08 deg | 3.14 deg | 0.68 deg | 3.78 deg | 1.39 deg |
-| 30 GHz, 28 GHz codes | 11.95 deg | 14.24 deg | 10.52 deg | 16.86 deg | 8.92 deg |
-| 30 GHz, channel codes | 3.49 deg | 10.10 deg | 0.97 deg | 11.84 deg | 1.55 deg |
+| 26 GHz, 28 GHz codes | 12.17 deg | 15.38 deg | 10.59 deg | 14.31 deg | 12.54 deg |
+| 26 GHz, channel codes | 5.43 deg | 3.11 deg | 8.88 deg | 1.93 deg | 11.00 deg |
+| 27 GHz, 28 GHz codes | 6.89 deg | 9.03 deg | 5.85 deg | 7.75 deg | 7.71 deg |
+| 27 GHz, channel codes (project row 2.0 deg, typical) | 0.73 deg | 0.98 deg | 4.25 deg | 1.86 deg | 6.22 deg |
+| 28 GHz | 0.16 deg | 1.24 deg | 1.77 deg | 2.00 deg | 3.11 deg |
+| 29 GHz, 28 GHz codes | 7.48 deg | 6.91 deg | 6.79 deg | 10.81 deg | 5.45 deg |
+| 29 GHz, channel codes (project row 2.0 deg, typical) | 1.25 deg | 3.60 deg | 2.46 deg | 6.04 deg | 3.47 deg |
+| 30 GHz, 28 GHz codes | 14.51 deg | 14.11 deg | 12.55 deg | 19.50 deg | 10.47 deg |
+| 30 GHz, channel codes | 5.94 deg | 10.18 deg | 3.78 deg | 14.59 deg | 4.67 deg |
 
 With one code table the chain holds its phase accuracy over a narrow band only. Lumped
 low-pass bits lag faster than frequency, so even ideal bits of this topology give 4.27 and
 4.26 deg at 27 and 29 GHz (8.35 and 8.73 deg at 26 and 30 GHz) with the 28 GHz codes, which is
 the floor of one table. A table picked for each channel from the same measurement (the code
-table below) brings 27 and 29 GHz to 0.29 and 0.08 deg at typical. The channel tables are
+table below) brings 27 and 29 GHz to 0.73 and 1.25 deg at typical. The channel tables are
 picked at the trim point like the 28 GHz one, and their drift to the corners differs from
 channel to channel, as the table shows. All from the trim bench at the five corners
-(`make datasheet-runs`, run folder `build/datasheet/trim`), extracted core.
+(`make datasheet-runs`, run folder `build/datasheet/trim`), extracted core and bits.
 
 ### Settling
 
@@ -160,13 +165,13 @@ slow and at hot_low_supply.
 
 | Corner | Settling to 0.5 deg | Slowest string code |
 |---|---|---|
-| slow | 1425 ns | 23 |
-| hot_low_supply | 233 ns | 31 |
+| slow | 1427 ns | 23 |
+| hot_low_supply | 231 ns | 31 |
 
 The figures are quasi-static: a transient of the stage's bias network alone, then the stage's
 S-parameters at 28 GHz at 35 instants with its islands and switch gates held at their voltages
 of that instant (settling bench, `make datasheet-runs`, run folder `build/datasheet/settling`,
-extracted core). One run with a 28 GHz tone through the stage at slow, 110 ns after the edge,
+extracted core and bits). One run with a 28 GHz tone through the stage at slow, 110 ns after the edge,
 read the phase within 0.08 deg of the quasi-static value (`make settling-tone`). In the first
 125 ns the phase swings through up to 21 deg, off the top of the picture. At slow the last
 0.8 deg settles slowly, because at code 23 the tap (about 0.6 V) leaves both devices of each
@@ -192,7 +197,7 @@ code change at a fixed state was not measured.
 The 64 codes of a die are kept off chip, one a state, as a CSV of `state,code` lines
 (`phasetrim::write_codes` and `read_codes`). A code runs from 0 to 63. Its low five bits go to
 trim0 .. trim4, and trim5 is high for codes 0 to 31 and low for 32 to 63, so the bank is in for
-the lower half. The phase then rises with the code, except for a step back of 1.4 to 2.6 deg
+the lower half. The phase then rises with the code, except for a step back of about 0.6 to 2.5 deg
 between codes 31 and 32, where the two windows overlap. The code is applied together with the
 state. A per-state code is needed because the 180-degree trim acts on the whole chain, so it
 corrects the error of each state as a whole.
@@ -225,9 +230,8 @@ Each die is trimmed at 27 C and 1.2 V with the Tcl package `phasetrim` (`trim/`)
    `[Number of Frequencies]`, a missing 28 GHz point, non-increasing frequencies and any |S|
    above 1. A refused file stops the trim, and the die must be measured again.
 
-On the trim bench's stage files at typical (`build/lead/trim_typ64`, extracted core) the script
-gives the bench's own 64 codes and its trim-point figure, 0.0648 deg RMS, and with `channels`
-the bench's own channel tables.
+On the trim bench's stage files at typical (`build/datasheet/trim`, extracted core and bits) the
+script gives the bench's own 64 codes and its trim-point figure, 0.1641 deg RMS.
 
 ### States out of reach of the trim
 
@@ -239,18 +243,19 @@ the trim cannot remove. The corner rows above already include it.
 
 | Trim point | Untrimmed spread at code 48 | Least in-chain trim range | Reach margin | States out of reach | Farthest out |
 |---|---|---|---|---|---|
-| typical (tt) | 11.61 deg | 12.18 deg | 0.57 deg | none | |
-| ss, worst-case passives (slow, cold_high_supply) | 15.38 deg | 11.38 deg | -4.01 deg | 1 (state 41) | 0.13 deg |
-| ff, best-case passives (fast, hot_low_supply) | 17.50 deg | 12.56 deg | -4.94 deg | 6 (states 2, 4, 31, 34, 36, 63) | 1.28 deg |
+| typical (tt) | 14.46 deg | 11.35 deg | -3.11 deg | 7 (states 12, 14, 18, 44, 46, 50, 51) | 0.79 deg |
+| ss, worst-case passives (slow, cold_high_supply) | 12.71 deg | 10.61 deg | -2.10 deg | 1 (state 12) | 0.10 deg |
+| ff, best-case passives (fast, hot_low_supply) | 22.78 deg | 11.87 deg | -10.91 deg | 23 | 6.23 deg (state 14) |
 
-From `make trim-map` (run folder `build/trim_map/runs`, extracted core), which writes the phase
+From `make trim-map` (run folder `build/trim_map/runs`, extracted core and bits), which writes the phase
 error and loss of every state at every code at each trim point and at each corner, with the
 model's map beside it. The reach margin is the least range less the spread, and the design aims
 at 1 deg. A state can sit inside its own reach with a negative margin, because the least range
-and the extremes of the spread belong to different states. The model stays within 0.004 deg of
+and the extremes of the spread belong to different states. The model stays within 0.031 deg of
 the transistors at every point of both maps. With the coils 3 % off their value (`make
-crossings`), the states at a rail code at the trim point rise to 10 at ss (coils high) and 19
-at ff (coils low), with 0.5 to 1.1 deg RMS after trim (doc/design_notes.md, Coil tolerance).
+crossings`), the states at a rail code at the trim point are 0 to 21 at ss and 18 to 30 at ff,
+with 1.2 to 2.1 deg RMS after trim. With every strap estimate at twice its value the slow
+corner leaves 11.3 deg (doc/design_notes.md, Drawn bits).
 
 ## Views
 
@@ -258,7 +263,9 @@ at ff (coils low), with 0.5 to 1.1 deg RMS after trim (doc/design_notes.md, Coil
 |---|---|---|
 | SPICE schematic, one subcircuit a block | `design/` | hand-written |
 | Layout of the 180-degree core | `build/layout/rf_core.gds` | `make layout` (`layout/rf_core.tcl`) |
-| Extracted core, fingers merged | `build/layout/rf_core.spice` | `make extract` |
+| Layout of the five bits | `build/layout/bit*.gds` | `make layout` (`layout/bit.tcl`) |
+| Extracted core and bits, fingers merged | `build/layout/rf_core.spice`, `build/layout/bit*.spice` | `make extract` |
+| Strap estimates beside the cells | `design/phase_shifter.spice`, lines `xp_*` | `make straps` (`layout/straps.tcl`) |
 | Verilog-A model, one module a kind of stage | `model/*.va`, `model/phase_shifter_model.spice` | hand-written, compiled by OpenVAF |
 | Model cards, three trim points and four corners | `build/model/` | `make model` |
 | Touchstone stage files, 26 to 30 GHz in steps of 0.5 GHz | run folder of the trim bench | `make trim` (typical) or `make datasheet-runs` (five corners) |
@@ -272,3 +279,8 @@ which is the balun's group delay, so band figures must come from the transistor 
 ![rf_core as drawn](rf_core.png)
 
 The drawn core, 254 x 396.5 um, with the range bank at the top (`make picture`).
+
+![the five bits as drawn](bits.png)
+
+The five bits in chain order, from 18.9 x 26.7 um (5.625 deg) to 90.9 x 128.3 um (45 deg)
+(`make picture`).

@@ -865,6 +865,14 @@ against passives (same run) give 12 rail codes each and 0.73 to 1.48 deg RMS aft
 reach margins of -5.04 deg (ss with best-case passives) and -7.99 deg (ff with worst-case
 passives).
 
+Since the bits were drawn, the coils come into the decks through the chain's own
+`.include coil.spice`, not through the netlist, so scaling the netlist alone would scale only the
+balun. A corner with `coil_scale` or `strap_scale` now has the bench write the netlist with its
+inductors scaled and a scaled copy of `coil.spice` and `strap.spice` (`cells_scaled.spice`).
+Decks include the netlist before the chain, and ngspice keeps the first definition of a
+subcircuit, so the scaled copy takes effect (`tests/coil_scale.test`). The table above was run
+before that change, when the coils were in the netlist.
+
 ### Code table per channel
 
 The band is a matter of code tables, not of the bits. The trim bench picks a table at every
@@ -911,6 +919,190 @@ or -1, knots that are whole string codes from 1 to 30 in increasing order, and f
 own knots. L and C may dip below zero by at most twice 1e-6 of their largest value, which covers
 the fitter's rounding where the exact value is zero. All 20 fitted card files of the earlier
 runs read with the new reader.
+
+## Drawn bits
+
+The five bits are drawn as cells of their own, each from its thin subcircuit's sizes
+(`design/bit5p6.spice` to `design/bit90.spice`, one instance of `line_stage` or `filter_stage`),
+by one Magic script a kind of stage (`layout/line_bit.tcl`, `layout/filter_bit.tcl`, driven by
+`layout/bit.tcl`). The coils stay lumped beside the cells in the chain. Each cell passes the
+kit's KLayout DRC and netgen's LVS (`signoff run signoff/bits.toml`) and Magic's full DRC
+(`make drc-magic`), and is extracted flat with its fingers merged like the core.
+
+| Cell | Size | Contents |
+|---|---|---|
+| bit5p6 | 18.9 x 26.7 um | bypass in two rows of 22 fingers, driver below, rhigh feed beside the gate line |
+| bit11p2 | 17.9 x 40.3 um | bypass in four rows of 20 fingers |
+| bit22p5 | 85.3 x 60.3 um | one 9.17 um MIM and three shunt rows an arm, a one-finger bypass between |
+| bit45 | 90.9 x 128.3 um | four 9.42 um MIM units an arm, each beside three shunt rows with its own ground bus |
+| bit90 | 76.0 x 73.9 um | one 3.84 um MIM and one shunt row of 30 fingers an arm, the bypass (83 fingers) in rows between |
+
+A line bit is its bypass switch between two RF collectors, Metal5 stacked to TopMetal2 with
+via fields, which are the cell's left and right edges and carry rf_in and rf_out on the
+switch's axis. Each source and drain strip is tapped once at its end into Metal2 to Metal5
+buses between the rows, as in the core. A filter bit has each arm's MIM units in a column under
+its port's TopMetal2, the shunt rows behind them, and the bypass in the middle. Even buses
+reach the MIMs' bottom plates on Metal5 and odd buses a ground spine, and each arm's spine is
+its own ground pin (gnd_in, gnd_out). The driver, the rhigh feeds and the bit, vdd and vss pins
+lie along the bottom edge. A large arm is split into one unit for about 140 switch fingers, and
+the schematic draws the same units (`m` copies of a square MIM that keep the arm's area and
+perimeter), so LVS compares like with like. The picture is `doc/bits.png` (`make picture`).
+
+**Generator guard rings next to the gates.** With the generator's guard rings on the line bit's
+switch, a grounded contact row ran 0.22 um from each gate row, which gave the gate 14.3 fF to
+ground in bit5p6 and lagged its reference state by 6.1 deg against 4.4 deg. Contacts on one
+column only passed KLayout but failed Magic's LU.d, because tie diffusion ran more than 6 um from
+a contact. The line bits now draw the switch with `guard 0` and one contacted tie column at its
+edge, which halves that capacitance and passes both decks. The filter bits keep the rings.
+
+**A proc that hid Magic's own command.** A proc named `port` in the line bit's namespace took
+the place of Magic's `port`, so `port make` ran the script's proc. It is now called `pin`.
+
+**Integer division.** The first bit45 came out with 1 um fingers, because 1133/567 divides as
+integers in Tcl. The script converts to floating point before it divides.
+
+**Wire loads.** LVS refused the first cells because the schematics still held the 3 fF wire
+loads and the MIMs' bottom-plate estimates, which cannot be drawn. They are gone from
+`line_stage` and `filter_stage`, since the extraction brings them.
+
+### What the extraction adds
+
+Each bit alone between 50-ohm ports with its coil and straps (bench `bit_steps`, typical), at the
+sizes of the last re-centring, schematic against extracted:
+
+| Bit | Step, schematic | Step, extracted | S11 reference, schematic / extracted |
+|---|---|---|---|
+| bit5p6 | 7.49 deg | 7.54 deg | -14.9 / -11.4 dB |
+| bit11p2 | 7.40 deg | 7.65 deg | -9.7 / -6.8 dB |
+| bit22p5 | 28.45 deg | 19.82 deg | -16.1 / -10.0 dB |
+| bit45 | 35.31 deg | 32.87 deg | -1.85 / -1.53 dB |
+| bit90 | 32.25 deg | 47.32 deg | -7.7 / -4.5 dB |
+
+The line bits barely move: both states lag by a few degrees together from about 10 fF on each
+port and 16 to 28 fF across the switch. The filter bits move by up to 15 deg. Most of it is the
+generator's Metal1 finger strips, which couple drain to source by about 0.28 fF a finger: 45 fF
+from the shunt node to ground in bit22p5 (at the landed sizes), 191 fF in bit45, and 26 fF from
+rf_in to rf_out across bit90's bypass, which alone moves bit90's step by 13 deg. The gate rows
+next to the guard ring's contacts add some 28 fF from bit90's bypass gate to vss. None of this
+is a fault of the drawing, so the chain is re-centred on it.
+
+### Straps
+
+Magic extracts no inductance, so every RF strap is estimated from its drawn geometry by
+`layout/straps.tcl` (`make straps`) and carried beside its cell as a `strap` instance named
+`xp_CELL_NAME`, with its metal, width and length in the line's comment. Each layout script
+writes its cell's straps to `build/layout/CELL.straps`, and `make straps-check`, in `make test`,
+fails where a committed value differs from the drawn geometry's. The estimate is Grover's
+partial self-inductance of a straight bar of rectangular section ("Inductance Calculations",
+straight conductors), in free space, because no plane is drawn under the straps and it gives
+the larger value, with the DC sheet resistance of the kit's ITF file. Straps in parallel divide
+it, their mutual inductance left out. `tests/straps.test` holds it to hand-worked answers
+within 0.2 % (20 x 20 um of TopMetal2 is 5.75 pH).
+
+A line bit's straps are its two port bars, under 1.5 pH each. A filter bit's port bar ends at
+its MIM column. Each shunt arm's feed, drain buses and ground buses lie in series with that arm,
+so they are carried in series from the arm's own ground pin to vss: 9.0 pH an arm in bit45
+(6.5 pH of it the TopMetal2 feed to the outer MIM units), 8.0 pH in bit22p5 and 8.0 pH in bit90.
+The feed is an upper bound, because the units take their current along it and the inner ones
+draw theirs over a third of its length; the energy of that current is about a third of the
+full-length figure. bit90's bypass legs (10.8 pH each) carry the through current and go in series
+with its ports. bit22p5's and bit45's bypass legs feed a one-finger switch and would sit in
+series with a 128 or 538 fF arm at a port, so they stand in the chain as comments, "not
+carried", which the strap tool accepts only with a reason.
+
+On the core the port routes to the balun (11.0 pH each) are carried. Drawing the estimates
+found each shunt switch of the SPDT grounded through its guard ring, a Metal3 riser and a
+1 um x 111 um Metal2 line, about 143 pH and 10.5 ohm in all, which series-resonated the off arm
+near 28 GHz and left 0.66 deg of trim against 7.79 deg without it. Each shunt now ends on a
+short bus to a ground pin of its own (gnd_plus, gnd_minus, 7.8 pH carried outside), and the
+range bank's switch likewise (gnd_bank, 4.2 pH, in place of an 87 um Metal4 spine of about
+85 pH that moved the window overlap by -0.23 deg). The common node's TopMetal2 (0.84 pH an arm,
++0.15 deg of overlap) and the bank's feed (18.3 pH, -0.18 deg) move no figure by 0.2 deg and stay
+inside. Together the carried core straps move the core's lesser trim range from 7.76 to
+7.79 deg at typical. The macro's top level, which would join the cells and carry the route from
+the common node to its coil, is not drawn, so its straps are not in any figure.
+
+### Re-centring on the extraction
+
+The drawn chain at the landed sizes, the five bits extracted with their straps, missed binding
+rows at typical: 6.45 deg RMS after trim, 3.04 dB of amplitude error, 21.9 dB of worst loss,
+S11 -3.78 dB, 39.5 deg of untrimmed spread and 35 states at a rail code (trim bench, typical).
+Alone, bit45 lagged 66.6 deg against 35.1 deg on its schematic and bit90 63.6 against 43.4.
+
+The sizing script now runs on the extracted nodes. For a search of every size, its bench
+simulates each bit as drawn and as its schematic at the sizes in its cell's file, and adds the
+difference to every two-port of that bit, so the schematic's derivatives move sizes whose base
+point is the extraction. At the drawn sizes that gives the drawn chain's figures to the last
+digit (untrimmed 14.27 deg RMS, spread 39.46 deg, reach margin -27.96 deg at typical). A search
+of the coils alone (`-sizes coils`) runs on the extracted cells directly. `benches/apply_sizes.tcl`
+writes a size file into the chain and the cells, which are then drawn and extracted again.
+
+| Attempt | What moved | Search |
+|---|---|---|
+| 1 | coils alone | `make sizing SIZING_ARGS="-sizes coils -evaluations 10"`, objective 539000 to 40600 |
+| 2 | every size, from attempt 1's coils | 12 evaluations, 40600 to 35400, drawn and extracted again |
+| 3 | every size, the 45-degree bit's move weighted 5 per deg in place of 20 | 12 evaluations from attempt 2's extraction, 25300 to 16600, drawn and extracted again |
+
+The move weight came down because the 45-degree bit's move rides on its MIM and no size
+removes it, so at 20 per deg its terms held the search still. Trim bench at the five corners after
+each attempt (`build/attempt<n>`, extracted bits and core with the straps), beside the last
+landing before the bits were drawn (schematic bits, extracted core):
+
+| Figure | Before drawing | Attempt 1 | Attempt 2 | Attempt 3 (taken) |
+|---|---|---|---|---|
+| RMS phase error after trim, worst corner | 1.58 deg (hot_low_supply) | 4.30 deg | 3.76 deg | 3.11 deg |
+| RMS phase error after trim, typical | 0.06 deg | 0.21 deg | 0.28 deg | 0.16 deg |
+| Drift RMS, worst corner | 1.52 deg | 2.03 deg | 1.98 deg | 1.99 deg |
+| Reach margin, typical / ss / ff trim point | 0.57 / -4.01 / -4.94 deg | -5.10 / -7.63 / -13.07 deg | -3.10 / -4.95 / -11.31 deg | -3.11 / -2.10 / -10.91 deg |
+| Rail codes, typical / ss / ff | 0 / 1 / 6 | 9 / 12 / 28 | 8 / 7 / 28 | 7 / 2 / 23 |
+| 45-degree bit's move, ss / ff | 5.68 / 6.75 deg | 5.43 / 6.46 deg | 5.19 / 6.11 deg | 5.32 / 6.19 deg |
+| S11, worst | -5.18 dB | -5.48 dB | -5.46 dB | -5.23 dB |
+| Loss, worst | 15.0 dB | 17.9 dB | 18.3 dB | 18.4 dB |
+| RMS amplitude error, worst | 0.93 dB | 1.83 dB | 1.86 dB | 1.89 dB |
+| 27 / 29 GHz with channel codes, typical | 0.29 / 0.08 deg | 3.11 / 0.74 deg | 2.23 / 1.06 deg | 0.73 / 1.25 deg |
+
+Attempt 3 meets every binding row at the five corners and every design target that the last
+landing met but one: the 2.5 deg target after trim at hot_low_supply (3.11 deg). There the ff
+trim point's untrimmed spread (22.8 deg) is nearly twice the least trim range (11.9 deg), so 23
+states sit at a rail code and the trim point alone leaves 1.67 deg, and the drift from it to
+85 C and 1.08 V (1.99 deg) comes on top. The spread at ff is the 45-degree bit's move
+(+6.2 deg), which the strap in series with its arm makes larger by bringing its 538 fF closer
+to resonance. A fourth search from attempt 3's extraction (`build/sizing_a4`, 12 evaluations,
+29600 to 22300) predicted 20.2 deg of spread at ff but 2.36 deg of drift at cold_high_supply,
+so it would trade the drift target for part of the error target, and it was not drawn.
+
+### Crossings with the straps at half and twice
+
+`make crossings` ran once on the re-centred chain (`build/crossings`, extracted core and bits).
+Its corners at slow and fast take every strap's inductance at half and twice its estimate
+(corner parameter `strap_scale`), beside the coils at 3 % off and the process against the
+passives:
+
+| Corner | RMS after trim | At the trim point | Drift | Rail codes | Reach margin | Lesser trim range | Worst loss | S11 |
+|---|---|---|---|---|---|---|---|---|
+| slow, straps at half | 1.46 deg | 1.00 deg | 1.15 deg | 12 | -8.58 deg | 5.45 deg | 17.3 dB | -5.43 dB |
+| slow, straps at twice | 11.26 deg | 13.74 deg | 2.61 deg | 46 | -33.61 deg | 5.30 deg | 29.1 dB | -4.89 dB |
+| fast, straps at half | 4.81 deg | 5.00 deg | 0.59 deg | 42 | -18.48 deg | 7.74 deg | 14.7 dB | -5.60 dB |
+| fast, straps at twice | 4.77 deg | 5.24 deg | 0.91 deg | 49 | -22.56 deg | 7.32 deg | 21.2 dB | -5.05 dB |
+| slow, coils 3 % high | 1.24 deg | 0.91 deg | 1.09 deg | 21 | -7.64 deg | 5.19 deg | 19.1 dB | -4.94 dB |
+| slow, coils 3 % low | 1.37 deg | 0.07 deg | 1.37 deg | 0 | -1.70 deg | 5.52 deg | 17.9 dB | -5.52 dB |
+| fast, coils 3 % high | 2.12 deg | 1.94 deg | 0.50 deg | 18 | -13.40 deg | 7.42 deg | 16.3 dB | -5.18 dB |
+| fast, coils 3 % low | 2.05 deg | 2.19 deg | 0.60 deg | 30 | -10.93 deg | 7.65 deg | 15.4 dB | -5.61 dB |
+| ss with best-case passives, cold | 3.35 deg | 2.85 deg | 1.28 deg | 24 | -16.22 deg | 5.97 deg | 16.5 dB | -5.44 dB |
+| ss with best-case passives, high supply | 2.53 deg | 2.85 deg | 1.93 deg | 24 | -16.22 deg | 7.19 deg | 15.2 dB | -5.74 dB |
+| ff with worst-case passives, hot | 2.11 deg | 0.11 deg | 2.12 deg | 4 | -5.18 deg | 5.86 deg | 18.6 dB | -5.04 dB |
+| ff with worst-case passives, high supply | 0.63 deg | 0.11 deg | 0.65 deg | 4 | -5.18 deg | 6.78 deg | 17.7 dB | -5.27 dB |
+
+The trim range holds 4 deg at every crossing, and the coils and the process against the
+passives stay inside every binding row. The straps do not. With every strap at twice its
+estimate the slow corner leaves 11.3 deg after trim and 29.1 dB of worst loss, over the 5.0 deg
+and 25 dB rows, because the 45-degree bit's arms (18 pH each at twice) resonate near 50 GHz and
+its step grows past what the trim reaches. At half, the fast corner leaves 4.8 deg, just inside
+5.0. So the chain is centred on its strap estimates within about a factor of 1.5 either way, and
+the figures are only as good as those estimates. The crossings are on the pending list
+(`strap_crossings`). A field solver would settle the straps, and shorter feeds to the 45-degree
+bit's units (a 2 x 2 block of units about its port instead of a column) would make the chain
+less sensitive to them. Neither was done here.
 
 ## Benches
 
