@@ -155,7 +155,7 @@ With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 
 
 | Figure (extracted core and bits) | Limit | Result | Corner |
 |---|---|---|---|
-| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | MISMATCH_RESULT | slow |
+| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow |
 | Static supply current | 60 uA max | 48.7 uA | typical |
 | Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical |
 | Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 4.28 deg RMS, 10.14 deg peak | typical |
@@ -185,11 +185,11 @@ step at the three corners as the chain is centred on it, widened by 2 deg each s
 the chain's whole drift budget moved onto half of the states.
 
 The planted faults of `signoff/phase_shifter.toml`: the common-node coil at ten times its value
-must fail `trim_range` at every corner, and the 45-degree stage's coil at the 90-degree stage's
-value moves the model's own error to 5.92 to 11.28 deg at the five corners (model bench on a
-patched copy). The third, the 90-degree cell with the 45-degree stage's capacitor, is not
-caught: the cell is drawn, so the slip in its file reaches no row, and it stands in
-`signoff/pending` as a listed case.
+fails `trim_range` at every corner (0.93 to 1.29 deg), and the 45-degree stage's coil at the
+90-degree stage's value moves the model's own error to 5.92 to 11.28 deg at the five corners.
+The third, the 90-degree cell with the 45-degree stage's capacitor, is not caught: the cell is
+drawn, so the sign-off command finds its extraction no longer the patched cell's and gives the
+row no value, and it stands in `signoff/pending` as a listed case.
 
 Every binding row and the model's agreement with the transistors are met at all five corners on
 the extracted core and bits. `signoff run signoff/phase_shifter.toml` ends SIGNOFF OPEN, because
@@ -199,8 +199,9 @@ which CI prints, also lists the design targets and project rows that are missed 
 target at hot_low_supply, the untrimmed error, the rail codes, the reach margin, the 45-degree
 bit's move, S11 and the settling at slow) and the start-up trim, which is not built yet. The
 whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite, layout, Magic DRC,
-the strap check, extraction and the three sign-off runs) took CI_TIME on 8 cores, as `.ci/run`
-prints it.
+the strap check, extraction and the three sign-off runs) took 971 s, about 16 minutes, on 8
+cores, as `.ci/run` prints it. The mismatch samples now run the 28 GHz pick and chain alone,
+which took most of the 1616 s of the run before.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.

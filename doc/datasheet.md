@@ -90,7 +90,7 @@ passives, then held at the corner's supply and temperature.
 
 | Parameter | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | MISMATCH_RESULT | slow | `signoff run` in CI, 40 fixed seeds, extracted core and bits |
+| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow | `signoff run` in CI, 40 fixed seeds, extracted core and bits |
 | Static supply current | 60 uA max | 48.7 uA | typical | `signoff sim`, idd bench, extracted core and bits |
 | Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical | `signoff sim`, p1db bench, extracted core and bits |
 | Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1427 ns (missed) | slow | `make datasheet-runs`, settling bench, extracted core and bits |

@@ -933,7 +933,7 @@ kit's KLayout DRC and netgen's LVS (`signoff run signoff/bits.toml`) and Magic's
 |---|---|---|
 | bit5p6 | 18.9 x 26.7 um | bypass in two rows of 22 fingers, driver below, rhigh feed beside the gate line |
 | bit11p2 | 17.9 x 40.3 um | bypass in four rows of 20 fingers |
-| bit22p5 | 85.3 x 60.3 um | one 9.17 um MIM and three shunt rows an arm, a one-finger bypass between |
+| bit22p5 | 85.3 x 60.3 um | one 9.17 um MIM and two shunt rows an arm, a one-finger bypass between |
 | bit45 | 90.9 x 128.3 um | four 9.42 um MIM units an arm, each beside three shunt rows with its own ground bus |
 | bit90 | 76.0 x 73.9 um | one 3.84 um MIM and one shunt row of 30 fingers an arm, the bypass (83 fingers) in rows between |
 
@@ -1182,3 +1182,12 @@ typical against 43 s before the channel tables and the bank, and it runs 45 time
 check (five corners and 40 mismatch samples), which is most of the growth. The model bench takes 55 s at typical and up to 145 s at the other
 corners (two stage sets of 130 runs), `make trim-map` about 130 s on three cores, and an
 evaluation of `make sizing` 60 to 80 s on three cores.
+
+With the five bits drawn, `.ci/run` on a clean clone with an empty HOME took 971 s on 8 cores
+(commit 7cedd66), against 1616 s before. A mismatch sample of the trim bench now runs the
+28 GHz pick and chain alone, 50 s against 156 s at slow with the same figures, and the 40 samples
+were most of the time before. The spec check of signoff/phase_shifter.toml took 593 s and its
+three planted faults 224 s, the bits' configuration under a minute and the core's under a minute.
+`make crossings` (twelve corners, four at a time) took about 12 minutes, `make trim-map` about
+4 minutes on four cores, and an evaluation of `make sizing` over every size 60 to 80 s on three
+cores.
