@@ -1188,6 +1188,6 @@ With the five bits drawn, `.ci/run` on a clean clone with an empty HOME took 971
 28 GHz pick and chain alone, 50 s against 156 s at slow with the same figures, and the 40 samples
 were most of the time before. The spec check of signoff/phase_shifter.toml took 593 s and its
 three planted faults 224 s, the bits' configuration under a minute and the core's under a minute.
-`make crossings` (twelve corners, four at a time) took about 12 minutes, `make trim-map` about
-4 minutes on four cores, and an evaluation of `make sizing` over every size 60 to 80 s on three
+`make crossings` (twelve corners, four at a time, beside other runs) took 10 minutes, `make
+trim-map` 2 minutes on four cores, and an evaluation of `make sizing` over every size 60 to 80 s on three
 cores.
