@@ -175,10 +175,11 @@ trim-map: $(ALL_EXTRACTED)
 	$(TCLSH) benches/trim_map_summary.tcl build/trim_map/runs build/trim_map/summary.md
 	@cat build/trim_map/summary.md
 
-# Joint sizing of the five phase bits from the chain's sizes, outside CI.
+# Joint sizing of the five phase bits from the chain's sizes, on the extracted bits, outside CI.
 # SIZING_ARGS can name another start (-start FILE), folder (-out FOLDER) and evaluation
-# count (-evaluations COUNT, 12 by default), and the largest step in the logarithm of a
-# size (-max_step LOG, 0.1 by default).
+# count (-evaluations COUNT, 12 by default), the largest step in the logarithm of a
+# size (-max_step LOG, 0.1 by default), the coils alone (-sizes coils) and a term's weight
+# (-weight TERM=WEIGHT). benches/apply_sizes.tcl writes a result into design/.
 .PHONY: sizing
 sizing: $(ALL_EXTRACTED)
 	SIGNOFF=$(SIGNOFF) $(TCLSH) benches/size_bits.tcl $(SIZING_ARGS)

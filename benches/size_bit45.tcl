@@ -32,12 +32,36 @@ proc usage {} {
     exit 2
 }
 
-# Coil and switch side of one candidate between p<slot>_in and p<slot>_out
+# The 45-degree stage of the chain between p<slot>_in and p<slot>_out, as the chain places it
+# (coil, cell as its schematic, straps), with a candidate's sizes. Its nets of its own get the
+# slot's suffix, so that several candidates share one deck.
 proc candidate_lines {slot sizes} {
+    lassign [lindex $phasesim::stages::stage_groups 3] in_net out_net names
+    set lines {}
+    foreach name $names {
+        lassign [dict get $::stage4 $name] nodes rest
+        set nodes [lmap node $nodes {
+            switch -- $node [list $in_net {set _ p${slot}_in} $out_net {set _ p${slot}_out} \
+                vss {set _ 0} vdd {set _ vdd} state3 {set _ bit} default {set _ ${node}_$slot}]
+        }]
+        set tokens {}
+        foreach token $rest {
+            if {$name eq "xl4" && [string match ind=* $token]} {
+                set token [format "ind=%.4gp" [dict get $sizes lval]]
+            } elseif {$name eq "xs4" && [regexp {^(cw|wbyp|wsh)=} $token -> parameter]} {
+                set token [format "%s=%.4gu" $parameter [dict get $sizes $parameter]]
+            }
+            lappend tokens $token
+        }
+        lappend lines "${name}_$slot [join $nodes] [join $tokens]"
+    }
+    return $lines
+}
+
+# Sizes of a candidate as the coil's and the cell's lines write them
+proc size_text {sizes} {
     dict with sizes {
-        list [format "xl4_%d p%d_in p%d_out coil ind=%.4gp" $slot $slot $slot $lval] \
-            [format "xs4_%d p%d_in p%d_out bit vdd 0 0 filter_stage cw=%.4gu wbyp=%.4gu wsh=%.4gu" \
-                $slot $slot $slot $cw $wbyp $wsh]
+        format "xl4 ind=%.4gp, bit45 cw=%.4gu wbyp=%.4gu wsh=%.4gu" $lval $cw $wbyp $wsh
     }
 }
 
@@ -96,11 +120,21 @@ proc bit45_step {point pair} {
     lindex [phasesim::chain_steps [phasesim::bit45::at_code $matrices $::phasetrim::mid_code]] 3
 }
 
-# Sizes of xs4 and its coil as the chain and the 45-degree cell give them
+# Sizes of xs4 and its coil as the chain and the 45-degree cell give them, and the instances of
+# the 45-degree stage with the cell as its schematic (::stage4)
 proc landed_sizes {} {
     set text [phasesim::ngspice::read_text $::chain_path]
     set cells [phasesim::sizing::cell_files [file join $::root design] $text]
-    set chain [phasesim::sizing::chain_sizes [phasesim::sizing::expand_cells $text $cells]]
+    set expanded [phasesim::sizing::expand_cells $text $cells]
+    set path [file join $::out phase_shifter_expanded.spice]
+    phasesim::ngspice::write_text $path $expanded
+    lassign [phasesim::stages::chain_instances $path] ports instances
+    set ::stage4 [dict create]
+    foreach instance $instances {
+        lassign $instance name nodes rest
+        dict set ::stage4 $name [list $nodes $rest]
+    }
+    set chain [phasesim::sizing::chain_sizes $expanded]
     set sizes [dict create]
     foreach {name key scale} {xl4.ind lval 1e12 xs4.cw cw 1e6 xs4.wbyp wbyp 1e6 xs4.wsh wsh 1e6} {
         set value [dict get $chain $name]
@@ -257,7 +291,7 @@ try {
     set best [phasesim::bit45::pick $judged $move_limit $step_tolerance $s11_limit]
     puts ""
     puts [format "pick (move at most %.1f deg, step within %.1f deg, cascade S11 at most %.2f dB): xs4 %s" \
-        $move_limit $step_tolerance $s11_limit [instance_text [dict get $best sizes]]]
+        $move_limit $step_tolerance $s11_limit [size_text [dict get $best sizes]]]
 } trap PHASETRIM message {
     puts stderr "size_bit45: $message"
     exit 1

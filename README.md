@@ -257,7 +257,10 @@ The state and trim inputs are DC levels against vdd/2. Each state is an ideal tr
 ratio +1 or -1 followed by a pi of three branches (a resistor in series with a coil, and a
 capacitor across both), fitted exactly to the stage's two-port at 28 GHz with every element zero
 or positive. The inversion is used only where the plain pi would need a negative element, which
-is the 180-degree stage's select 1 state. In the 180-degree model each element is a cubic in the
+is the 180-degree stage's select 1 state. The drawn 90-degree bit's reference state fits neither
+way, because one shunt branch comes out 1 % below zero conductance. A branch up to 3 % below zero
+is taken at zero conductance, and its susceptance is moved until the pi's S21 has the stage's
+phase again, so that state is exact in phase and not in loss. In the 180-degree model each element is a cubic in the
 string code on each of the three segments of the graded string (string codes 0 to 7, 8 to 22 and
 23 to 31), with its own set for each window of the range bank (parameters
 `{r,l,c}_{in,thru,out}_s{0,1}_w{0,1}_g{1,2,3}_p{0..3}`, window w0 with the bank in). The model is exact at 28 GHz only. At 26 and 30 GHz the 180-degree stage is about 31 deg

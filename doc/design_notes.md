@@ -520,6 +520,17 @@ chain at code 16 and the trim takes most of it. The model's error after trim wit
 hot_low_supply, so the fault fails its 5.0 deg row at hot_low_supply alone, by about 1 deg. We
 keep it as the slip it is and do not weaken the design to make it louder.
 
+**A shunt branch below zero conductance.** With the bits drawn, the model bench stopped on the
+90-degree bit's reference state: the out arm of its pi came out at -1.8e-4 S against 0.0167 S
+of susceptance, and the inverted pi fits no better. The extraction's coupling and the bypass
+straps in series at its ports make a network whose pi equivalent is not passive branch by
+branch. A branch up to 3 % below zero is now fitted at zero conductance, and its susceptance is
+moved by a secant search until the pi's S21 has the stage's phase again (`phasemodel::slack_pi`,
+`tests/model_fit.test` model_fit-3.7). The fit residual stays under the bench's 0.02 deg guard
+(0.0013 deg at typical), the model agrees with the transistors within 0.030 deg at the five
+corners, and the state's |S21| is off by the clipped conductance, 0.036 to 0.038 dB on the trim
+point's stage files of the five corners (`build/datasheet/trim`).
+
 ### Model against transistors
 
 `make model`, five corners, extracted core and schematic stages, transistor stages fitted in
