@@ -73,6 +73,18 @@ straps:
 straps-check: $(GDS) $(BIT_GDS)
 	$(TCLSH) layout/straps.tcl -check -itf $(STRAP_ITF) -straps build/layout -cells "$(STRAP_CELLS)" $(STRAP_DECKS)
 
+# Wire loads of the drawn cells on their schematics: design/wired/CELL.spice, committed, is
+# the schematic with the loads that the cell's extraction gives, lumped by pair of schematic
+# nets (layout/wire_loads.tcl); wires-check fails where a committed view is stale
+WIRED_CELLS := $(BITS) rf_core
+
+.PHONY: wires wires-check
+wires: $(ALL_EXTRACTED)
+	$(TCLSH) layout/wire_loads.tcl -extracted build/layout -out design/wired $(WIRED_CELLS)
+
+wires-check: $(ALL_EXTRACTED)
+	$(TCLSH) layout/wire_loads.tcl -check -extracted build/layout -out design/wired $(WIRED_CELLS)
+
 # doc/rf_core.png and doc/bits.png, committed, are made here
 picture: $(GDS) $(BIT_GDS)
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(GDS) -rd png=doc/rf_core.png
@@ -130,7 +142,7 @@ signoff: $(ALL_EXTRACTED)
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: tcltest drc-magic straps-check signoff
+test: tcltest drc-magic straps-check wires-check signoff
 
 pending:
 	@cat signoff/pending

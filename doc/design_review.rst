@@ -11,7 +11,8 @@ process against the stage files of a clean run, and found five faults in its fir
 (findings 28 to 32). A fifth review read the plans for the drawn bits and the start-up trim
 (findings 33 to 37). The rows of the drawn bits (35 and 37) are below. Findings 33, 34 and 36
 belong to the start-up trim, which is not built yet, and stand in ``signoff/pending`` until it
-is. The table keeps each finding with the test or run that covers it now.
+is. Rows from 38 on are faults found later in the landed design. The table keeps each finding
+with the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +350,9 @@ is. The table keeps each finding with the test or run that covers it now.
      - The time that ``.ci/run`` prints for the whole run on a clean clone, and
        ``tests/step_moves.test`` (mismatch-sample) for telling a sample's header from a
        nominal one.
+   * - 38
+     - Schematic chain: 0 of 40 mismatch samples within 5.0 deg at slow; the schematics lacked
+       the drawn cells' capacitance.
+     - serious
+     - Simulated schematic views carry the extraction's lumped wire loads (``make wires``).
+     - ``signoff/phase_shifter_schematic.toml``, fault ``wire_loads_unit``, ``make wires-check``.

@@ -26,7 +26,8 @@ islands between cap_cmim blocks, with a switched 50 fF cap_cmim (the range bank)
 node. Coils and the balun are lumped models with a Q of 15 at 28 GHz. Each bit is a drawn cell
 of its switches, MIMs, rhigh feeds and driver, with its coil beside it, and the inductance of its
 drawn straps, which the extraction leaves out, is carried beside it in the chain.
-Each block is one SPICE subcircuit under `design/`.
+Each block is one SPICE subcircuit under `design/`; a drawn cell also has a view for simulation
+from its schematic with the wire loads of its drawing, `design/wired/CELL.spice` (`make wires`).
 
 ## Pins
 
@@ -79,11 +80,19 @@ one-finger bypass, stands there as a comment with its reason.
 | `make drc-magic` | Magic's full DRC rules on every drawn cell, fails on any error |
 | `make straps` | writes each strap's inductance and resistance, from the geometry that `make layout` wrote to `build/layout/*.straps`, into the chain and the core's bench |
 | `make straps-check` | fails where a committed strap value differs from the drawn geometry's (part of `make test`) |
+| `make wires` | writes each drawn cell's schematic view for simulation, `design/wired/CELL.spice`: its schematic as LVS compares it, with the wire loads of its extraction lumped by pair of schematic nets (`layout/wire_loads.tcl`) |
+| `make wires-check` | fails where a committed view in `design/wired/` differs from what its schematic and extraction give (part of `make test`) |
 | `make picture` | draws `doc/rf_core.png` and `doc/bits.png` from the GDS (`layout/picture.py`, `layout/bits_picture.py`) |
 
-Every row simulates the core and the bits from their extractions, with the straps beside them.
-KLayout's DRC deck and netgen's LVS run through `signoff run signoff/rf_core.toml` and `signoff
-run signoff/bits.toml`.
+Every row of `signoff/phase_shifter.toml` simulates the core and the bits from their
+extractions, with the straps beside them. KLayout's DRC deck and netgen's LVS run through
+`signoff run signoff/rf_core.toml` and `signoff run signoff/bits.toml`, against the schematics in
+`design/`, which hold devices only: the sign-off command's LVS refuses a wire load in a schematic
+as an element that can't be drawn. The specification judges its mismatch row on the schematic
+too, so `signoff/phase_shifter_schematic.toml` simulates every block from its schematic, each
+drawn cell from its view in `design/wired/` (the same subcircuit with its drawn wire loads as the
+kit's `cparasitic`) and the balun from its own schematic, which carries its estimates. A
+simulation of the extraction never reads a wired view, so no load is counted twice.
 
 ## Results
 
@@ -155,7 +164,8 @@ With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 
 
 | Figure (extracted core and bits) | Limit | Result | Corner |
 |---|---|---|---|
-| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow |
+| Mismatch samples at or below 5.0 deg (40 samples), extracted core and bits | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow |
+| Mismatch samples at or below 5.0 deg (40 samples), every block from its schematic with the drawn cells' wire loads (`signoff run signoff/phase_shifter_schematic.toml`) | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow |
 | Static supply current | 60 uA max | 48.7 uA | typical |
 | Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical |
 | Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 4.28 deg RMS, 10.14 deg peak | typical |
@@ -194,7 +204,9 @@ row no value, and it stands in `signoff/pending` as a listed case.
 Every binding row and the model's agreement with the transistors are met at all five corners on
 the extracted core and bits. `signoff run signoff/phase_shifter.toml` ends SIGNOFF OPEN, because
 the one item that fails, the capacitor slip above, is on the pending list, and `signoff run
-signoff/rf_core.toml` and `signoff run signoff/bits.toml` end SIGNOFF PASS. `signoff/pending`,
+signoff/rf_core.toml`, `signoff run signoff/bits.toml` and `signoff run
+signoff/phase_shifter_schematic.toml` end SIGNOFF PASS. The schematic configuration's planted
+fault, the wire-load script writing its loads in aF where it means fF, fails its mismatch row. `signoff/pending`,
 which CI prints, also lists the design targets and project rows that are missed (the error
 target at hot_low_supply, the untrimmed error, the rail codes, the reach margin, the 45-degree
 bit's move, S11 and the settling at slow) and the start-up trim, which is not built yet. The
@@ -224,8 +236,9 @@ These targets run outside CI, and their last results are in `doc/design_notes.md
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models and Magic
 set-up), Magic 8.3, KLayout, OpenVAF, Tcl 8.6 with tcllib, GNU make, and `signoff`, the sign-off
 command of this machine. `signoff` judges every figure of the chain against the locked limits in
-`signoff/phase_shifter.limits.toml`, the drawn core in `signoff/rf_core.toml` and the drawn bits
-in `signoff/bits.toml`. Only a run
+`signoff/phase_shifter.limits.toml`, the schematic chain against
+`signoff/phase_shifter_schematic.limits.toml`, the drawn core in `signoff/rf_core.toml` and the
+drawn bits in `signoff/bits.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -233,7 +246,7 @@ Two commands do all the work on a fresh machine:
 
 ```
 make trim    # draws and extracts the core and the bits, trims the typical die and prints its 64-state table
-make test    # runs the tcltest suite, draws every cell and checks it with Magic's DRC, checks the strap values, extracts the cells and runs signoff on every configuration
+make test    # runs the tcltest suite, draws every cell and checks it with Magic's DRC, checks the strap values, extracts the cells, checks the wired views and runs signoff on every configuration
 ```
 
 `make trim` leaves the code table in `build/trim/codes.csv`, the tables of the channels from 26 to
@@ -334,12 +347,12 @@ with and without `--schematic`.
 
 | Folder | Contents |
 |---|---|
-| design/ | one subcircuit a block: line_stage, filter_stage, the five drawn bits (bit5p6 to bit90), coil, strap, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter |
-| layout/ | the drawn core (rf_core.tcl and one file a block), the bits (bit.tcl, line_bit.tcl, filter_bit.tcl), the strap estimates (straps.tcl), the extraction and finger merge, Magic's DRC, the resistor marks and the pictures |
+| design/ | one subcircuit a block: line_stage, filter_stage, the five drawn bits (bit5p6 to bit90), coil, strap, marchand_balun, spdt, trim_bias, switch_driver, rf_core, phase_shifter; `wired/`, each drawn cell's schematic with its wire loads for simulation, generated by `make wires` |
+| layout/ | the drawn core (rf_core.tcl and one file a block), the bits (bit.tcl, line_bit.tcl, filter_bit.tcl), the strap estimates (straps.tcl), the wire loads of the schematic views (wire_loads.tcl), the extraction and finger merge, Magic's DRC, the resistor marks and the pictures |
 | benches/ | trim, model, trim_range and settling (Tcl command benches, trim_range running `trim_range.sp`), idd and p1db (ngspice decks), the core's own trim range, the bits alone (`bit_steps.tcl`), and the configurations and scripts of the targets outside CI (trim map, sizing and its size writer, settling tone, drift table, crossing corners) |
 | trim/ | the trim procedure that runs on measured files (`package require phasetrim`): Touchstone, network and cascade, the pick, the code and channel tables, the production trim and `trim_die.tcl` |
 | sim/ | the benches' simulation machinery (`package require phasesim`): stage decks, ngspice runs, net names, bench helpers, step moves, settling, the trim map, sizing and the 45-degree bit's search |
 | model/ | the Verilog-A stage models and the model chain, with the fitter, the card files and the model network (`package require phasemodel`) |
 | tests/ | tcltest suite (`tclsh tests/all.tcl`), its cases and the planted faults |
-| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| signoff/ | the four sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet with its curves and their script (`plots.gp`, `plot_data.tcl`), design notes, the design review table and the pictures of the core and the bits |

@@ -90,7 +90,8 @@ passives, then held at the corner's supply and temperature.
 
 | Parameter | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow | `signoff run` in CI, 40 fixed seeds, extracted core and bits |
+| Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow | `signoff run signoff/phase_shifter.toml`, 40 fixed seeds, extracted core and bits |
+| Mismatch, samples at or below 5.0 deg RMS after trim, on the schematic | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow | `signoff run signoff/phase_shifter_schematic.toml`, 40 fixed seeds, every block from its schematic, the drawn cells with their wire loads (`design/wired/`) |
 | Static supply current | 60 uA max | 48.7 uA | typical | `signoff sim`, idd bench, extracted core and bits |
 | Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical | `signoff sim`, p1db bench, extracted core and bits |
 | Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1427 ns (missed) | slow | `make datasheet-runs`, settling bench, extracted core and bits |
@@ -262,6 +263,7 @@ corner leaves 11.3 deg (doc/design_notes.md, Drawn bits).
 | View | Where | Made by |
 |---|---|---|
 | SPICE schematic, one subcircuit a block | `design/` | hand-written |
+| Schematic of each drawn cell with its wire loads, for simulation | `design/wired/*.spice` | `make wires` (`layout/wire_loads.tcl`), from the schematic and the cell's extraction |
 | Layout of the 180-degree core | `build/layout/rf_core.gds` | `make layout` (`layout/rf_core.tcl`) |
 | Layout of the five bits | `build/layout/bit*.gds` | `make layout` (`layout/bit.tcl`) |
 | Extracted core and bits, fingers merged | `build/layout/rf_core.spice`, `build/layout/bit*.spice` | `make extract` |

@@ -973,8 +973,10 @@ the place of Magic's `port`, so `port make` ran the script's proc. It is now cal
 integers in Tcl. The script converts to floating point before it divides.
 
 **Wire loads.** LVS refused the first cells because the schematics still held the 3 fF wire
-loads and the MIMs' bottom-plate estimates, which cannot be drawn. They are gone from
-`line_stage` and `filter_stage`, since the extraction brings them.
+loads and the MIMs' bottom-plate estimates, which cannot be drawn. They were taken out of
+`line_stage` and `filter_stage`, which left the schematics with no wire loads at all; the
+schematic view that simulations read now carries the drawn cells' loads apart from the one LVS
+reads (Wire loads on the schematic, below).
 
 ### What the extraction adds
 
@@ -1114,6 +1116,61 @@ the figures are only as good as those estimates. The crossings are on the pendin
 (`strap_crossings`). A field solver would settle the straps, and shorter feeds to the 45-degree
 bit's units (a 2 x 2 block of units about its port instead of a column) would make the chain
 less sensitive to them. Neither was done here.
+
+## Wire loads on the schematic
+
+**The schematic chain missed the mismatch row.** The specification's mismatch row is judged on
+the schematic too (`signoff/phase_shifter_schematic.limits.toml`, locked). A configuration that
+simulates every block from its schematic, `signoff/phase_shifter_schematic.toml`, ran the trim
+bench's 40 mismatch samples at slow on the bare schematics of `design/` (commit f509315): 0 of 40
+samples within 5.0 deg, 11.43 to 11.57 deg RMS after trim. The chain had been re-centred on the
+extraction, and the wire loads had then been taken out of the stages so that LVS matched, so the
+schematics carried none of the capacitance that the chain is centred on: the Metal1 finger strips
+across the switches, the shunt-node and bypass coupling, and the core's islands and common node.
+Every configuration before simulated the extractions in place of the drawn cells, so nothing ran
+the schematic chain.
+
+**Why two views.** The kit's own form for a schematic wire load is `cparasitic`, which the kit's
+netgen set-up ignores. The sign-off command's LVS refuses it: with one `cparasitic` of 3 fF in
+`line_stage`, `signoff run signoff/bits.toml --only lvs` failed bit5p6 and bit11p2 with "the
+schematic holds ideal elements, which can't be drawn: xstage/xwin". So `design/CELL.spice`
+stays the schematic that LVS compares, and `design/wired/CELL.spice` is the same subcircuit, its
+lines copied unchanged, with the drawn cell's wire loads added as `cparasitic` elements. The
+schematic configuration reads the wired views of the six drawn cells and the balun's own
+schematic. A simulation of the drawn cell reads its extraction in place of either file, so no
+load is counted twice.
+
+**The loads.** `layout/wire_loads.tcl` (`make wires`) reads each cell's extraction (Magic,
+capacitance only, fingers merged) and pairs its devices with the schematic's: ports and nets
+that the extraction names after the schematic start the net map, and a device that only one
+device of the other side agrees with, in one way only, joins its nets to it. Parallel units (a
+MIM drawn as m units) pair as one, and a dummy with all its terminals on one net is left out.
+All 14, 6 and 198 devices pair in every cell, and every extracted capacitor lands on a pair of
+schematic nets. The capacitors are summed by pair of nets; loads under 0.05 fF are left out
+(0.03 to 0.91 fF in all, a cell). An inner net is written through its instances (`xstage.shunt_in`), as
+ngspice names it, which `tests/wire_loads.test` checks on ngspice itself. The loads scale with
+the kit's `cap_cpara` (0.9 to 1.1 at the passives' corners), while the extraction does not, so at
+slow the schematic carries 10 % more wiring than the extracted chain. `make wires-check`, in
+`make test`, fails where a committed view is not what the schematic and the extraction give.
+
+| Cell | Loads | In all | Largest |
+|---|---|---|---|
+| bit5p6 | 20 | 56.6 fF | 15.8 fF across the bypass |
+| bit11p2 | 19 | 90.2 fF | 28.0 fF across the bypass |
+| bit22p5 | 36 | 225 fF | 26.7 fF shunt node to its ground pin, each arm |
+| bit45 | 36 | 1101 fF | 172 fF shunt node to its ground pin, each arm |
+| bit90 | 36 | 225 fF | 29.5 fF bypass gate to vss, 28.0 fF across the bypass |
+| rf_core | 528 | 1467 fF | 85 fF vdd to vss, 83 fF across each series switch |
+
+**Runs.** `signoff sim signoff/phase_shifter_schematic.toml trim --corner slow --samples 0`:
+1.27 deg RMS after trim on the wired schematics, against 1.24 deg on the extraction; 19.2 dB of
+worst loss, 1.97 dB of amplitude error and -5.08 dB of S11, against 18.4 dB, 1.89 dB and
+-5.23 dB extracted. One cell's loads left out at a time does not bring the fault back: without
+bit90's the same run gives 3.45 deg, without the core's 2.37 deg. `signoff run
+signoff/phase_shifter_schematic.toml`: 40 of 40 samples within 5.0 deg, 1.22 to 1.37 deg, in
+202 s of the spec check, and SIGNOFF PASS. Its planted fault (`tests/faults/wire_loads_unit.patch`, the generator
+writing each load in aF where it means fF) brings the row back to 0 of 40 samples
+(11.41 to 11.56 deg), in 204 s.
 
 ## Benches
 
