@@ -11,7 +11,7 @@ process against the stage files of a clean run, and found five faults in its fir
 (findings 28 to 32). A fifth review read the plans for the drawn bits and the start-up trim
 (findings 33 to 37). The rows of the drawn bits (35 and 37) are below. Findings 33, 34 and 36
 belong to the start-up trim, which is not built yet, and stand in ``signoff/pending`` until it
-is. Rows from 38 on are faults found later in the landed design. The table keeps each finding
+is. Rows 38 and 39 are faults found later in the landed design. The table keeps each finding
 with the test or run that covers it now.
 
 .. list-table::
@@ -356,3 +356,9 @@ with the test or run that covers it now.
      - serious
      - Simulated schematic views carry the extraction's lumped wire loads (``make wires``).
      - ``signoff/phase_shifter_schematic.toml``, fault ``wire_loads_unit``, ``make wires-check``.
+   * - 39
+     - Datasheet allowed input to +17.6 dBm, an early reading, where switch voltages exceed
+       sg13_lv limits; idd's window held a pin edge.
+     - moderate
+     - Input bounded at +3 dBm, P1dB figure withdrawn, idd at rest (30.1 uA) stated.
+     - README and datasheet, Results.

@@ -166,11 +166,21 @@ With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 
 |---|---|---|---|
 | Mismatch samples at or below 5.0 deg (40 samples), extracted core and bits | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow |
 | Mismatch samples at or below 5.0 deg (40 samples), every block from its schematic with the drawn cells' wire loads (`signoff run signoff/phase_shifter_schematic.toml`) | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow |
-| Static supply current | 60 uA max | 48.7 uA | typical |
-| Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical |
+| Static supply current | 60 uA max | 48.7 uA, worst window after a change of state and code, with its settling and one pin edge (30.1 uA at rest) | typical |
+| Input P1dB (stretch) | +3 dBm min | met by the bench's reading, which is not a compression point (below) | typical |
 | Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 4.28 deg RMS, 10.14 deg peak | typical |
 | Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 1427 ns (missed) | slow |
 | Settling to 0.5 deg after a state5 change (stretch) | 1000 ns max | 231 ns | hot_low_supply |
+
+The idd bench takes the worst of eight 20 ns windows, one at the end of each 200 ns step of state
+and code. Its 48.7 uA is the window that ends 10 ps into the pins' next edge at 400 ns, so it
+holds the settling after a change of state and code and one pin edge; the first window, with the
+supply at rest, reads 30.1 uA, nearly all of it the trim string. The p1db bench reads the gain
+1.07 to 1.43 ns into the tone, before the input's DC level settles behind its 2 pF coupling
+capacitor. Its reading of +17.6 dBm is not the compression point: once the input settles, the gain
+at +17.6 dBm is compressed by more than 1 dB. The RF input power is bounded at +3 dBm, the
+specification's P1dB row; above it the voltages across the switches' terminals were not checked
+against the sg13_lv limits, and at +17.6 dBm they exceed them.
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|

@@ -58,10 +58,12 @@ once trimmed. state5 selects the 180-degree arm, and the trim code acts on which
 | Temperature | -40 to 85 C |
 | Frequency | 28 GHz, with the band figures below for 26 to 30 GHz |
 | Trim condition | 27 C, 1.2 V |
-| RF input power | up to the P1dB below |
+| RF input power | up to +3 dBm, the specification's P1dB row |
 
 Absolute maximum ratings are those of the kit's sg13_lv devices and MIM capacitors. The macro
-adds none of its own, and it was not simulated outside the operating range.
+adds none of its own, and supply and temperature outside their ranges were not simulated. Above
++3 dBm of RF input the voltages across the switches' terminals were not checked against the
+sg13_lv limits, and at +17.6 dBm they exceed them.
 
 ## Electrical characteristics
 
@@ -92,12 +94,20 @@ passives, then held at the corner's supply and temperature.
 |---|---|---|---|---|
 | Mismatch, samples at or below 5.0 deg RMS after trim | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow | `signoff run signoff/phase_shifter.toml`, 40 fixed seeds, extracted core and bits |
 | Mismatch, samples at or below 5.0 deg RMS after trim, on the schematic | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow | `signoff run signoff/phase_shifter_schematic.toml`, 40 fixed seeds, every block from its schematic, the drawn cells with their wire loads (`design/wired/`) |
-| Static supply current | 60 uA max | 48.7 uA | typical | `signoff sim`, idd bench, extracted core and bits |
-| Input P1dB (stretch) | +3 dBm min | +17.6 dBm | typical | `signoff sim`, p1db bench, extracted core and bits |
+| Static supply current | 60 uA max | 48.7 uA, worst window after a change of state and code, with its settling and one pin edge; 30.1 uA at rest | typical | `signoff sim`, idd bench, extracted core and bits |
+| Input P1dB (stretch) | +3 dBm min | met by the bench's reading, which is not a compression point (below) | typical | `signoff sim`, p1db bench, extracted core and bits |
 | Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 1427 ns (missed) | slow | `make datasheet-runs`, settling bench, extracted core and bits |
 | Settling after a state5 change, to 0.5 deg (stretch) | 1000 ns max | 231 ns | hot_low_supply | `make datasheet-runs`, settling bench, extracted core and bits |
 
-The trim string is designed for about 30 uA of the supply current at 1.2 V.
+The trim string is designed for about 30 uA of the supply current at 1.2 V. The idd bench takes
+the worst of eight 20 ns windows, one at the end of each 200 ns step of state and code; its 48.7
+uA is the window that ends 10 ps into the pins' next edge at 400 ns, so it holds the settling
+after a change of state and code and one pin edge. At rest the supply draws 30.1 uA (the bench's
+first window).
+
+The p1db bench reads the gain 1.07 to 1.43 ns into the tone, before the input's DC level settles
+behind its 2 pF coupling capacitor, and reads +17.6 dBm there. That is not the compression
+point: once the input settles, the gain at +17.6 dBm is compressed by more than 1 dB.
 
 The RMS phase error is the root mean square, over states 1 to 63, of each state's phase less
 that of state 0, against -k x 5.625 deg. The RMS amplitude error is the standard deviation of

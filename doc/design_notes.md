@@ -1194,7 +1194,9 @@ bench. The rhigh is now about 3 kohm (w = 1 um, l = 2 um), which loads the 50-oh
 **Gain expansion before compression.** The first P1dB sweep stopped at +16 dBm without 1 dB of
 compression. Extended to +28 dBm, the gain first rises by about 2 dB (near +20 dBm) and only then
 falls, reaching 1 dB of compression near +27 dBm. The bench now takes the first 1 dB change of
-gain either way, which gives +17.2 dBm at typical.
+gain either way, which gave +17.2 dBm at typical. These readings are taken 1.07 to 1.43 ns into
+the tone, before the input's DC level settles behind its coupling capacitor, so they are not
+compression points (README, Results).
 
 **Tap identity at the edge of the solver tolerance.** Over the 40 mismatch samples the tap
 voltage at code 16 moved by 3.7 mV between samples, while the stage deck and the chain deck
