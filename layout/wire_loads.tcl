@@ -334,16 +334,19 @@ proc wire_loads::lumped {map capacitors} {
         }
         dict set sums $pair $value
     }
+    # Magic lists its capacitors in no fixed order, so the loads are sorted by their value as
+    # written and then by their nets, which gives the same file from every extraction
     set pairs {}
     set small 0.0
-    dict for {pair value} $sums {
+    foreach pair [lsort [dict keys $sums]] {
+        set value [dict get $sums $pair]
         if {$value < $least} {
             set small [expr {$small + $value}]
         } else {
-            lappend pairs [list {*}$pair $value]
+            lappend pairs [list {*}$pair $value [femto $value]]
         }
     }
-    set pairs [lsort -real -decreasing -index 2 $pairs]
+    set pairs [lsort -real -decreasing -index 3 $pairs]
     dict create pairs $pairs small $small unnamed $unnamed unnamed_nets [dict size $unnamed_nets]
 }
 
@@ -435,8 +438,8 @@ proc wire_loads::view {cell schematic_path extraction_path out_dir} {
     lappend lines "* wire loads of the drawn cell"
     set index 0
     foreach pair [dict get $loads pairs] {
-        lassign $pair a b value
-        lappend lines "xw[incr index] $a $b cparasitic c=[femto $value]f"
+        lassign $pair a b - written
+        lappend lines "xw[incr index] $a $b cparasitic c=${written}f"
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"

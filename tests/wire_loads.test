@@ -60,6 +60,16 @@ test wire_loads-1.1 {a cell's view: loads lumped by pair of schematic nets, inne
     list $status [expr {[ReadText $folder/design/wired/armcell.spice] eq [ReadText $folder/armcell.expected]}]
 } -result {0 1}
 
+test wire_loads-1.4 {the view does not depend on the order in which the extraction lists its capacitors} -body {
+    set folder [CaseCopy wire_loads_order]
+    set lines [split [string trimright [ReadText $folder/extracted/armcell.spice] \n] \n]
+    set capacitors [lsearch -all -inline -regexp $lines {^C}]
+    set others [lsearch -all -inline -not -regexp $lines {^C|^\.ends}]
+    WriteText $folder/extracted/armcell.spice [join [list {*}$others {*}[lreverse $capacitors] {.ends armcell}] \n]\n
+    lassign [InFolder $folder -extracted extracted -out design/wired armcell] status
+    list $status [expr {[ReadText $folder/design/wired/armcell.spice] eq [ReadText $folder/armcell.expected]}]
+} -result {0 1}
+
 test wire_loads-1.2 {-check passes on a fresh view and fails once the schematic's sizes change} -body {
     set folder [CaseCopy wire_loads_check]
     InFolder $folder -extracted extracted -out design/wired armcell

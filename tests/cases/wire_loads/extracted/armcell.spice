@@ -14,4 +14,5 @@ C2 xc_R2 vss 2.25f
 C3 rf_in rf_out 0.5f
 C4 xsh_G vss 0.01f
 C5 rf_in rf_in 4f
+C6 xsh_G gnd 0.5f
 .ends armcell

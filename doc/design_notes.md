@@ -1153,6 +1153,13 @@ the kit's `cap_cpara` (0.9 to 1.1 at the passives' corners), while the extractio
 slow the schematic carries 10 % more wiring than the extracted chain. `make wires-check`, in
 `make test`, fails where a committed view is not what the schematic and the extraction give.
 
+**Loads of equal value in another order.** The first CI run on a clean clone stopped at
+`make wires-check`: four views were stale, though every value was the same. Magic lists its
+capacitors in another order from one extraction to the next, and loads of equal value (the two
+arms of a filter bit, the two sides of the SPDT) were written in the order met. The loads are
+now sorted by their value as written and then by their nets, and a view made from the clean
+clone's extraction equals the one made here (`tests/wire_loads.test`, capacitors reversed).
+
 | Cell | Loads | In all | Largest |
 |---|---|---|---|
 | bit5p6 | 20 | 56.6 fF | 15.8 fF across the bypass |
