@@ -216,14 +216,14 @@ the extracted core and bits. `signoff run signoff/phase_shifter.toml` ends SIGNO
 the one item that fails, the capacitor slip above, is on the pending list, and `signoff run
 signoff/rf_core.toml`, `signoff run signoff/bits.toml` and `signoff run
 signoff/phase_shifter_schematic.toml` end SIGNOFF PASS. The schematic configuration's planted
-fault, the wire-load script writing its loads in aF where it means fF, fails its mismatch row. `signoff/pending`,
-which CI prints, also lists the design targets and project rows that are missed (the error
-target at hot_low_supply, the untrimmed error, the rail codes, the reach margin, the 45-degree
-bit's move, S11 and the settling at slow) and the start-up trim, which is not built yet. The
-whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite, layout, Magic DRC,
-the strap check, extraction and the three sign-off runs) took 971 s, about 16 minutes, on 8
-cores, as `.ci/run` prints it. The mismatch samples now run the 28 GHz pick and chain alone,
-which took most of the 1616 s of the run before.
+fault, the wire-load script writing its loads in aF where it means fF, fails its mismatch row.
+`signoff/pending`, which CI prints, also lists the design targets and project rows that are missed
+(the error target at hot_low_supply, the untrimmed error, the rail codes, the reach margin, the
+45-degree bit's move, S11 and the settling at slow) and the start-up trim, which is not built yet.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME: the tcltest suite, layout, Magic
+DRC, the strap and wire-load checks, extraction and the four sign-off runs) took 1092 s, about 18
+minutes, on 8 cores, as `.ci/run` prints it; the schematic configuration's 40 samples and its
+planted fault took 424 s of it.
 
 The integrator's document is [`doc/datasheet.md`](doc/datasheet.md): pins, ranges, every row at
 the five corners, settling, the band, the production trim and the states out of reach.

@@ -1268,3 +1268,8 @@ three planted faults 224 s, the bits' configuration under a minute and the core'
 `make crossings` (twelve corners, four at a time, beside other runs) took 10 minutes, `make
 trim-map` 2 minutes on four cores, and an evaluation of `make sizing` over every size 60 to 80 s on three
 cores.
+
+With the schematic configuration added, `.ci/run` on a clean clone with an empty HOME took
+1092 s on 8 cores (commit 8cd24e6). The schematic configuration's spec check (40 samples at
+slow) took 207 s and its planted fault 217 s; the spec check of signoff/phase_shifter.toml took
+418 s and its three planted faults 144 s.
