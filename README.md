@@ -165,7 +165,6 @@ With one table, ideal bits of this topology give 4.27 and 4.26 deg at 27 and 29 
 | Figure (extracted core and bits) | Limit | Result | Corner |
 |---|---|---|---|
 | Mismatch samples at or below 5.0 deg (40 samples), extracted core and bits | 38 of 40 | 40 of 40 (0.77 to 1.38 deg) | slow |
-| Mismatch samples at or below 5.0 deg (40 samples), every block from its schematic with the drawn cells' wire loads (`signoff run signoff/phase_shifter_schematic.toml`) | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow |
 | Static supply current | 60 uA max | 48.7 uA, worst window after a change of state and code, with its settling and one pin edge (30.1 uA at rest) | typical |
 | Input P1dB (stretch) | +3 dBm min | met by the bench's reading, which is not a compression point (below) | typical |
 | Untrimmed error, every state at code 48 (design target) | 1.5 deg RMS, 3 deg peak | 4.28 deg RMS, 10.14 deg peak | typical |
@@ -181,6 +180,11 @@ capacitor. Its reading of +17.6 dBm is not the compression point: once the input
 at +17.6 dBm is compressed by more than 1 dB. The RF input power is bounded at +3 dBm, the
 specification's P1dB row; above it the voltages across the switches' terminals were not checked
 against the sg13_lv limits, and at +17.6 dBm they exceed them.
+
+| Figure of `signoff run signoff/phase_shifter_schematic.toml` (every block from its schematic, the drawn cells with their wire loads) | Limit | Result | Corner |
+|---|---|---|---|
+| Mismatch samples at or below 5.0 deg (40 samples) | 38 of 40 | 40 of 40 (1.22 to 1.37 deg) | slow |
+| Planted fault: the wire-load script writes aF where it means fF | fails the row | 0 of 40 (11.41 to 11.56 deg) | slow |
 
 | Figure of `signoff run signoff/rf_core.toml` (extracted core) | Limit | Result |
 |---|---|---|
